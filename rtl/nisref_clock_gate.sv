@@ -1,0 +1,15 @@
+// Latch-based clock gate, mapped to sky130_fd_sc_hd__dlclkp in synthesis.
+module nisref_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign gated_clk = clk & enable_latched;
+
+endmodule

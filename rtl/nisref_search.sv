@@ -1,0 +1,170 @@
+// Power-up trim search of the Nisref reference: coarse, medium and fine binary searches on the comparator.
+module nisref_search #(
+    parameter int WAIT_PERIODS   = 12,
+    parameter int COARSE_PERIODS = 3,
+    parameter int MEDIUM_PERIODS = 3,
+    parameter int FINE_PERIODS   = 3
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        cmp,           // high while vref is above vtarget
+    output logic        cmp_en,
+    output logic        done,
+    output logic        range_error,
+    output logic [6:0]  coarse_therm,  // c1 is bit 0
+    output logic [62:0] medium_therm,  // m1 is bit 0
+    output logic [5:0]  fine
+);
+
+    typedef enum logic [2:0] {
+        WAIT   = 3'd0,
+        COARSE = 3'd1,
+        MEDIUM = 3'd2,
+        FINE   = 3'd3,
+        DONE   = 3'd4
+    } state_t;
+
+    // RESET SYNCHRONISER
+    logic [1:0] reset_sync;
+    logic       rst_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_sync_n = reset_sync[1];
+
+    // CLOCK GATE
+    state_t state;
+    logic   gated_clk;
+
+    nisref_clock_gate clock_gate (
+        .clk       (clk),
+        .enable    (state != DONE),
+        .gated_clk (gated_clk)
+    );
+
+    // SEARCH REGISTERS
+    logic [3:0] period;
+    logic [5:0] low, high;
+    logic [2:0] coarse_code;
+    logic [5:0] medium_code;
+
+    logic [5:0] trial;                 // code under test
+    logic [3:0] trial_periods;
+    logic       last_period;
+    logic       accept;
+    logic [5:0] next_low, next_high;
+    logic       search_over;
+
+    always_comb begin
+        unique case (state)
+            COARSE:  trial = {3'd0, coarse_code};
+            MEDIUM:  trial = medium_code;
+            default: trial = fine;
+        endcase
+
+        unique case (state)
+            WAIT:    trial_periods = 4'(WAIT_PERIODS);
+            COARSE:  trial_periods = 4'(COARSE_PERIODS);
+            MEDIUM:  trial_periods = 4'(MEDIUM_PERIODS);
+            default: trial_periods = 4'(FINE_PERIODS);
+        endcase
+
+        last_period = (period == trial_periods - 4'd1);
+
+        // Coarse looks for vref above the target, medium_code and fine for vref below it
+        accept = (state == COARSE) ? cmp : !cmp;
+
+        // Coarse and medium_code keep the lowest accepted code, fine the highest
+        next_low  = low;
+        next_high = high;
+        if (state == FINE) begin
+            if (accept) next_low  = trial;
+            else        next_high = trial - 6'd1;
+        end else begin
+            if (accept) next_high = trial;
+            else        next_low  = trial + 6'd1;
+        end
+
+        search_over = (next_low == next_high);
+    end
+
+    function automatic logic [5:0] midpoint(input logic [5:0] a, input logic [5:0] b, input logic round_up);
+        return 6'((7'(a) + 7'(b) + 7'(round_up)) >> 1);
+    endfunction
+
+    // STATE MACHINE
+    always_ff @(posedge gated_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            state  <= WAIT;
+            period <= '0;
+            low    <= '0;
+            high   <= '0;
+            coarse_code <= '0;
+            medium_code <= '0;
+            fine   <= 6'd32;
+        end else if (state != DONE) begin
+            period <= last_period ? '0 : period + 4'd1;
+
+            if (last_period) begin
+                low  <= next_low;
+                high <= next_high;
+
+                // The last code of each search is kept without a trial of its own
+                unique case (state)
+                    WAIT: begin
+                        state  <= COARSE;
+                        low    <= 6'd0;
+                        high   <= 6'd7;
+                        coarse_code <= 3'd3;
+                    end
+
+                    COARSE:
+                        if (search_over) begin
+                            state  <= MEDIUM;
+                            coarse_code <= next_low[2:0];
+                            low    <= 6'd0;
+                            high   <= 6'd63;
+                            medium_code <= 6'd31;
+                        end else begin
+                            coarse_code <= 3'(midpoint(next_low, next_high, 1'b0));
+                        end
+
+                    MEDIUM:
+                        if (search_over) begin
+                            state  <= FINE;
+                            medium_code <= next_low;
+                            low    <= 6'd0;
+                            high   <= 6'd63;
+                        end else begin
+                            medium_code <= midpoint(next_low, next_high, 1'b0);
+                        end
+
+                    FINE:
+                        if (search_over) begin
+                            state <= DONE;
+                            fine  <= next_low;
+                        end else begin
+                            fine  <= midpoint(next_low, next_high, 1'b1);
+                        end
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // OUTPUTS
+    always_comb begin
+        for (int i = 0; i < 7; i++)  coarse_therm[i] = (3'(i) < coarse_code);
+        for (int i = 0; i < 63; i++) medium_therm[i] = (6'(i) < medium_code);
+    end
+
+    assign cmp_en = (state != DONE);
+    assign done   = (state == DONE);
+
+    // Fine at either end means the target lies beyond the reachable range
+    assign range_error = done && (fine == 6'd0 || fine == 6'd63);
+
+endmodule
