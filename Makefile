@@ -1,0 +1,27 @@
+SHELL := /bin/bash
+
+RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
+COSIM_DIR := build/cosim
+
+.PHONY: all lint cosim test signoff
+
+all: cosim
+
+lint:
+	verilator --lint-only -Wall --top-module nisref_search_cosim $(RTL)
+
+# vlnggen names the library ".so" when no source ends in .v, so it is renamed here.
+# The shim reads ports in header order, which the d_cosim node lists rely on.
+cosim: $(COSIM_DIR)/nisref_search_cosim.so
+
+$(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module nisref_search_cosim $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	printf 'VL_DATA(,outputs_low,30,0)\nVL_DATA(,outputs_mid,30,0)\nVL_DATA(,outputs_high,16,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
+	printf 'VL_DATA(8,inputs,2,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
+	mv $(COSIM_DIR)/.so $@
+
+signoff:
+	signoff run signoff/nisref.toml
+
+test: lint cosim signoff
