@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim test signoff
+.PHONY: all lint cosim pytest test signoff
 
 all: cosim
 
@@ -24,4 +24,7 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 signoff:
 	signoff run signoff/nisref.toml
 
-test: lint cosim signoff
+pytest:
+	python3 -m pytest -q tests
+
+test: lint cosim pytest signoff
