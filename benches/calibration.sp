@@ -15,6 +15,8 @@ vtarget target 0 {target}
 rsource target vtarget 10k
 cload vref 0 5p
 
+.include spice/nisref_core.spice
+
 * IP
 xcore
 + vdd 0 vtarget vref cmp cmp_en c1 c2 c3 c4 c5 c6 c7 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12
