@@ -1,0 +1,62 @@
+Nisref buffer loop gain in unity gain with 5 pF and the comparator input
+
+.param vcm=0.5
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* BIAS STAND-IN
+iref reference 0 10n
+xmirror_in reference reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_buffer bias_out reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsense bias_out ibias 0
+iref_cmp reference_cmp 0 100n
+xmirror_cmp_in reference_cmp reference_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirror_cmp icmp reference_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BUFFER WITH THE LOOP BROKEN AT INN
+* The inductor closes the loop at DC and the capacitor injects the test signal.
+vinput input_source 0 {vcm}
+rinput input_source inp 1meg
+xbuffer vdd 0 ibias inp inn vref nisref_buffer
+lbreak vref inn 1e12
+cinject inject inn 1
+vinject inject 0 dc 0 ac 1
+
+* LOAD
+cload vref 0 5p
+vtarget target_source 0 {vcm}
+rtarget target_source vtarget 10k
+xcomparator vdd 0 icmp vref vtarget vdd cmp nisref_comparator
+cpin_cmp cmp 0 2f
+
+.control
+op
+let ibias_na = i(vsense)*1e9
+echo ibias_na = $&ibias_na
+
+* The loop figures stand only on a bias within 20 percent of its design value
+if abs(ibias_na - 10) < 2
+  set bias_ok
+end
+
+ac dec 20 0.1 100meg
+let loop = -v(vref)/v(inn)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg at=ugf_hz
+let phase_margin = 180 + phase_ugf
+let ugf_khz = ugf_hz/1e3
+let dc_gain_db = loop_db[0]
+
+if $?bias_ok
+  echo phase_margin_deg = $&phase_margin
+  echo ugf_khz = $&ugf_khz
+  echo dc_gain_db = $&dc_gain_db
+else
+  echo bias current out of range, no loop figures
+end
+.endc
+
+.end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the specification and the plan. They worked concrete cases by hand from the kit's model files and reported only faults that they could show. A second reading found two more, and a third checked the change of the matrix current to 40 nA. Every figure in the failing cases below is a hand estimate from those readings, not a simulation, unless the last column names a run. A covering run that has not been made yet is marked as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - V_G0 of a weak-inversion nfet_01v8 diode is near 0.70 V, so one diode plus a PTAT resistor drop reaches 0.80 V with a slope of about +0.33 mV/K (420 ppm/C).
+     - high
+     - The matrix current mixes a CTAT share (V_GS/R_C, near 15 %) into the PTAT current, with R_C of the same poly. The share is set from V_G0 measured on the cornerstone and three segments at tt, ss and ff.
+     - V_G0 bench of the cornerstone stack (block work, recorded in the design notes); drift row at every corner (open)
+   * - R2
+     - The drift budget summed to the limit, with the slow corner trimmed at 0 C and the off-switch leakage left out (about 215 ppm/C).
+     - high
+     - Slope budgeted at each corner's trim temperature, parallel switches in the diode sources so that an off branch limits its own leakage, and 200 pA of leakage in all at 70 C. The budget is 8.0 mV against 11.2 mV.
+     - Drift row at every corner (open); leakage check at the fast corner (open)
+   * - R3
+     - ngspice drops the temperature coefficient of res_xhigh_po, which in silicon adds about +84 uV/K at the 0.80 V code.
+     - medium
+     - The transistor slope is centred near −40 uV/K, and the model prints a drift with the coefficient restored, which gates nothing.
+     - Model bench, restored drift (open)
+   * - R4
+     - Restoring that coefficient around 25 C would move the fast corner's model by 4.3 mV against the 3 mV agreement row.
+     - low
+     - Agreement compares like for like, with no restored coefficient.
+     - model_agreement row (open)
+   * - R5
+     - A medium trial sampled before the node settles leaves vref above the target, and a fine string that only adds cannot bring it down.
+     - high
+     - The fine string starts at mid-scale and spans ±16 mV, so it corrects medium errors in both directions.
+     - Calibration at 1.05 V on the slow corner (open); logic bench case 2 mV below a medium code (open)
+   * - R6
+     - With 1 pF of Miller capacitance the fast corner's low MIM value leaves about 60 degrees of phase margin before the mirror doublet.
+     - high
+     - About 1.3 pF with a nulling resistor. The loop bench carries the mirror node, the comparator input and 5 pF.
+     - buffer_stability at both common-mode ends
+   * - R7
+     - A 20/1 um comparator pair with unsized loads has a 3 sigma offset above 5 mV.
+     - medium
+     - Pair of about 20/4 um and loads of at least 80 um² each, 4.5 mV budgeted.
+     - calibrated_error with five mismatch samples (open)
+   * - R8
+     - Three binary trials cannot decide nine coarse outcomes, so range_error could neither flag 1.45 V nor stay low on in-range targets.
+     - medium
+     - Each search keeps its last code untested, and range_error is judged on the final fine code alone (0 or 63).
+     - Logic bench targets outside and at window tops (open); calibration at 0.50, 0.80 and 1.05 V with range_error low
+   * - R9
+     - The default bridge threshold of 2 V is above every supply, so the logic reads unknown inputs.
+     - medium
+     - Bridges switch at 0.3 and 0.7 of vdd, and drive vdd.
+     - Calibration bench
+   * - R10
+     - At the slow corner vdd ends exactly at 1.62 V, so an event keyed on crossing 1.62 V can miss.
+     - low
+     - t0 = 100 us·1.62/vdd is a deck parameter, and the bench releases reset at t0.
+     - startup and bias_startup rows at the slow corner (open)
+   * - R11
+     - A rounding compare after FINE repeats a decision already made.
+     - low
+     - Compare dropped, quantisation budgeted one-sided at 0.6 mV.
+     - calibrated_error row (open)
+   * - R12
+     - Coarse diodes on the substrate follow the bank voltage through the body effect and stretch the medium steps of codes 6 and 7.
+     - low
+     - Each coarse diode sits in an isolated p-well with its body on its source.
+     - code_step_max from the model (open)
+   * - R13
+     - A free-running clock after DONE costs about 20 nA in the flip-flops' clock pins.
+     - low
+     - A latch clock gate stops the clock in DONE.
+     - Flow power report (open)
+   * - R14
+     - Calibration runs of 3 minutes make CI too long, and a circuit fault on the calibrated error reruns every sample.
+     - medium
+     - One run is timed first, and circuit faults are planted on the short benches.
+     - Time of one calibration run, recorded in the README
+   * - R15
+     - res_xhigh_po carries its own capacitance. At 20 nA the stack reaches about 45 MOhm and 0.8 pF, and vmat settles with about 34 us at the slow corner, so medium ends several codes off.
+     - high
+     - The matrix runs on 40 nA, every trial lasts three clock periods, and the stack holds from ground the bank, the fine string, the coarse diodes and the resistor segments.
+     - Matrix step bench at the slow corner (block work); calibration at 1.05 V on the slow corner (open)
+   * - R16
+     - A model that fits the bank voltage smoothly over the medium code hides a misplaced diode, so the step rows stay green over a broken matrix.
+     - high
+     - The model holds tables of all 64 bank, 8 coarse and 64 fine DC points from the transistors at the corner, and fits only their temperature dependence.
+     - code_step_max and code_step_min from the table model, and a planted fault that resizes one parallel diode (open)
+   * - R17
+     - The plan named two stack orders. With the fine string on top, its switches at 1.03 V have no drive on the slow corner.
+     - medium
+     - One order throughout: bank, fine string, coarse diodes, resistor segments.
+     - Matrix DC bench; calibration at 1.05 V on the slow corner (open)
+   * - R18
+     - The settling estimate left out the diodes' own C·r, which does not shrink with current. At L = 1 um the bank alone reaches about 25 us.
+     - medium
+     - Units at L = 0.5 um with shared drains, and a limit of 20 us at the slow corner and 0 C.
+     - Matrix step bench at the slow corner (block work)
+   * - R19
+     - With r = 1.16 the bank reaches below 0.10 V, so low out-of-range test targets could be inside the range, and the steps exceed 5 mV.
+     - low
+     - r is set from the measured slope factor, and out-of-range test targets sit 20 mV outside the range that the model reports.
+     - Logic bench (open)

@@ -1,0 +1,55 @@
+.subckt nisref_comparator vdd vss ibias inp inn en out
+
+* BIAS MIRROR
+XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 nA reference, long L for matching
+XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 fingers of the reference, 400 nA tail
+
+* INPUT PAIR
+XM1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 80 um2 per side for a 3.8 mV 3 sigma offset
+XM2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; matches XM1
+
+* MIRROR LOAD
+XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 81 um2 keeps the load's share of the offset small
+XM4 n1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; matches XM3
+
+* SECOND STAGE
+* The sink copies a replica branch whose gate sits on the mirror node, so the second stage trips
+* exactly when n1 equals the mirror voltage. A fixed sink put the trip 1.6 mV off at the input.
+XM5 stage2 n1 head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 150 nA at the load's Vsg, small gate on n1
+XM6 replica mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches XM5
+XMNR replica replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica diode
+XMNS stage2 replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMNR
+
+* POWER DOWN
+XMPHEAD head enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standard Vth blocks the leakage of XM5 and XM6
+XMNOFF1 ibias enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirror gates at vss
+XMPOFF1 mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns the loads off
+XMPOFF2 n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; turns XM5 off
+XMNOFF2 stage2 enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; keeps the inverter input defined
+
+* ENABLE INVERTER
+* Logic uses L = 0.5 um because the off current at minimum length would take most of the 1 nA.
+XMNEN enable_n en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low leakage logic
+XMPEN enable_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low leakage logic
+
+* OUTPUT CHAIN
+* The first inverter is long and narrow because stage2 can rest near mid-rail when the inputs are
+* within a few microvolts, and a standard inverter would then draw tens of microamps.
+XMNI1 x1 stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; crossing current under 1 uA
+XMPI1 x1 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; crossing current under 1 uA
+XMNI2 x2 x1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sharpens the slow edge
+XMPI2 x2 x1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sharpens the slow edge
+XMNI3 x3 x2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low leakage logic
+XMPI3 x3 x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low leakage logic
+
+* OUTPUT GATE
+XMNO1 out x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nor2 pull-down
+XMNO2 out enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; forces out low while en is low
+XMPO1 stack x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; doubled for the series stack
+XMPO2 out enable_n stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; doubled for the series stack
+
+* WIRING
+CW1 inp vss 5f ; estimated wire load
+CW2 inn vss 5f ; estimated wire load
+
+.ends nisref_comparator
