@@ -14,3 +14,11 @@
 
 - The off current was 0.55 nA. The lvt second-stage device leaked with 1.8 V across it and the minimum-length logic added as much again. A standard-threshold head switch now opens the second stage, and the logic is at L = 0.5 um, for 0.07 nA (comparator bench at tt, schematic).
 - With a fixed second-stage sink the trip point sat 1.6 mV below the target, since the first stage has a gain of only about 100, so a step to 1 mV below never switched the output. The sink now copies a replica branch whose gate is on the mirror node, so the second stage trips when the first stage is balanced. The systematic offset is 0.01 mV.
+
+## Bias
+
+- The reference leg of the bias is an exact copy of the matrix source pair (W=8 L=4 under W=8 L=1) at the full 40 nA. Two sinks below it add up to I_M: the PTAT sink through R_B and a CTAT follower into R_C. A first version put R_C across the PTAT diode, which only moved current inside the loop and added no CTAT share, because I·R_B stayed set by n·Vt·ln(K).
+- Two W=8 L=4 devices in series carried 1/1.66 of one device, not 1/2, because the upper one sees reverse body bias. Exact ratios are therefore used only for the matrix copy, and inexact ones only where the error is harmless (leg B inside ln(K), ibuf and icmp).
+- With regular-threshold diodes in the PTAT pair the NMOS cascodes had only 0.16 V at 1.62 V. The pair is now nfet_01v8_lvt, which leaves 0.29 V at tt and 0.17 V at the slow corner.
+- A static pull-up on the start-up sense node fell in another model bin, kept the start-up device on in operation and cost 3 %/V of line sensitivity. The start-up is now a 200 fF MIM capacitor that lifts the sense node with the supply ramp and is released by the loop's own current. It leaks 0.03 pA at tt and 0.8 pA at the fast corner (bias_startup, schematic).
+- The start-up acts on the supply ramp alone. A loop held at zero with the supply already up is not restarted, and ramps much slower than 100 us have not been simulated. Benches that take an operating point check the bias current first for this reason.
