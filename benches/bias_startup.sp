@@ -31,7 +31,7 @@ Xicmp_load icmp_load icmp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.
 
 .control
 save all @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xn5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xst.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xst.msky130_fd_pr__nfet_01v8[id]
 tran 0.5u 2.5m
 
 * SETTLING
@@ -77,7 +77,6 @@ meas tran v_ndrain find v(xdut.ndrain) at=990u
 meas tran v_vbp find v(vbp) at=990u
 meas tran v_vbc find v(vbc) at=990u
 meas tran v_pdrain_a find v(xdut.pdrain_a) at=990u
-meas tran v_ctat find v(xdut.ctat) at=990u
 meas tran v_vbc_low find v(vbc) at=1990u
 meas tran v_ngate_low find v(xdut.ngate) at=1990u
 meas tran v_pdrain_low find v(xdut.pdrain_a) at=1990u
@@ -100,18 +99,13 @@ echo headroom_pct = $&headroom_pct
 * INNER CURRENTS
 let leg_b = @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ptat = @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-let ctat = @m.xdut.xn5.msky130_fd_pr__nfet_01v8[id]
 let startup = @m.xdut.xst.msky130_fd_pr__nfet_01v8[id]
 let window = (time gt 950e-6)*(time lt 1000e-6)
 let share = mean(window)
 let ip_na = mean(ptat*window)/share*1e9
-let ic_na = mean(ctat*window)/share*1e9
 let leg_b_na = mean(leg_b*window)/share*1e9
 let startup_pa = mean(startup*window)/share*1e12
-let ic_pct = ic_na/im_na*100
 echo ip_na = $&ip_na
-echo ic_na = $&ic_na
-echo ic_pct = $&ic_pct
 echo leg_b_na = $&leg_b_na
 echo startup_pa = $&startup_pa
 .endc

@@ -1,8 +1,7 @@
 .subckt nisref_bias vdd vss vbp vbc ibuf icmp cmp_en
-.param rc_length=7200 ; R_C in um of res_xhigh_po, sets the CTAT share of I_M
 
 * REFERENCE LEG
-* This pair is an exact copy of the matrix source, so the matrix carries I_P + I_C as summed here.
+* This pair is an exact copy of the matrix source, so the matrix carries the PTAT current of this leg.
 XPA1 pdrain_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix mirror device
 XPA2 vbp vbc pdrain_a vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix cascode device
 XRX vbp vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=270 ; about 80 mV at 40 nA, leaves 0.14 V on the mirror
@@ -10,12 +9,7 @@ XRX vbp vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=270 ; about 80 mV at 40 nA, 
 * PTAT SINK
 XN4 vbc ncasc ndrain vss sky130_fd_pr__nfet_01v8 w=9 l=4 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48 ; six XN3 fingers, same density at I_P
 XN2 ndrain ngate nsource vss sky130_fd_pr__nfet_01v8_lvt w=72 l=4 nf=48 ad=20.88 as=20.88 pd=171.84 ps=171.84 ; 48 XN1 fingers, density ratio near 8
-XRB nsource vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=233 ; R_B, n*Vt*ln(8) over 34 nA
-
-* CTAT SINK
-* XN5 copies the V_GS of XN3 at about the same current density, so R_C sees the V_GS of XN1.
-XN5 vbc ncasc ctat vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; I_C is close to the leg B current
-XRC ctat vss vss sky130_fd_pr__res_xhigh_po w=0.35 l={rc_length} ; R_C, V_GS/R_C near 15 % of I_M
+XRB nsource vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=180 ; R_B, n*Vt*ln(8) over 40 nA
 
 * PTAT LEG B
 * A series pair of long devices sets leg B near 1/8 of I_M. Its error only enters inside ln(K).
@@ -23,7 +17,7 @@ XPB1 pstack_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16
 XPB2 pdrain_b vbp pstack_b vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; with XPB1, about 5 nA
 XPB3 ncasc vbc pdrain_b vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix cascode size
 XN3 ncasc ncasc ngate vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; lifts ncasc one V_GS above ngate
-XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; low V_GS keeps XN4 and XN5 saturated at 1.62 V
+XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; low V_GS keeps XN4 saturated at 1.62 V
 
 * START-UP
 * XCS lifts sense with the supply ramp, and XST then pulls vbp down. Once leg B passes about 1 nA,

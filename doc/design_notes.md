@@ -22,3 +22,10 @@
 - With regular-threshold diodes in the PTAT pair the NMOS cascodes had only 0.16 V at 1.62 V. The pair is now nfet_01v8_lvt, which leaves 0.29 V at tt and 0.17 V at the slow corner.
 - A static pull-up on the start-up sense node fell in another model bin, kept the start-up device on in operation and cost 3 %/V of line sensitivity. The start-up is now a 200 fF MIM capacitor that lifts the sense node with the supply ramp and is released by the loop's own current. It leaks 0.03 pA at tt and 0.8 pA at the fast corner (bias_startup, schematic).
 - The start-up acts on the supply ramp alone. A loop held at zero with the supply already up is not restarted, and ramps much slower than 100 us have not been simulated. Benches that take an operating point check the bias current first for this reason.
+
+## Temperature slope at the 0.80 V code
+
+- The cornerstone under three segments, fed with a PTAT 40 nA, extrapolates to V_G0 = 0.745 V at tt, 0.762 V at ss and 0.728 V at ff (tangent at 27 C, cornerstone stack bench, schematic). The resistor corner scales the stack voltage but leaves V_G0 where it is, because a PTAT drop extrapolates to zero.
+- The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K. The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
+- The bias's own PTAT current rises by only 0.27 %/K, short of 1/T, and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg is therefore taken out, and R_B is shortened to 180 um to bring I_M back to 40 nA. Statics at tt now reads 158 ppm/C (−126 uV/K) and 1.8 mV/V.
+- The slope is still short of the −40 uV/K that leaves room for the resistor coefficient ngspice drops. The lever is a PTAT current closer to 1/T, from a density ratio that holds over temperature.
