@@ -29,3 +29,12 @@
 - The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K. The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
 - The bias's own PTAT current rises by only 0.27 %/K, short of 1/T, and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg is therefore taken out, and R_B is shortened to 180 um to bring I_M back to 40 nA. Statics at tt now reads 158 ppm/C (−126 uV/K) and 1.8 mV/V.
 - The slope is still short of the −40 uV/K that leaves room for the resistor coefficient ngspice drops. The lever is a PTAT current closer to 1/T, from a density ratio that holds over temperature.
+
+## Matrix
+
+- A long, narrow cornerstone sits at 0.53 to 0.62 V at 40 nA in this kit, not at 0.45 V, and the top of coarse code 0 must stay under 0.50 V. The cornerstone is nfet_01v8 W=5 L=0.5 um at 0.437 V.
+- In nfet_01v8 the bank would need about 22,000 um of width (about 40 pF and a time constant near 36 us), because the device carries only about 2 pA per um at 0.12 V, and a shorter channel carries no more. Parallel diodes 31 to 63 and both coarse diodes are therefore nfet_01v8_lvt, which carries about eight times the current per width. Diodes 1 to 30 and the cornerstone stay nfet_01v8, so the 0.80 V code uses nfet_01v8 diodes alone. The time constant at vmat after a medium step from coarse 7 and g = 63 is 14.1 us at tt (matrix_step, schematic).
+- The kit's p-well to deep n-well diode has a series resistance under 1 pOhm, and its internal node lost tens of nanoamperes, so the stack settled at −0.6 V. Each isolated p-well is loaded with a 560 fF capacitor instead (its junction capacitance at 1.4 V of reverse bias), and its femtoampere leakage is left out.
+- `.op` and the initial point of a transient found false solutions of the stack, and a transient over all codes did not finish in 20 minutes. matrix_dc is one dc sweep that ramps the supply and the bias first and then steps the codes, so every point starts from the one before. When several fine bits switched at once, a point sometimes landed with the bank near 18 V, so fine codes are visited in Gray order and sorted back.
+- With the first parallel diode at W=0.86 um, next to an outlier bin, the first step was 7.1 mV at ff and 70 C. At W=0.62 um it is 4.3 mV at tt and 6.1 mV at ff.
+- A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
