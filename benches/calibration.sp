@@ -60,6 +60,9 @@ adrive
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 
 * MEASUREMENTS
+* Gear integration, because the trapezoidal rule ran out of timestep at a coarse-code edge
+* in a slow-corner mismatch sample.
+.option method=gear
 berror error 0 v=abs(v(vref)-v(target))
 .save v(vref) v(target) v(error) v(done) v(range_error) i(vsupply)
 .tran 1u {tstop}
