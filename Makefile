@@ -3,9 +3,9 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim pytest test signoff
+.PHONY: all lint cosim calibration pytest test signoff
 
-all: cosim
+all: calibration
 
 lint:
 	verilator --lint-only -Wall --top-module nisref_search_cosim $(RTL)
@@ -20,6 +20,10 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 	printf 'VL_DATA(,outputs_low,30,0)\nVL_DATA(,outputs_mid,30,0)\nVL_DATA(,outputs_high,16,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
 	printf 'VL_DATA(8,inputs,2,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
 	mv $(COSIM_DIR)/.so $@
+
+# One calibration at the typical corner for each target, no mismatch
+calibration: cosim
+	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
 
 signoff:
 	signoff run signoff/nisref.toml

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - V_G0 of a weak-inversion nfet_01v8 diode is near 0.70 V, so one diode plus a PTAT resistor drop reaches 0.80 V with a slope of about +0.33 mV/K (420 ppm/C).
      - high
      - The matrix current mixes a CTAT share (V_GS/R_C, near 15 %) into the PTAT current, with R_C of the same poly. The share is set from V_G0 measured on the cornerstone and three segments at tt, ss and ff.
-     - V_G0 bench of the cornerstone stack (block work, recorded in the design notes); drift row at every corner (open)
+     - Cornerstone stack bench: V_G0 of 0.745, 0.762 and 0.728 V at tt, ss and ff. The share came out at zero (design notes). Drift row: 158, 343 and 30 ppm/C at tt, slow and fast, still open at slow
    * - R2
      - The drift budget summed to the limit, with the slow corner trimmed at 0 C and the off-switch leakage left out (about 215 ppm/C).
      - high
      - Slope budgeted at each corner's trim temperature, parallel switches in the diode sources so that an off branch limits its own leakage, and 200 pA of leakage in all at 70 C. The budget is 8.0 mV against 11.2 mV.
-     - Drift row at every corner (open); leakage check at the fast corner (open)
+     - Drift row at every corner (open at slow); off-switch leakage 22 pA in all at the fast corner (matrix_dc)
    * - R3
      - ngspice drops the temperature coefficient of res_xhigh_po, which in silicon adds about +84 uV/K at the 0.80 V code.
      - medium
@@ -36,17 +36,17 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A medium trial sampled before the node settles leaves vref above the target, and a fine string that only adds cannot bring it down.
      - high
      - The fine string starts at mid-scale and spans ±16 mV, so it corrects medium errors in both directions.
-     - Calibration at 1.05 V on the slow corner (open); logic bench case 2 mV below a medium code (open)
+     - Calibration at 1.05 V on the slow corner, with mismatch; logic bench case 2 mV below a medium code (open)
    * - R6
      - With 1 pF of Miller capacitance the fast corner's low MIM value leaves about 60 degrees of phase margin before the mirror doublet.
      - high
      - About 1.3 pF with a nulling resistor. The loop bench carries the mirror node, the comparator input and 5 pF.
-     - buffer_stability at both common-mode ends
+     - buffer_stability at both common-mode ends: 66.8 degrees at the fast corner
    * - R7
      - A 20/1 um comparator pair with unsized loads has a 3 sigma offset above 5 mV.
      - medium
      - Pair of about 20/4 um and loads of at least 80 um² each, 4.5 mV budgeted.
-     - calibrated_error with five mismatch samples (open)
+     - calibrated_error with five mismatch samples: at most 2.1 mV at every corner
    * - R8
      - Three binary trials cannot decide nine coarse outcomes, so range_error could neither flag 1.45 V nor stay low on in-range targets.
      - medium
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - At the slow corner vdd ends exactly at 1.62 V, so an event keyed on crossing 1.62 V can miss.
      - low
      - t0 = 100 us·1.62/vdd is a deck parameter, and the bench releases reset at t0.
-     - startup and bias_startup rows at the slow corner (open)
+     - startup and bias_startup rows at the slow corner
    * - R11
      - A rounding compare after FINE repeats a decision already made.
      - low
      - Compare dropped, quantisation budgeted one-sided at 0.6 mV.
-     - calibrated_error row (open)
+     - calibrated_error row
    * - R12
      - Coarse diodes on the substrate follow the bank voltage through the body effect and stretch the medium steps of codes 6 and 7.
      - low
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - res_xhigh_po carries its own capacitance. At 20 nA the stack reaches about 45 MOhm and 0.8 pF, and vmat settles with about 34 us at the slow corner, so medium ends several codes off.
      - high
      - The matrix runs on 40 nA, every trial lasts three clock periods, and the stack holds from ground the bank, the fine string, the coarse diodes and the resistor segments.
-     - Matrix step bench at the slow corner (block work); calibration at 1.05 V on the slow corner (open)
+     - matrix_settling row: 14.1 us at tt and 13.9 us at slow; calibration at 1.05 V on the slow corner, with mismatch
    * - R16
      - A model that fits the bank voltage smoothly over the medium code hides a misplaced diode, so the step rows stay green over a broken matrix.
      - high
@@ -96,12 +96,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - The plan named two stack orders. With the fine string on top, its switches at 1.03 V have no drive on the slow corner.
      - medium
      - One order throughout: bank, fine string, coarse diodes, resistor segments.
-     - Matrix DC bench; calibration at 1.05 V on the slow corner (open)
+     - matrix_dc at every corner; calibration at 1.05 V on the slow corner
    * - R18
      - The settling estimate left out the diodes' own C·r, which does not shrink with current. At L = 1 um the bank alone reaches about 25 us.
      - medium
      - Units at L = 0.5 um with shared drains, and a limit of 20 us at the slow corner and 0 C.
-     - Matrix step bench at the slow corner (block work)
+     - matrix_settling row at every corner
    * - R19
      - With r = 1.16 the bank reaches below 0.10 V, so low out-of-range test targets could be inside the range, and the steps exceed 5 mV.
      - low
