@@ -38,3 +38,4 @@
 - `.op` and the initial point of a transient found false solutions of the stack, and a transient over all codes did not finish in 20 minutes. matrix_dc is one dc sweep that ramps the supply and the bias first and then steps the codes, so every point starts from the one before. When several fine bits switched at once, a point sometimes landed with the bank near 18 V, so fine codes are visited in Gray order and sorted back.
 - With the first parallel diode at W=0.86 um, next to an outlier bin, the first step was 7.1 mV at ff and 70 C. At W=0.62 um it is 4.3 mV at tt and 6.1 mV at ff.
 - A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
+- With that bias the slope at the 0.80 V code spreads over the corners: statics reads 343 ppm/C at slow (−270 uV/K), 158 at tt and 30 at fast. The slow corner misses the drift row after these two attempts.
