@@ -45,6 +45,23 @@ def _midpoint(low, high, round_up):
     return (low + high + int(round_up)) >> 1
 
 
+def _search(codes, segment, first, accept, keep_highest, compare):
+    """One binary search over a 0..63 (or 0..7) range, keeping its last code untested."""
+    low, high = 0, 7 if segment == "coarse" else 63
+    codes[segment] = first
+    while True:
+        trial = codes[segment]
+        accepted = accept(compare())
+        if keep_highest:
+            low, high = (trial, high) if accepted else (low, trial - 1)
+        else:
+            low, high = (low, trial) if accepted else (trial + 1, high)
+        if low == high:
+            codes[segment] = low
+            return
+        codes[segment] = _midpoint(low, high, keep_highest)
+
+
 def trim_search(evaluate, target):
     """Coarse, medium and fine binary searches as the search logic runs them.
 
@@ -61,46 +78,11 @@ def trim_search(evaluate, target):
         trials.append((codes["coarse"], codes["medium"], codes["fine"], vref))
         return vref > target
 
-    # COARSE: lowest code with vref above the target
-    low, high = 0, 7
-    codes["coarse"] = 3
-    while True:
-        trial = codes["coarse"]
-        if compare():
-            high = trial
-        else:
-            low = trial + 1
-        if low == high:
-            codes["coarse"] = low
-            break
-        codes["coarse"] = _midpoint(low, high, False)
-
-    # MEDIUM: lowest code with vref below the target
-    low, high = 0, 63
-    codes["medium"] = 31
-    while True:
-        trial = codes["medium"]
-        if not compare():
-            high = trial
-        else:
-            low = trial + 1
-        if low == high:
-            codes["medium"] = low
-            break
-        codes["medium"] = _midpoint(low, high, False)
-
-    # FINE: highest code with vref below the target
-    low, high = 0, 63
-    while True:
-        trial = codes["fine"]
-        if not compare():
-            low = trial
-        else:
-            high = trial - 1
-        if low == high:
-            codes["fine"] = low
-            break
-        codes["fine"] = _midpoint(low, high, True)
+    # Coarse keeps the lowest code with vref above the target, medium the lowest
+    # and fine the highest with vref below it
+    _search(codes, "coarse", 3, lambda above: above, False, compare)
+    _search(codes, "medium", 31, lambda above: not above, False, compare)
+    _search(codes, "fine", FINE_START, lambda above: not above, True, compare)
 
     range_error = codes["fine"] in (0, 63)
     return codes["coarse"], codes["medium"], codes["fine"], range_error, trials
