@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""DC trim search on the transistor netlist, then temperature and supply sweeps of the trimmed codes."""
-
 import os
 import sys
 
@@ -88,7 +86,6 @@ class Statics:
 
     def at_temperature(self, temperature):
         self.session.command(f"option temp={temperature}")
-        self.reference_current = None
         self.reference_current = self.started_current()
 
 

@@ -1,11 +1,8 @@
-"""Figures of the Nisref benches, computed from simulated points."""
-
 import math
 
 import numpy as np
 
 FINE_START = 32
-CODE_BITS = {"coarse": 3, "medium": 6, "fine": 6}
 
 
 def _checked(values, name, count=2):

@@ -1,5 +1,3 @@
-"""Shared-library ngspice session for command benches that step codes at DC."""
-
 import ctypes
 import ctypes.util
 import os

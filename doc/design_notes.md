@@ -8,7 +8,7 @@
 ## Buffer
 
 - The fast corner first gave 63.4 degrees of phase margin. At 70 C the second-stage gm falls and the second pole moves down, and with 500 kOhm the nulling zero sat too high to help. The resistor is now about 700 kOhm (l = 95 um), which gives 66.8 degrees at fast and 71 to 72 at tt (buffer_loop, schematic).
-- The supply current was 299 nA against 260 nA budgeted, because the L = 3 um sink rose with the output voltage. The nMOS mirrors are now L = 6 um. The buffer draws about 278 nA on a 10.4 nA stand-in bias at 0.8 V (block bench at tt, schematic), still a few percent over its budget.
+- The supply current was 299 nA against 260 nA budgeted, because the L = 3 um sink rose with the output voltage. The nMOS mirrors are now L = 6 um. The buffer draws about 278 nA on a 10.4 nA stand-in bias at 0.8 V (a block run at tt with follower instances, schematic, not kept), still a few percent over its budget.
 
 ## Comparator
 
@@ -25,9 +25,9 @@
 
 ## Temperature slope at the 0.80 V code
 
-- The cornerstone under three segments, fed with a PTAT 40 nA, extrapolates to V_G0 = 0.745 V at tt, 0.762 V at ss and 0.728 V at ff (tangent at 27 C, cornerstone stack bench, schematic). The resistor corner scales the stack voltage but leaves V_G0 where it is, because a PTAT drop extrapolates to zero.
-- The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K. The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
-- The bias's own PTAT current rises by only 0.27 %/K, short of 1/T, and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg is therefore taken out, and R_B is shortened to 180 um to bring I_M back to 40 nA. Statics at tt now reads 158 ppm/C (−126 uV/K) and 1.8 mV/V.
+- The cornerstone under three segments, fed with a PTAT 40 nA, extrapolates to V_G0 = 0.745 V at tt, 0.762 V at ss and 0.728 V at ff (tangent at 27 C, schematic). That block run was made once while sizing the matrix and its deck is not kept in the project. The resistor corner scales the stack voltage but leaves V_G0 where it is, because a PTAT drop extrapolates to zero.
+- The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K (a one-off schematic run at tt, not kept). The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
+- The bias's own PTAT current rises by only 0.27 %/K (one-off bias runs at 0, 27 and 70 C at tt, schematic, not kept), short of 1/T, and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg is therefore taken out, and R_B is shortened to 180 um to bring I_M back to 40 nA. Statics at tt now reads 158 ppm/C (−126 uV/K) and 1.8 mV/V.
 - The slope is still short of the −40 uV/K that leaves room for the resistor coefficient ngspice drops. The lever is a PTAT current closer to 1/T, from a density ratio that holds over temperature.
 
 ## Matrix
@@ -39,3 +39,9 @@
 - With the first parallel diode at W=0.86 um, next to an outlier bin, the first step was 7.1 mV at ff and 70 C. At W=0.62 um it is 4.3 mV at tt and 6.1 mV at ff.
 - A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
 - With that bias the slope at the 0.80 V code spreads over the corners: statics reads 343 ppm/C at slow (−270 uV/K), 158 at tt and 30 at fast. The slow corner misses the drift row after these two attempts.
+
+## Benches
+
+- A slow-corner mismatch sample of the calibration deck stopped with a timestep too small at a coarse-code edge, where 200 ps bridge edges drive the matrix's local inverters. Both Gear integration and 1 ns edges cleared it. The deck uses Gear and keeps the cells' real edges.
+- The first buffer_loop deck checked the bias current after the AC analysis, where the vector from the operating point is no longer in the current plot, so the check could not run. The check now sets a flag before the AC analysis, and the loop figures are printed only when it holds.
+- bias_startup reads inner device currents (@m...[id]) for I_P, leg B and the start-up leakage. These names hold only on the schematic and will need labelled nets once the bias is drawn.
