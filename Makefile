@@ -26,6 +26,7 @@ calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
 
 signoff:
+	signoff run signoff/nisref_matrix.toml
 	signoff run signoff/nisref.toml
 
 pytest:

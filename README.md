@@ -61,6 +61,6 @@ Not built yet: the Verilog-A model and its bench (code steps, range and agreemen
 | Command | Does |
 |---|---|
 | `make` | Builds the co-simulation library and calibrates the whole circuit to 0.50, 0.80 and 1.05 V at the typical corner |
-| `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests and runs `signoff run signoff/nisref.toml` |
+| `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests and runs `signoff run` on signoff/nisref_matrix.toml and signoff/nisref.toml |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, and its tests need pytest. A whole run of `bash .ci/run` took 5 min 43 s of wall time (36 min of CPU time) on an 8-core machine, most of it in the 54 calibration transients of about 35 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. At this stage the verdict is SIGNOFF OPEN.
