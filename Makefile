@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim calibration pytest test signoff
+.PHONY: all lint cosim calibration decks pytest test signoff
 
 all: calibration
 
@@ -24,6 +24,10 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 # One calibration at the typical corner for each target, no mismatch
 calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
+
+# benches/matrix_dc.sp is written by its generator
+decks:
+	python3 benches/matrix_dc.py > benches/matrix_dc.sp
 
 signoff:
 	signoff run signoff/nisref_matrix.toml

@@ -1,4 +1,5 @@
 matrix dc transfer, codes stepped in one continuation sweep
+* Written by benches/matrix_dc.py, which holds the code schedule; edit that and rerun it.
 
 * SWEEP
 * One dc sweep first raises the supply and the bias currents, then steps through the codes, so that every point
@@ -19,6 +20,8 @@ Xinput vdd vmat tail 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.
 Btail tail 0 I = 20n*min(max(V(sweep)/10,0),1)
 
 * CONTROL LINES
+* Every code change falls between two sweep points, so that no point sees a control line at mid-supply. Several fine
+* bits switching at once have led the solver to a false solution (bank near 18 V), hence the Gray order below.
 Bc1 line_c1 0 V = {vdd}*min(max(V(sweep)/10,0),1)*pwl(V(sweep), -1,0, 11.325,0, 11.425,1, 25.325,1, 25.425,0, 26.325,0, 26.425,1, 164,1)
 Rc1 line_c1 c1 1k
 Bc2 line_c2 0 V = {vdd}*min(max(V(sweep)/10,0),1)*pwl(V(sweep), -1,0, 12.325,0, 12.425,1, 24.325,1, 24.425,0, 26.325,0, 26.425,1, 164,1)
@@ -178,149 +181,18 @@ Xdut vdd_matrix 0 vbp vbc vmat c1 c2 c3 c4 c5 c6 c7
 + m43 m44 m45 m46 m47 m48 m49 m50 m51 m52 m53 m54 m55 m56 m57 m58 m59 m60 m61 m62 m63
 + f0 f1 f2 f3 f4 f5 nisref_matrix
 
-* Every code change falls between two sweep points, so that no point sees a control line at mid-supply. Several fine
-* bits switching at once have led the solver to a false solution (bank near 18 V), hence the Gray order below.
 * More Newton iterations per point before gmin stepping, which has landed on a false solution (bank at 18 V) at ss.
 .option itl1=500 itl2=500
 
 .save v(vmat) v(xdut.bank) v(xdut.source) v(vdd_matrix) i(vmeter)
-.save @m.xdut.xswitch1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch2.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch3.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch4.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch5.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch6.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch7.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch8.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch9.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch10.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch11.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch12.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch13.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch14.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch15.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch16.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch17.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch18.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch19.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch20.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch21.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch22.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch23.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch24.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch25.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch26.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch27.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch28.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch29.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch30.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch31.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch32.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch33.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch34.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch35.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch36.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch37.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch38.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch39.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch40.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch41.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch42.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch43.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch44.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch45.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch46.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch47.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch48.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch49.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch50.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch51.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch52.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch53.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch54.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch55.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch56.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch57.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch58.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch59.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch60.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch61.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch62.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xswitch63.msky130_fd_pr__nfet_01v8[id]
 
 .control
 dc vsweep 0 154 0.25
 
-* SUPPLY CURRENT AND OFF-SWITCH LEAKAGE AT COARSE 3, MEDIUM 0
+* SUPPLY CURRENT AT COARSE 3, MEDIUM 0
 let idd_na = i(vmeter)[56]*1e9
 let mirror_vds_v = v(vdd_matrix)[56] - v(xdut.source)[56]
 echo idd_na = $&idd_na
-let leak = 0
-let leak = leak + @m.xdut.xswitch1.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch2.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch3.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch4.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch5.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch6.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch7.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch8.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch9.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch10.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch11.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch12.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch13.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch14.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch15.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch16.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch17.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch18.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch19.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch20.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch21.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch22.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch23.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch24.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch25.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch26.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch27.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch28.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch29.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch30.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch31.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch32.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch33.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch34.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch35.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch36.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch37.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch38.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch39.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch40.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch41.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch42.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch43.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch44.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch45.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch46.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch47.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch48.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch49.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch50.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch51.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch52.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch53.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch54.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch55.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch56.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch57.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch58.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch59.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch60.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch61.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch62.msky130_fd_pr__nfet_01v8[id][56]
-let leak = leak + @m.xdut.xswitch63.msky130_fd_pr__nfet_01v8[id][56]
-let switch_leak_pa = leak*1e12
-echo switch_leak_pa = $&switch_leak_pa
 echo mirror_vds_v = $&mirror_vds_v
 
 * SAMPLES AT EVERY CODE
@@ -343,10 +215,10 @@ while k lt 8
   let k = k + 1
 end
 let v_c1_g63 = low[1]
-let v_c3_g63 = low[3]
-let v_c5_g63 = low[5]
 echo v_c1_g63 = $&v_c1_g63
+let v_c3_g63 = low[3]
 echo v_c3_g63 = $&v_c3_g63
+let v_c5_g63 = low[5]
 echo v_c5_g63 = $&v_c5_g63
 let gaps = top[0,6] - low[1,7]
 let coarse_overlap_min_mv = 1000*vecmin(gaps)
