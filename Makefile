@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim calibration decks pytest test signoff
+.PHONY: all lint cosim calibration decks crossings pytest test signoff
 
 all: calibration
 
@@ -37,3 +37,14 @@ pytest:
 	python3 -m pytest -q tests
 
 test: lint cosim pytest signoff
+
+# Each block's bench once at the crossings that the supply, temperature and passive ranges allow, outside CI
+CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := bias_startup buffer_loop comparator matrix_dc matrix_step calibration
+
+crossings: cosim
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; done \
+	  | xargs -P 4 -n 2 sh -c 'signoff sim crossings/nisref_crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
+	cat build/crossings/*.txt | grep -E "^[a-z_]+ [a-z_]+: " > build/crossings/summary.txt
+	cat build/crossings/summary.txt
