@@ -1,9 +1,10 @@
 // Power-up trim search of the Nisref reference: coarse, medium and fine binary searches on the comparator.
 module nisref_search #(
-    parameter int WAIT_PERIODS   = 12,
+    parameter int WAIT_PERIODS   = 9,
     parameter int COARSE_PERIODS = 3,
     parameter int MEDIUM_PERIODS = 3,
-    parameter int FINE_PERIODS   = 3
+    parameter int FINE_PERIODS   = 3,
+    parameter int SETTLE_PERIODS = 3
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -21,7 +22,8 @@ module nisref_search #(
         COARSE = 3'd1,
         MEDIUM = 3'd2,
         FINE   = 3'd3,
-        DONE   = 3'd4
+        SETTLE = 3'd4,
+        DONE   = 3'd5
     } state_t;
 
     // RESET SYNCHRONISER
@@ -68,6 +70,7 @@ module nisref_search #(
             WAIT:    trial_periods = 4'(WAIT_PERIODS);
             COARSE:  trial_periods = 4'(COARSE_PERIODS);
             MEDIUM:  trial_periods = 4'(MEDIUM_PERIODS);
+            SETTLE:  trial_periods = 4'(SETTLE_PERIODS);
             default: trial_periods = 4'(FINE_PERIODS);
         endcase
 
@@ -143,11 +146,15 @@ module nisref_search #(
 
                     FINE:
                         if (search_over) begin
-                            state <= DONE;
+                            state <= SETTLE;
                             fine  <= next_low;
                         end else begin
                             fine  <= midpoint(next_low, next_high, 1'b1);
                         end
+
+                    // The comparator is already off here, and done waits until its power-down kick has died away
+                    SETTLE:
+                        state <= DONE;
 
                     default: ;
                 endcase
@@ -161,7 +168,7 @@ module nisref_search #(
         for (int i = 0; i < 63; i++) medium_therm[i] = (6'(i) < medium_code);
     end
 
-    assign cmp_en = (state != DONE);
+    assign cmp_en = (state != SETTLE && state != DONE);
     assign done   = (state == DONE);
 
     // Fine at either end means the target lies beyond the reachable range
