@@ -1,8 +1,8 @@
 .subckt nisref_comparator vdd vss ibias inp inn en out
 
 * BIAS MIRROR
-XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 100 nA reference, long L for matching
-XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=3 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 fingers of the reference, 400 nA tail
+XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 nA reference, long L for matching
+XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 fingers of the reference, 400 nA tail
 
 * INPUT PAIR
 XM1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 80 um2 per side for a 3.8 mV 3 sigma offset
@@ -19,6 +19,16 @@ XM5 stage2 n1 head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.
 XM6 replica mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches XM5
 XMNR replica replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica diode
 XMNS stage2 replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMNR
+
+* STARVED TAIL
+* Near 0.3 V of common mode at the slow corner the tail sink leaves saturation, and the decisions slow
+* down past a trial and drift with mismatch. XMS compares half of the current in XM2 with one reference
+* unit, and while XM2 carries less than two units XMPF pulls stage2 high, so the output reads vref above
+* the target. That is the right answer whenever XM1 takes the tail, and with a starved tail it steers the
+* search to fine code 0, where range_error is raised.
+XMS starve mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half of XM3
+XMNC starve ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit
+XMPF stage2 starve head vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overrides the replica sink, off with XMPHEAD
 
 * POWER DOWN
 XMPHEAD head enable_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standard Vth blocks the leakage of XM5 and XM6
