@@ -6,9 +6,12 @@ Nisref calibration at power-up
 .param period={1/32768}
 
 * SUPPLY, CLOCK AND RESET
+* Clock and reset come from logic drivers with about 1 kOhm of output resistance and 5 ns edges.
 vsupply vdd 0 pwl(0 0 100u {vdd})
-vclock clk 0 pulse(0 {vdd} 5u 5n 5n {period/2-5n} {period})
-vreset rst_n 0 pwl(0 0 {t0} 0 {t0+5n} {vdd})
+vclock clock_source 0 pulse(0 {vdd} 5u 5n 5n {period/2-5n} {period})
+rclock clock_source clk 1k
+vreset reset_source 0 pwl(0 0 {t0} 0 {t0+5n} {vdd})
+rreset reset_source rst_n 1k
 
 * TARGET AND LOAD
 vtarget target 0 {target}
@@ -64,20 +67,51 @@ adrive
 * in a slow-corner mismatch sample.
 .option method=gear
 berror error 0 v=abs(v(vref)-v(target))
-.save v(vref) v(target) v(error) v(done) v(range_error) i(vsupply)
+.save v(vref) v(target) v(error) v(done) v(range_error) i(vsupply) v(done_time) v(outside_time) v(error_after_done) v(error_settling)
 .tran 1u {tstop}
 
-.meas tran t_done WHEN v(done)={vdd/2} RISE=1
-.meas tran t_settle WHEN v(error)=0.01 CROSS=LAST
+* Every measure below is a min, max, average or value at a time, so each finds a value for any target.
+* done_time reads 1 s until done is high, and outside_time is the time of the last point more than
+* 10 mV off (0 if there is none).
+bdone_time done_time 0 v='v(done) > vdd/2 ? time : 1'
+boutside_time outside_time 0 v='v(error) > 0.01 ? time : 0'
+berror_after_done error_after_done 0 v='v(done) > vdd/2 ? v(error) : 0'
+berror_settling error_settling 0 v='v(cmp_en) < vdd/2 && v(done) < vdd/2 && time > t0 ? v(error) : 0'
+.meas tran t_done MIN v(done_time)
+.meas tran t_outside MAX v(outside_time)
 .meas tran error_end FIND v(error) AT={tstop}
 .meas tran error_mean AVG v(error) FROM={tstop-200u} TO={tstop}
+.meas tran error_after_done_max MAX v(error_after_done)
+.meas tran error_settling_max MAX v(error_settling)
 .meas tran supply_mean AVG i(vsupply) FROM={tstop-200u} TO={tstop}
 .meas tran range_flag FIND v(range_error) AT={tstop}
 
-* error_mv counts only once done is high, and startup_ms stays large while vref is outside 10 mV at the end
-.meas tran error_mv param='t_done < tstop-200u ? error_mean*1e3 : 1e4'
-.meas tran startup_ms param='error_end < 0.01 ? (max(t_done, t_settle)-t0)*1e3 : 1e4'
-.meas tran idd_na param='-supply_mean*1e9+0*t_done'
-.meas tran range_error param='range_flag > vdd/2 ? 1 : 0'
+* FINAL CODES
+bcoarse_code coarse_code 0 v='(v(c1) > vdd/2) + (v(c2) > vdd/2) + (v(c3) > vdd/2) + (v(c4) > vdd/2) + (v(c5) > vdd/2) + (v(c6) > vdd/2) + (v(c7) > vdd/2)'
+bmedium_code medium_code 0 v='(v(m1) > vdd/2) + (v(m2) > vdd/2) + (v(m3) > vdd/2) + (v(m4) > vdd/2) + (v(m5) > vdd/2) + (v(m6) > vdd/2) + (v(m7) > vdd/2)
++ + (v(m8) > vdd/2) + (v(m9) > vdd/2) + (v(m10) > vdd/2) + (v(m11) > vdd/2) + (v(m12) > vdd/2) + (v(m13) > vdd/2) + (v(m14) > vdd/2)
++ + (v(m15) > vdd/2) + (v(m16) > vdd/2) + (v(m17) > vdd/2) + (v(m18) > vdd/2) + (v(m19) > vdd/2) + (v(m20) > vdd/2) + (v(m21) > vdd/2)
++ + (v(m22) > vdd/2) + (v(m23) > vdd/2) + (v(m24) > vdd/2) + (v(m25) > vdd/2) + (v(m26) > vdd/2) + (v(m27) > vdd/2) + (v(m28) > vdd/2)
++ + (v(m29) > vdd/2) + (v(m30) > vdd/2) + (v(m31) > vdd/2) + (v(m32) > vdd/2) + (v(m33) > vdd/2) + (v(m34) > vdd/2) + (v(m35) > vdd/2)
++ + (v(m36) > vdd/2) + (v(m37) > vdd/2) + (v(m38) > vdd/2) + (v(m39) > vdd/2) + (v(m40) > vdd/2) + (v(m41) > vdd/2) + (v(m42) > vdd/2)
++ + (v(m43) > vdd/2) + (v(m44) > vdd/2) + (v(m45) > vdd/2) + (v(m46) > vdd/2) + (v(m47) > vdd/2) + (v(m48) > vdd/2) + (v(m49) > vdd/2)
++ + (v(m50) > vdd/2) + (v(m51) > vdd/2) + (v(m52) > vdd/2) + (v(m53) > vdd/2) + (v(m54) > vdd/2) + (v(m55) > vdd/2) + (v(m56) > vdd/2)
++ + (v(m57) > vdd/2) + (v(m58) > vdd/2) + (v(m59) > vdd/2) + (v(m60) > vdd/2) + (v(m61) > vdd/2) + (v(m62) > vdd/2) + (v(m63) > vdd/2)'
+bfine_code fine_code 0 v='1*(v(f0) > vdd/2) + 2*(v(f1) > vdd/2) + 4*(v(f2) > vdd/2) + 8*(v(f3) > vdd/2) + 16*(v(f4) > vdd/2) + 32*(v(f5) > vdd/2)'
+.meas tran coarse FIND v(coarse_code) AT={tstop}
+.meas tran medium FIND v(medium_code) AT={tstop}
+.meas tran fine FIND v(fine_code) AT={tstop}
+
+* FIGURES
+* A figure that needs done reads 1e4 when done has not risen 200 us before the end. For a flagged target
+* startup_ms is the time of done, and contract_error_mv reads 0.
+.meas tran done_ok param='t_done < tstop-200u ? 1 : 0'
+.meas tran range_error param='range_flag > vdd/2 ? done_ok : 0'
+.meas tran error_mv param='done_ok ? error_mean*1e3 : 1e4'
+.meas tran done_error_mv param='done_ok ? error_after_done_max*1e3 : 1e4'
+.meas tran contract_error_mv param='range_error ? 0 : error_mv'
+.meas tran settle_error_mv param='done_ok ? error_settling_max*1e3 : 1e4'
+.meas tran startup_ms param='done_ok ? (range_error ? t_done-t0 : (error_end < 0.01 ? max(t_done, t_outside)-t0 : 10))*1e3 : 1e4'
+.meas tran idd_na param='done_ok ? -supply_mean*1e9 : 1e4'
 
 .end
