@@ -4,15 +4,17 @@ Nisref buffer loop gain in unity gain with 5 pF and the comparator input
 
 * SUPPLY
 vsupply vdd 0 {vdd}
+venable cmp_en 0 {vdd}
 
-* BIAS STAND-IN
-iref reference 0 10n
-xmirror_in reference reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_buffer bias_out reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* BIAS
+* The bias also has a zero-current solution, so the operating point is steered into the running
+* state. The check below stops the loop figures if it lands anywhere else.
+xbias vdd 0 vbp vbc bias_out icmp cmp_en nisref_bias
 vsense bias_out ibias 0
-iref_cmp reference_cmp 0 100n
-xmirror_cmp_in reference_cmp reference_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirror_cmp icmp reference_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.nodeset v(vbp)={vdd-0.95} v(vbc)={vdd-1.03}
+
+* The bias current is PTAT, 10 nA to the buffer at 27 C
+btemperature kelvin 0 v='temper + 273.15'
 
 * BUFFER WITH THE LOOP BROKEN AT INN
 * The inductor closes the loop at DC and the capacitor injects the test signal.
@@ -27,7 +29,7 @@ vinject inject 0 dc 0 ac 1
 cload vref 0 5p
 vtarget target_source 0 {vcm}
 rtarget target_source vtarget 10k
-xcomparator vdd 0 icmp vref vtarget vdd cmp nisref_comparator
+xcomparator vdd 0 icmp vref vtarget cmp_en cmp nisref_comparator
 cpin_cmp cmp 0 2f
 
 .control
@@ -35,8 +37,11 @@ op
 let ibias_na = i(vsense)*1e9
 echo ibias_na = $&ibias_na
 
+let design_na = 10*v(kelvin)/300.15
+echo design_na = $&design_na
+
 * The loop figures stand only on a bias within 20 percent of its design value
-if abs(ibias_na - 10) < 2
+if abs(ibias_na/design_na - 1) < 0.2
   set bias_ok
 end
 
