@@ -32,7 +32,7 @@ XPF2 ibuf vbc pdrain_f vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 
 * COMPARATOR OUTPUT
 * The leg is gated at its own mirror gate, not in its current path. A device on vbp or vbc whose source
-* or drain swings as its current stops couples tens of femtocoulombs into the loop and moved vbp by 10 mV.
+* or drain swings as its current stops couples tens of femtocoulombs into the loop, which moved vbp by 10 mV.
 * The pass device opens while cmp_en is still above vbp + Vth, before the pull-up turns on. When cmp_en
 * rises again, the leg's gate charge is shared onto vbp, so the leg is kept small (170 mV on vbp at 100 nA).
 XPK1 icmp vbp_k vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; W/L 1.25 against 2 in the matrix, 25 nA

@@ -5,6 +5,14 @@
 - ngspice's Verilator shim reads and writes each port with an `int` shift, so a port wider than 31 bits is read wrongly. We pack the 79 outputs into three words of 31, 31 and 17 bits in a fixed order, and the cosim target compares the generated `outputs.h` with that order, so a reordering breaks the build.
 - vlnggen takes its output name from the first source ending in `.v`. With SystemVerilog sources only it writes a library named `.so`, so the cosim target renames it.
 
+## Search logic
+
+The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. It then applies the last fine code, drops cmp_en and keeps the clock running for 3 periods in SETTLE before it raises done and gates the clock. With the two-flop synchroniser, done comes 59 periods after the release of rst_n at every corner. range_error is raised with done when the fine code ends at 0 or 63.
+
+- In the first cut cmp_en fell on the same edge that raised done, and the comparator's power-down kicked vbp by 10 mV. vref was 32 mV off just after done and more than 10 mV off for about 18 us (calibration at tt and 0.80 V, schematic). The kick is now fixed in the bias (see Comparator), and SETTLE lets what remains die away before done. At 0.80 V the largest error from done onward is 0.016 mV at tt, 0.19 mV at slow and 0.48 mV at fast, and the largest error inside SETTLE is 4.0, 3.8 and 3.7 mV (calibration, schematic).
+- Below about 0.3 V of common mode at the slow corner the comparator's tail sink leaves saturation. Its decisions then take longer than a trial and shift with mismatch, and the search can end on an inner fine code far from the target. A target of 0.22 V at slow ended with range_error low and 12.3 mV of error in one of three mismatch samples (medium 63, fine 15). The comparator now reads vref above the target whenever its tail starves (see Comparator), so every such target runs to fine code 0 and is flagged. The nominal run and the same three samples at 0.22 V all end on fine code 0 with range_error high (calibration, slow, schematic).
+- The reachable range seen by the search is 0.109 to 1.396 V at tt (calibration at 0.05 and 1.45 V, schematic). At slow the comparator's floor sets the bottom, so targets at 0.30 V and below are flagged, while 0.50, 1.15 and 1.40 V calibrate to 0.27, 0.28 and 0.09 mV (calibration, slow, schematic).
+
 ## Buffer
 
 - The fast corner first gave 63.4 degrees of phase margin. At 70 C the second-stage gm falls and the second pole moves down, and with 500 kOhm the nulling zero sat too high to help. The resistor is now about 700 kOhm (l = 95 um), which gives 66.8 degrees at fast and 71 to 72 at tt (buffer_loop, schematic).
@@ -14,6 +22,10 @@
 
 - The off current was 0.55 nA. The lvt second-stage device leaked with 1.8 V across it and the minimum-length logic added as much again. A standard-threshold head switch now opens the second stage, and the logic is at L = 0.5 um, for 0.07 nA (comparator bench at tt, schematic).
 - With a fixed second-stage sink the trip point sat 1.6 mV below the target, since the first stage has a gain of only about 100, so a step to 1 mV below never switched the output. The sink now copies a replica branch whose gate is on the mirror node, so the second stage trips when the first stage is balanced. The systematic offset is 0.01 mV.
+- The comparator's leg in the bias first switched its current below a cascode on vbc. When cmp_en fell, the cascode's source and drain rose to vdd and its channel charge moved vbc, and through R_X vbp, up by 10.6 mV, which cut the matrix current by about a quarter for tens of microseconds. In one-off bias runs (not kept) a device on vbp whose source drops by 0.3 V moved vbp by 15 mV, while a drain step of 0.5 V moved it by only 0.5 mV. The leg now has no cascode and is gated at its own mirror gate. A minimum nMOS pass connects that gate to vbp, and a pMOS pulls it to vdd while cmp_en is low. The kick on vbp is now 0.2 mV at tt, slow and fast (same runs).
+- When cmp_en rises again, the leg's gate charge is shared onto vbp. With the 100 nA leg this lifted vbp by 170 mV, close to the bias's zero-current state, although it recovered at every corner. The leg is now a single W=5 um, L=4 um device of about 30 nA (26 to 38 nA over the corners), which lifts vbp by 41 mV, and the comparator's tail mirror is 16 units of its reference to keep the tail near 480 nA at tt (comparator bench, schematic).
+- At a low common mode the tail sink leaves saturation and the comparator slows down before it stops. At slow it drew 28 nA at 0.3 V (531 nA at 0.8 V) with a delay of 11 us, and at 0.2 V it drew 0.4 nA and its output stayed high (comparator, slow, schematic). Targets in between could be decided wrongly (see Search logic). A pair of W/L 20 on a quarter of the tail current was tried first: at 0.25 V it still drew only 13 nA with a delay of 20 us, so the floor cannot be moved far with this input pair. A starved-tail detector now compares half the current of XM2 with one reference unit and pulls stage2 high when XM2 carries less than two units. That reading is correct whenever vref is well above the target, and it sends a starved search to fine code 0. At slow the output now stays high at 0.3 V and below, and at 0.35, 0.4 and 0.5 V the delays are 3.3, 1.5 and 1.0 us with offsets under 0.5 mV (comparator, slow, schematic).
+- The comparator's power-down still moves vref by about 3.5 mV for a few microseconds, because the input pair's tail node rises when its current stops. It is gone long before SETTLE ends.
 
 ## Bias
 
@@ -45,3 +57,6 @@
 - A slow-corner mismatch sample of the calibration deck stopped with a timestep too small at a coarse-code edge, where 200 ps bridge edges drive the matrix's local inverters. Both Gear integration and 1 ns edges cleared it. The deck uses Gear and keeps the cells' real edges.
 - The first buffer_loop deck checked the bias current after the AC analysis, where the vector from the operating point is no longer in the current plot, so the check could not run. The check now sets a flag before the AC analysis, and the loop figures are printed only when it holds.
 - bias_startup reads inner device currents (@m...[id]) for I_P, leg B and the start-up leakage. These names hold only on the schematic and will need labelled nets once the bias is drawn.
+- A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
+- The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
+- buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
