@@ -35,7 +35,7 @@ XPF2 ibuf vbc pdrain_f vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 * or drain swings as its current stops couples tens of femtocoulombs into the loop, which moved vbp by 10 mV.
 * The pass device opens while cmp_en is still above vbp + Vth, before the pull-up turns on. When cmp_en
 * rises again, the leg's gate charge is shared onto vbp, so the leg is kept small (170 mV on vbp at 100 nA).
-XPK1 icmp vbp_k vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; W/L 1.25 against 2 in the matrix, 25 nA
+XPK1 icmp vbp_k vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; W/L 1.25 against 2 in the matrix, about 30 nA at its larger Vds
 XPK2 vbp_k cmp_en vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum size, least charge into vbp
 XPK3 vbp_k cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the leg off while cmp_en is low
 
