@@ -7,7 +7,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
 
-from nisref.measure import box_drift_ppm, control_levels, line_regulation_mv_per_v, trim_search  # noqa: E402
+from nisref.measure import (  # noqa: E402
+    box_drift_ppm, control_levels, line_regulation_mv_per_v, linear_slope, power_exponent, slope_breakdown, trim_search,
+)
 
 TEMPERATURES = [0, 10, 20, 27, 35, 45, 55, 70]
 
@@ -123,3 +125,70 @@ def test_control_levels_reject_codes_out_of_range():
     for code in [(8, 0, 0), (0, 64, 0), (0, 0, -1)]:
         with pytest.raises(ValueError):
             control_levels(*code, 1.8)
+
+
+# SLOPE BREAKDOWN
+
+def test_linear_slope_of_a_known_line():
+    values = [0.4 - 120e-6 * t for t in TEMPERATURES]
+    assert linear_slope(TEMPERATURES, values) == pytest.approx(-120e-6)
+    assert linear_slope(TEMPERATURES[::-1], values[::-1]) == pytest.approx(-120e-6)
+
+
+def test_power_exponent_of_a_known_law():
+    currents = [40e-9 * ((t + 273.15) / 300.15) ** 0.81 for t in TEMPERATURES]
+    assert power_exponent(TEMPERATURES, currents) == pytest.approx(0.81)
+    falling = [1 / current for current in currents]
+    assert power_exponent(TEMPERATURES, falling) == pytest.approx(-0.81)
+
+
+@pytest.mark.parametrize("values", [[1.0, 0.0, 1.0], [1.0, -1.0, 2.0], [1.0, float("nan"), 1.0]])
+def test_power_exponent_rejects_non_positive_values(values):
+    with pytest.raises(ValueError):
+        power_exponent([0, 27, 70], values)
+
+
+def stack_points(bank_slope=-1.1e-3, fine_slope=20e-6, segment_slope=1.0e-3, offset_slope=5e-6, exponent=0.8):
+    points = []
+    for t in TEMPERATURES:
+        bank = 0.40 + bank_slope * (t - 27)
+        fine_top = bank + 0.016 + fine_slope * (t - 27)
+        vmat = fine_top + 0.384 + segment_slope * (t - 27)
+        current = 40e-9 * ((t + 273.15) / 300.15) ** exponent
+        points.append({"vref": vmat + 1e-3 + offset_slope * (t - 27), "vmat": vmat, "fine_top": fine_top,
+                       "bank": bank, "reference": current, "leg_b": current / 6.0})
+    return points
+
+
+def test_breakdown_splits_the_stack():
+    figures, missing = slope_breakdown(TEMPERATURES, stack_points())
+    assert not missing
+    assert figures["slope_bank_uv_per_k"] == pytest.approx(-1100)
+    assert figures["slope_fine_uv_per_k"] == pytest.approx(20)
+    assert figures["slope_segments_uv_per_k"] == pytest.approx(1000)
+    assert figures["slope_buffer_uv_per_k"] == pytest.approx(5)
+    assert figures["slope_vref_uv_per_k"] == pytest.approx(-1100 + 20 + 1000 + 5)
+    assert figures["current_exponent"] == pytest.approx(0.8)
+    assert figures["leg_ratio_exponent"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_breakdown_reports_unnamed_matrix_nodes_as_missing():
+    points = stack_points()
+    for point in points:
+        point["fine_top"] = None
+    figures, missing = slope_breakdown(TEMPERATURES, points)
+    assert set(missing) == {"slope_segments_uv_per_k", "slope_fine_uv_per_k"}
+    assert figures["slope_bank_uv_per_k"] == pytest.approx(-1100)
+
+
+@pytest.mark.parametrize("broken", ["vref", "reference", "leg_b"])
+def test_breakdown_needs_the_output_and_the_currents(broken):
+    points = stack_points()
+    points[3][broken] = None
+    with pytest.raises(ValueError):
+        slope_breakdown(TEMPERATURES, points)
+
+
+def test_breakdown_needs_one_point_per_temperature():
+    with pytest.raises(ValueError):
+        slope_breakdown(TEMPERATURES, stack_points()[:-1])

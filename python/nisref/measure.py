@@ -97,3 +97,65 @@ def control_levels(coarse, medium, fine, high):
     for bit in range(6):
         levels[f"f{bit}"] = high if (fine >> bit) & 1 else 0.0
     return levels
+
+
+KELVIN = 273.15
+
+
+def linear_slope(temperatures, values):
+    """Least-squares slope of values against temperature, per kelvin."""
+    temperatures = _checked(temperatures, "temperatures")
+    values = _checked(values, "values")
+    if temperatures.size != values.size:
+        raise ValueError("temperatures and values differ in length")
+    if np.ptp(temperatures) <= 0:
+        raise ValueError("a slope needs a temperature span")
+    return float(np.polyfit(temperatures, values, 1)[0])
+
+
+def power_exponent(temperatures, values):
+    """Exponent a of values proportional to T^a, T in kelvin, by a log-log fit."""
+    values = _checked(values, "values")
+    if np.any(values <= 0):
+        raise ValueError("an exponent needs positive values")
+    kelvins = _checked(temperatures, "temperatures") + KELVIN
+    if np.any(kelvins <= 0):
+        raise ValueError("temperature below absolute zero")
+    return linear_slope(np.log(kelvins), np.log(values))
+
+
+def slope_breakdown(temperatures, points):
+    """Slope of each part of the stack at one code, and the bias current's exponent.
+
+    points holds one dict per temperature with vref, vmat, fine_top, bank (V)
+    and the bias's reference and leg B currents (A). fine_top and bank may be
+    None where the netlist does not name them; those parts are returned as missing.
+    """
+    if len(points) != len(temperatures):
+        raise ValueError("one point per temperature is needed")
+
+    def column(name):
+        values = [point.get(name) for point in points]
+        return None if any(value is None for value in values) else np.asarray(values, dtype=float)
+
+    vref, vmat, fine_top, bank = (column(name) for name in ("vref", "vmat", "fine_top", "bank"))
+    reference, leg_b = column("reference"), column("leg_b")
+    if vref is None or vmat is None or reference is None or leg_b is None:
+        raise ValueError("vref, vmat and both bias currents are needed at every temperature")
+
+    parts = {
+        "slope_vref_uv_per_k": vref,
+        "slope_buffer_uv_per_k": vref - vmat,
+        "slope_segments_uv_per_k": None if fine_top is None else vmat - fine_top,
+        "slope_fine_uv_per_k": None if fine_top is None or bank is None else fine_top - bank,
+        "slope_bank_uv_per_k": bank,
+    }
+    figures, missing = {}, []
+    for name, values in parts.items():
+        if values is None:
+            missing.append(name)
+        else:
+            figures[name] = linear_slope(temperatures, values) * 1e6
+    figures["current_exponent"] = power_exponent(temperatures, reference)
+    figures["leg_ratio_exponent"] = power_exponent(temperatures, reference / leg_b)
+    return figures, missing
