@@ -7,9 +7,11 @@ XPA2 vbp vbc pdrain_a vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.
 XRX vbp vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=270 ; about 80 mV at 40 nA, leaves 0.14 V on the mirror
 
 * PTAT SINK
+* The pair is wide enough to stay deep in weak inversion at every corner. At a quarter of this width the
+* current's exponent fell from 0.82 at ff to 0.78 at ss, which spread the drift of the 0.80 V code.
 XN4 vbc ncasc ndrain vss sky130_fd_pr__nfet_01v8 w=9 l=4 nf=6 ad=2.61 as=2.61 pd=21.48 ps=21.48 ; six XN3 fingers, same density at I_P
-XN2 ndrain ngate nsource vss sky130_fd_pr__nfet_01v8_lvt w=72 l=4 nf=48 ad=20.88 as=20.88 pd=171.84 ps=171.84 ; 48 XN1 fingers, density ratio near 8
-XRB nsource vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=180 ; R_B, n*Vt*ln(8) over 40 nA
+XN2 ndrain ngate nsource vss sky130_fd_pr__nfet_01v8_lvt w=576 l=4 nf=384 ad=167.04 as=167.04 pd=1374.72 ps=1374.72 ; 96 times XN1, density ratio near 13
+XRB nsource vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=235 ; R_B, Vt*ln(13) over 40 nA with the body effect of XN2
 
 * PTAT LEG B
 * A series pair of long devices sets leg B near 1/8 of I_M. Its error only enters inside ln(K).
@@ -17,13 +19,13 @@ XPB1 pstack_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16
 XPB2 pdrain_b vbp pstack_b vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; with XPB1, about 5 nA
 XPB3 ncasc vbc pdrain_b vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix cascode size
 XN3 ncasc ncasc ngate vss sky130_fd_pr__nfet_01v8 w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; lifts ncasc one V_GS above ngate
-XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; low V_GS keeps XN4 saturated at 1.62 V
+XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32 ; low V_GS keeps XN4 saturated at 1.62 V
 
 * START-UP
 * XCS lifts sense with the supply ramp, and XST then pulls vbp down. Once leg B passes about 1 nA,
 * XNS sinks more than XCS couples in and releases vbp. The loop gain exceeds one all the way up.
 XCS vdd sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, several times the sense node parasitics
-XNS sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=4 ad=1.74 as=1.74 pd=14.32 ps=14.32 ; four XN1 units
+XNS sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28 ; four times XN1
 XST vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls several pF of gate load down within microseconds
 
 * BUFFER OUTPUT

@@ -77,7 +77,9 @@ class Statics:
 
     def started_current(self):
         """Supply current after a ramp from zero, as the bias reaches it at power-up."""
-        self.session.command(f"tran 1u {START_US}u")
+        # The ramp starts from all nodes at zero. An operating point at t = 0 with the supply at
+        # zero leaves the stack's nodes floating, and once handed the transient a bank at 7 V.
+        self.session.command(f"tran 1u {START_US}u uic")
         return -self.session.value("i(vsupply)")
 
     def operating_point(self):
