@@ -21,14 +21,68 @@
 - Two W=8 L=4 devices in series carried 1/1.66 of one device, not 1/2, because the upper one sees reverse body bias. Exact ratios are therefore used only for the matrix copy, and inexact ones only where the error is harmless (leg B inside ln(K), ibuf and icmp).
 - With regular-threshold diodes in the PTAT pair the NMOS cascodes had only 0.16 V at 1.62 V. The pair is now nfet_01v8_lvt, which leaves 0.29 V at tt and 0.17 V at the slow corner.
 - A static pull-up on the start-up sense node fell in another model bin, kept the start-up device on in operation and cost 3 %/V of line sensitivity. The start-up is now a 200 fF MIM capacitor that lifts the sense node with the supply ramp and is released by the loop's own current. It leaks 0.03 pA at tt and 0.8 pA at the fast corner (bias_startup, schematic).
+- The PTAT pair is wide so that it stays deep in weak inversion (see the temperature slope). XN2 now has 2,304 um² of gate, and the start-up must charge it, so the bias starts in 74 us at tt, 86 us at slow and 61 us at fast (bias_startup, schematic), against 22 to 27 us before. The row allows 250 us, and WAIT lasts 275 us. The bias core draws 45 nA at tt, with 5.3 nA in leg B.
 - The start-up acts on the supply ramp alone. A loop held at zero with the supply already up is not restarted, and ramps much slower than 100 us have not been simulated. Benches that take an operating point check the bias current first for this reason.
 
 ## Temperature slope at the 0.80 V code
 
+The 0.80 V code is one diode (the cornerstone with g parallel diodes) under the fine string and three resistor segments, all on the matrix current I_M, which rises as T^α. The segment and fine drops are ratios to R_B, so they rise by α·V_R/T. The bank falls by (V_GS − V_G0)/T at a fixed current and rises by α·n·k/q with the current. At 27 C the slope is therefore near
+
+S = [V_out − V_G0 − (1 − α)·V_R]/T + α·n·k/q
+
+with V_G0 the bank's extrapolated voltage at a fixed current and V_R the resistor part (about 0.41 V). One unit of α moves S by about V_R/T + n·k/q, that is 1.5 mV/K.
+
 - The cornerstone under three segments, fed with a PTAT 40 nA, extrapolates to V_G0 = 0.745 V at tt, 0.762 V at ss and 0.728 V at ff (tangent at 27 C, schematic). That block run was made once while sizing the matrix and its deck is not kept in the project. The resistor corner scales the stack voltage but leaves V_G0 where it is, because a PTAT drop extrapolates to zero.
-- The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K (a one-off schematic run at tt, not kept). The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
-- The bias's own PTAT current rises by only 0.27 %/K (one-off bias runs at 0, 27 and 70 C at tt, schematic, not kept), short of 1/T, and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg is therefore taken out, and R_B is shortened to 180 um to bring I_M back to 40 nA. Statics at tt now reads 158 ppm/C (−126 uV/K) and 1.8 mV/V.
-- The slope is still short of the −40 uV/K that leaves room for the resistor coefficient ngspice drops. The lever is a PTAT current closer to 1/T, from a density ratio that holds over temperature.
+- First attempt. The matrix at the 0.80 V code, fed by an ideal current that rises by α per kelvin, needs α of about 0.28 %/K for a slope of −40 uV/K (a one-off schematic run at tt, not kept). The first bias, with a CTAT share of 15 %, gave α = 0.16 %/K, and statics read 742 ppm/C at tt.
+- Second attempt. The bias's own PTAT current rises by only 0.27 %/K (α = 0.80), and a CTAT share lowers it further because the density ratio of the PTAT pair moves with that share. The CTAT leg was taken out and R_B shortened to 180 um. statics read 343 ppm/C at slow, 158 at tt and 30 at fast, and statics_kit_tc 230, 62 and 61.
+
+### Breakdown of the second attempt
+
+statics and statics_kit_tc print the least-squares slope of each part of the stack over 0 to 70 C, the bias current at each temperature and its exponent. On the second attempt (statics, schematic):
+
+| | slow | tt | fast |
+|---|---|---|---|
+| Trimmed code (coarse, medium, fine) | 3, 17, 40 | 3, 10, 42 | 3, 4, 34 |
+| Bank (uV/K) | −1352 | −1223 | −1101 |
+| Fine string (uV/K) | +54 | +56 | +45 |
+| Segments (uV/K) | +1027 | +1039 | +1029 |
+| Buffer offset (uV/K) | +2 | +3 | +9 |
+| vref (uV/K) | −270 | −125 | −18 |
+| Current exponent α | 0.785 | 0.800 | 0.816 |
+| I_M at 27 C (nA) | 35.8 | 40.0 | 45.8 |
+
+The search picks coarse code 3 at every corner, so the stack always holds one diode and only g changes. The whole spread sits in the bank. The matrix alone on an ideal 40 nA reference (a one-off run of nisref_matrix with a copy of the bias's reference leg at 0, 27 and 70 C for g from 0 to 30, schematic, not kept) gives a fixed-current V_G0 of 0.804 V at ss, 0.787 V at tt and 0.768 V at ff, the same within 2 mV for every g. Each parallel diode adds a PTAT step of about −17 uV/K and nothing more, so neither the narrow parallel diodes nor the medium code the trim picks is at fault.
+
+Between slow and fast, the −250 uV/K splits as follows (tangents at 27 C from the formula above, with the measured figures):
+
+| Term | slow − fast (uV/K) |
+|---|---|
+| Diode V_G0 at a fixed current, 36 mV apart | −120 |
+| Current exponent, 0.785 against 0.816 | −46 |
+| Current level set by the resistor corner, 35.8 against 45.8 nA | −29 |
+| Trim temperature, since the code trimmed at 0 C sits 8 mV lower at 27 C than the one trimmed at 70 C | −26 |
+| Buffer offset and fine string | +2 |
+| Curvature over the fitted span (remainder) | about −30 |
+
+One-off runs of nisref_bias with the loads of bias_startup at 0, 27 and 70 C (schematic, not kept) split the exponent as α = 1 + d ln(ln K)/d ln T + d ln(n_eff)/d ln T, where V_RB = n_eff·Vt·ln K. The density ratio K falls as T^−0.14 at every corner, since leg B's series pair of L = 16 um devices does not track the L = 4 um mirror, and costs 0.077 of α everywhere. n_eff falls as T^−0.140 at ss, −0.125 at tt and −0.110 at ff, and this part carries the corner spread. XN1 ran at 5 nA in W/L = 1.5/4, only about three times n·Vt below its threshold, so the pair leaned towards moderate inversion, most at ss where the mobility is lowest.
+
+- XN2's body tied to its source raised α by 0.026 at every corner but left the spread of 0.03.
+- XN1 and XN2 four times wider gave α = 0.847, 0.848 and 0.848 at ss, tt and ff, with no spread.
+- With XN2 twice that again (K near 13, ln K larger, so K's own drift costs less), α = 0.871, 0.870 and 0.868.
+
+### Third attempt
+
+The PTAT pair is now XN1 of four fingers against XN2 of 384 (96 times XN1, K near 13), and R_B is 235 um for 39.85 nA at 27 C and tt. α is 0.878, 0.877 and 0.875 at slow, tt and fast (statics, schematic), which takes out the 46 uV/K of exponent spread. The slope moves by +168 uV/K at slow, +120 at tt and +72 at fast, since the exponent rose most where it was lowest.
+
+| Corner | drift (statics) | Slope | drift_kit_tc (statics_kit_tc) | Slope |
+|---|---|---|---|---|
+| slow, 1.62 V, trimmed at 0 C | 123 ppm/C | −102 uV/K | 43 ppm/C | −25 uV/K |
+| tt, 1.8 V, trimmed at 27 C | 20 ppm/C | −5 uV/K | 81 ppm/C | +62 uV/K |
+| fast, 1.98 V, trimmed at 70 C | 72 ppm/C | +54 uV/K | 142 ppm/C | +110 uV/K |
+
+Both rows hold at every corner on the schematic. The coefficient adds +77, +67 and +56 uV/K. The spread left between slow and fast, about 156 uV/K, is the diode's V_G0 and the current level of the resistor corner, which no exponent common to the corners can take out. The tightest cases are fast with the coefficient (29 % margin) and slow on sign-off's models (39 %).
+
+- statics_kit_tc at slow first stopped on its own current check at 55 C, with 370 nA at the operating point against 304 nA after the ramp. The ramp's operating point at t = 0, with the supply at zero, left the stack's nodes floating (bank at 6.9 V, fine6 at −0.65 V), and the transient kept that state. The ramp now starts from all nodes at zero (uic). The sign-off figures did not change.
 
 ## Matrix
 
