@@ -107,3 +107,68 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - low
      - r is set from the measured slope factor, and out-of-range test targets sit 20 mV outside the range that the model reports.
      - Logic bench (open)
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as netlists and waveforms and run in CI, and one more reader checked the changed plan. These findings are covered by runs of the schematic unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R20
+     - The sign-off's device models give res_xhigh_po no temperature coefficient, while the kit's ngspice library applies about −1.4e-3/K. The diode current rises by it in silicon, about +53 uV/K per diode at the 0.80 V code.
+     - high
+     - The statics bench has a twin, statics_kit_tc, with only that resistor's model swapped, and the own row drift_kit_tc holds it at 200 ppm/C at every corner.
+     - @R20@
+   * - R21
+     - When cmp_en fell at done, the bias's mirror gate jumped by 10 mV and vref stayed more than 10 mV off for about 18 us after done.
+     - medium
+     - The kick came from the comparator leg's cascode on vbc. The leg is now gated at its own mirror gate through a minimum pass device, and the logic holds a SETTLE state of 3 periods with the comparator off before done.
+     - done_error row at every corner with five mismatch samples. The kick on vbp is 0.22 mV at tt, slow and fast (one-off bias runs, not kept), and done_error is 0.016, 0.19 and 0.48 mV at 0.80 V (calibration at tt, slow and fast)
+   * - R22
+     - A target above the reachable range voided the calibration run, and a target below the buffer's input range at the slow corner ended unflagged with 12.7 mV of error.
+     - medium
+     - Every calibration figure is printed for any target. The comparator's tail starves near 0.3 V of common mode at the slow corner, so a detector now forces its output high there, and the search runs to fine code 0 and raises range_error.
+     - range_error_above and range_error_below at tt (1.45 and 0.05 V), range_contract_low (0.22 and 0.30 V) and range_contract_high (1.15 and 1.40 V) at slow
+   * - R23
+     - buffer_loop fed the buffer from ideal currents into mirrors, and the calibration clock had no source impedance.
+     - medium
+     - buffer_loop and the comparator bench run on nisref_bias, steered with .nodeset and checked against the PTAT design current. Clock and reset go through 1 kOhm with 5 ns edges.
+     - buffer_stability at both common modes and every corner: 70.8 and 71.5 degrees at tt, 75.0 and 75.8 at slow, 68.2 and 68.5 at fast
+   * - R24
+     - benches/matrix_dc.sp was written by a program that was not in the project.
+     - low
+     - benches/matrix_dc.py writes the deck, the deck names it in its first lines, and a pytest test compares the committed deck with its output.
+     - tests/test_matrix_dc_deck.py
+   * - R25
+     - Centred for the sign-off's models alone, the fast corner reaches about 209 ppm/C with the coefficient, and a twin under the whole ngspice library would change the transistor models too.
+     - high
+     - One budget for both rows. The twin keeps the sign-off's header and replaces only the resistor file by the kit's ngspice-library res_xhigh_po with its parasitic model and corner parameter.
+     - @R25@
+   * - R26
+     - done came on the very edge at which cmp_en fell, so in DONE the logic could neither wait for nor sense the kick.
+     - medium
+     - SETTLE of 3 periods before DONE, and WAIT cut to 9 periods, so done still comes 59 periods after the release.
+     - startup row: 1.777, 1.797 and 1.785 ms at 0.80 V at tt, slow and fast (calibration); done_error row
+   * - R27
+     - The model's reachable range left out the buffer's floor and the source's compliance, so the range rows and the logic bench's flags would overstate it.
+     - medium
+     - The model's output is the buffer's DC transfer applied to the matrix voltage limited by the source. At the slow corner the comparator's floor (about 0.33 V) also bounds the range and must enter the model's range.
+     - Transistor calibration at the slow corner near the floor and above 1.1 V (range_contract_low and range_contract_high). The model and the logic bench are not built yet (open)
+   * - R28
+     - The bank is drawn in two device types whose share moves over the corners, so the step at g = 31 moves by 1 to 2 mV.
+     - low
+     - Each device type sits in its own rows of the drawn bank, and the step across the boundary is read at every corner.
+     - @R28@
+   * - R29
+     - Edge dummies that share a diffusion with a bank unit leak from the bank, about 20 pA each at the fast corner and 70 C.
+     - medium
+     - Every terminal of a dummy on vss and no diffusion shared with a bank unit. The dummies count in the leakage run on the extracted matrix.
+     - @R29@
