@@ -114,3 +114,25 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 - A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
 - The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
+
+## Crossings
+
+We ran each block's own bench, and the whole calibration at 0.80 V, once at the corners that the supply, temperature and passive ranges allow beyond the three signed-off ones (`make crossings`, schematic, nominal, no mismatch). The crossings are the slow corner itself (ss, 1.62 V, 0 C, high passives), fast transistors hot at the low supply (ff, 1.62 V, 70 C, low passives), slow transistors with low passives (ss, 1.62 V, 0 C) and fast transistors with high passives (ff, 1.98 V, 70 C).
+
+| Figure | slow, cold | fast, hot, 1.62 V | slow, low passives | fast, high passives |
+|---|---|---|---|---|
+| Bias start-up (us) | 84.3 | 54.3 | 61.3 | 84.4 |
+| Matrix current (nA) | 32.2 | 52.4 | 43.8 | 38.6 |
+| Buffer phase margin at 0.50 V (deg) | 74.5 | 68.5 | 67.7 | 74.9 |
+| Comparator delay, rise and fall (us) | 0.91, 1.14 | 0.80, 1.01 | 0.74, 0.91 | 1.01, 1.30 |
+| Comparator off current (nA) | 0.068 | 0.094 | 0.068 | 0.099 |
+| Largest medium step at coarse 3, 40 nA (mV) | 5.37 | 6.75 | 5.19 | 6.76 |
+| Smallest coarse overlap (mV) | 86 | 233 | 87 | 195 |
+| Time constant at vmat (us) | 13.9 | 9.4 | 12.8 | 10.8 |
+| Calibration at 0.80 V: error, done error (mV) | 0.044, 0.045 | 0.15, 0.15 | 0.17, 0.17 | 0.47, 0.47 |
+| Calibration at 0.80 V: start-up (ms), supply (nA) | 1.797, 312 | 1.797, 459 | 1.797, 424 | 1.785, 340 |
+
+Every block works at every crossing, and every figure that has a row holds there. Two results need a note.
+
+- With slow transistors and low passives the bias current is 25 % above its design value scaled to the temperature (11.4 nA against 9.1 nA for the buffer's share), so buffer_loop's own check refused to print its loop figures. The loop was still analysed in that run, and its measures give 83 kHz of unity gain with 67.7 degrees of phase margin. The check does not know the resistor corner, which moves the PTAT current by the resistor's spread. It stands as it is, because every signed-off corner pairs slow transistors with high resistors.
+- At fast transistors, 70 C and low passives, the coarse diodes drop only 44 mV each, so with the fixed 40 nA of matrix_dc the matrix tops out at 1.015 V. In the circuit the bias gives 52 nA there, which raises every segment by the same ratio, and the calibration at 1.05 V on the fast corner holds.
