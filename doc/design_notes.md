@@ -135,4 +135,4 @@ We ran each block's own bench, and the whole calibration at 0.80 V, once at the 
 Every block works at every crossing, and every figure that has a row holds there. Two results need a note.
 
 - With slow transistors and low passives the bias current is 25 % above its design value scaled to the temperature (11.4 nA against 9.1 nA for the buffer's share), so buffer_loop's own check refused to print its loop figures. The loop was still analysed in that run, and its measures give 83 kHz of unity gain with 67.7 degrees of phase margin. The check does not know the resistor corner, which moves the PTAT current by the resistor's spread. It stands as it is, because every signed-off corner pairs slow transistors with high resistors.
-- At fast transistors, 70 C and low passives, the coarse diodes drop only 44 mV each, so with the fixed 40 nA of matrix_dc the matrix tops out at 1.015 V. In the circuit the bias gives 52 nA there, which raises every segment by the same ratio, and the calibration at 1.05 V on the fast corner holds.
+- At fast transistors, 70 C and low passives, the coarse diodes drop only 44 mV each, so with the fixed 40 nA of matrix_dc the matrix tops out at 1.015 V. In the circuit the bias gives 52 nA there, which raises every segment by the same ratio, and the calibration at 1.05 V at this crossing ends on coarse code 5 with 0.056 mV of error (0.25 mV at slow transistors with low passives, same bench).
