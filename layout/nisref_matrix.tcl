@@ -21,8 +21,8 @@ proc vwire {layer x y1 y2 width} { rect $layer [expr {$x - $width / 2.0}] $y1 [e
 proc square {layer x y half} { rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] }
 
 proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
-proc via2 {x y} { square m2 $x $y 0.185; square m3 $x $y 0.165; square via2 $x $y 0.14 }
-proc via3 {x y} { square m3 $x $y 0.19; square m4 $x $y 0.165; square via3 $x $y 0.16 }
+proc via2 {x y} { square m2 $x $y 0.185; square m3 $x $y 0.25; square via2 $x $y 0.14 }
+proc via3 {x y} { square m3 $x $y 0.25; square m4 $x $y 0.25; square via3 $x $y 0.16 }
 proc stack12 {x y} { via1 $x $y; via2 $x $y }
 proc stack23 {x y} { via2 $x $y; via3 $x $y }
 proc stack13 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
@@ -31,6 +31,9 @@ proc ptap {x y} {
     square psd $x $y 0.25; square psc $x $y 0.085
     square li $x $y 0.165; square mcon $x $y 0.085; square m1 $x $y 0.16
 }
+# Substrate or well tap with no metal, for the latch-up distance inside the arrays
+proc bare_ptap {x y} { square psd $x $y 0.25; square psc $x $y 0.085; square li $x $y 0.165 }
+
 proc ntap {x y} {
     square nsd $x $y 0.25; square nsc $x $y 0.085
     square li $x $y 0.165; square mcon $x $y 0.085; square m1 $x $y 0.16
@@ -102,9 +105,9 @@ set units {2 2 2 2 4 4 4 6 6 6 8 10 12 12 16 16 20 24 26 32 36 40 48 56 64 76 86
 set fine_lengths {1.724 3.419 6.808 13.587 27.144 54.26}
 set corner {5 1}
 set small {
-    0.62 1 0.986 1 1.04 1 1.19 1 1.334 1 1.504 1 1.707 1 1.944 1 2.226 1 2.55 1
-    3.03 2 3.292 2 3.748 2 4.296 2 4.932 2 5.652 2 6.585 3 7.398 3 8.481 3 9.828 4
-    11.11 4 12.84 5 14.6 6 16.61 6 19.15 7 21.88 8 25.03 9 28.62 10 32.83 12 37.4 13
+    0.62 1 0.99 1 1.04 1 1.19 1 1.33 1 1.5 1 1.71 1 1.94 1 2.23 1 2.55 1
+    3.02 2 3.3 2 3.74 2 4.3 2 4.94 2 5.66 2 6.57 3 7.41 3 8.49 3 9.84 4
+    11.12 4 12.85 5 14.58 6 16.62 6 19.18 7 21.84 8 25.02 9 28.6 10 32.88 12 37.44 13
 }
 
 set AX 0.0
@@ -233,6 +236,10 @@ for {set r 0} {$r <= $rows + 1} {incr r} {
         rect m1 [expr {$x + 0.82}] [expr {$y + 0.6}] [expr {$t + 0.16}] [expr {$y + 0.92}]
         via1 $t [expr {$y + 0.76}]
     }
+    foreach c [list 0 4 8 12 13 17 21 25] {
+        set right [expr {$c == $columns - 1 ? $dummy_right : $ux([expr {$c + 1}])}]
+        bare_ptap [expr {($ux($c) + 1.08 + $right) / 2.0}] [expr {$y + 1.5}]
+    }
     set line [expr {$y + 2.275}]
     if {$edge} {
         hwire m1 [expr {$vss_left - 0.16}] [expr {$vss_right + 0.16}] $line 0.23
@@ -265,7 +272,7 @@ foreach item $row_devices {
         continue
     }
     diode_tie sky130_fd_pr__nfet_01v8 $finger 0.5 $nf $x $NY
-    rect m1 [expr {$x + 0.03}] [expr {$NY + $finger + 0.16}] [expr {$x + [span 0.5 $nf] - 0.03}] [expr {$NY + 6.3}]
+    vwire m1 [gate $x 0.5 0] [expr {$NY + $finger + 0.16}] [expr {$NY + 6.3}] 0.32
     if {$name eq "corner"} {
         for {set k 1} {$k <= $nf} {incr k 2} {
             set cx [contact $x 0.5 $k]
@@ -536,6 +543,7 @@ proc coarse_diode {bx by drain source} {
         hwire m1 [expr {$d_spine - 0.16}] [expr {$ix + 0.03}] [expr {$iy + 2.275}] 0.23
         for {set k 1} {$k <= $fingers} {incr k 2} { via1 [contact $ix 0.5 $k] [expr {$iy + 0.6}] }
         hwire m2 [expr {[contact $ix 0.5 1] - 0.16}] [expr {$s_spine + 0.16}] [expr {$iy + 0.6}] 0.32
+        for {set x [expr {$ix + 1.0}]} {$x < $ix + $fw} {set x [expr {$x + 8.0}]} { bare_ptap $x [expr {$iy + 3.2}] }
     }
     set top [expr {$by + 3.0 + 19 * 4.0}]
     vwire m1 $d_spine [expr {$by + 5.1}] [expr {$top + 2.4}] 0.32
