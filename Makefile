@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim calibration pytest test signoff
+.PHONY: all lint cosim calibration pytest test signoff layout layout-png
 
 all: calibration
 
@@ -25,6 +25,15 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
 
+# A script error leaves Magic without a GDS to write, so the file's presence is the check.
+layout:
+	mkdir -p build/layout && rm -f build/layout/nisref_matrix.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nisref_matrix.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/nisref_matrix.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/nisref_matrix_png.py build/layout/nisref_matrix.gds doc/nisref_matrix_layout.png
+
 signoff:
 	signoff run signoff/nisref_matrix.toml
 	signoff run signoff/nisref.toml
@@ -32,4 +41,4 @@ signoff:
 pytest:
 	python3 -m pytest -q tests
 
-test: lint cosim pytest signoff
+test: lint cosim pytest layout signoff

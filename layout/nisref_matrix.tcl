@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build layout]
 cd [file join $root build layout]
 drc off
+units internal
 snap internal
 load nisref_matrix
 
@@ -11,7 +12,7 @@ load nisref_matrix
 proc u {value} { return [expr {round($value * 200.0)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -41,7 +42,7 @@ proc ntap {x y} {
 
 proc tag {text layer x y} {
     global place
-    box [u $x] [u $y] [u $x] [u $y]
+    box values [u $x] [u $y] [u $x] [u $y]
     label $text c $layer
     set place($text) [list $x $y]
 }
@@ -56,7 +57,7 @@ proc device {model w l nf x y} {
     set pfet [string match *pfet* $model]
     set left [expr {$x - ($pfet ? 0.18 : 0)}]
     set bottom [expr {$y - ($pfet ? 0.31 : 0.13)}]
-    box [u $left] [u $bottom] [u $left] [u $bottom]
+    box values [u $left] [u $bottom] [u $left] [u $bottom]
     set key "$model $w $l $nf"
     if {[info exists cells($key)]} {
         getcell $cells($key)
@@ -478,7 +479,7 @@ set RY [expr {$AY + 2.0}]
 set x $RX
 set k 0
 foreach l $fine_lengths {
-    box [u $x] [u $RY] [u $x] [u $RY]
+    box values [u $x] [u $RY] [u $x] [u $RY]
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 fine_res$k l $l guard 0
     set height [expr {$l - 0.16 + 4.32}]
     set cx [expr {$x + 0.175}]
@@ -495,7 +496,7 @@ set leg_length [expr {440.65 / $legs}]
 set ends {coarse7 segment1 segment1 segment2 segment2 segment3 segment3 segment4 segment4 vmat}
 set x [expr {$x + 1.0}]
 for {set k 0} {$k < 5} {incr k} {
-    box [u $x] [u $RY] [u $x] [u $RY]
+    box values [u $x] [u $RY] [u $x] [u $RY]
     magic::gencell sky130::sky130_fd_pr__res_xhigh_po_0p35 segment_res[expr {$k + 1}] l $leg_length nx $legs snake 1 guard 0
     set bbox [instance list abutment segment_res[expr {$k + 1}]]
     set width [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
@@ -509,15 +510,18 @@ for {set k 0} {$k < 5} {incr k} {
 }
 
 # STACK: COARSE DIODES
-# Each in its own p-well on deep n-well, body on its source: 20 generator instances of 39 fingers
+# Each in its own p-well on deep n-well, body on its source: 4 generator instances of 39 fingers, 10 um each
 
 proc coarse_diode {bx by drain source} {
     global vdd_y
     set fingers 39
+    set finger 10
+    set rows 4
+    set pitch [expr {$finger + 2.0}]
     set fw [span 0.5 $fingers]
     set ix [expr {$bx + 3.0}]
     set width [expr {$fw + 6.0}]
-    set height [expr {3.0 + 20 * 4.0 + 1.0}]
+    set height [expr {3.0 + $rows * $pitch + 1.0}]
     rect dnwell $bx $by [expr {$bx + $width}] [expr {$by + $height}]
     set ox1 [expr {$bx - 0.4}]; set oy1 [expr {$by - 0.4}]
     set ox2 [expr {$bx + $width + 0.4}]; set oy2 [expr {$by + $height + 0.4}]
@@ -536,23 +540,24 @@ proc coarse_diode {bx by drain source} {
 
     set d_spine [expr {$ix - 1.0}]
     set s_spine [expr {$ix + $fw + 0.8}]
-    for {set r 0} {$r < 20} {incr r} {
-        set iy [expr {$by + 3.0 + $r * 4.0}]
-        device sky130_fd_pr__nfet_01v8_lvt 2 0.5 $fingers $ix $iy
-        diode_tie sky130_fd_pr__nfet_01v8_lvt 2 0.5 $fingers $ix $iy
-        hwire m1 [expr {$d_spine - 0.16}] [expr {$ix + 0.03}] [expr {$iy + 2.275}] 0.23
+    set strip [expr {$finger + 0.275}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set iy [expr {$by + 3.0 + $r * $pitch}]
+        device sky130_fd_pr__nfet_01v8_lvt $finger 0.5 $fingers $ix $iy
+        diode_tie sky130_fd_pr__nfet_01v8_lvt $finger 0.5 $fingers $ix $iy
+        hwire m1 [expr {$d_spine - 0.16}] [expr {$ix + 0.03}] [expr {$iy + $strip}] 0.23
         for {set k 1} {$k <= $fingers} {incr k 2} { via1 [contact $ix 0.5 $k] [expr {$iy + 0.6}] }
         hwire m2 [expr {[contact $ix 0.5 1] - 0.16}] [expr {$s_spine + 0.16}] [expr {$iy + 0.6}] 0.32
-        for {set x [expr {$ix + 1.0}]} {$x < $ix + $fw} {set x [expr {$x + 8.0}]} { bare_ptap $x [expr {$iy + 3.2}] }
+        for {set x [expr {$ix + 1.0}]} {$x < $ix + $fw} {set x [expr {$x + 8.0}]} { bare_ptap $x [expr {$iy + $finger + 1.15}] }
     }
-    set top [expr {$by + 3.0 + 19 * 4.0}]
-    vwire m1 $d_spine [expr {$by + 5.1}] [expr {$top + 2.4}] 0.32
+    set top [expr {$by + 3.0 + ($rows - 1) * $pitch}]
+    vwire m1 $d_spine [expr {$by + 3.0 + $strip - 0.12}] [expr {$top + $strip + 0.12}] 0.32
     vwire m2 $s_spine [expr {$by + 1.84}] [expr {$top + 0.76}] 0.32
     for {set x [expr {$ix + 0.3}]} {$x < $ix + $fw} {set x [expr {$x + 4.0}]} { ptap $x [expr {$by + 2.0}] }
     hwire m1 $ix [expr {$s_spine + 0.16}] [expr {$by + 2.0}] 0.32
     via1 $s_spine [expr {$by + 2.0}]
-    link $drain $d_spine [expr {$by + 40.0}] [expr {$by + 6.0}] [expr {$top + 2.0}] m1
-    link $source $s_spine [expr {$by + 44.0}] [expr {$by + 3.0}] [expr {$top + 0.5}]
+    link $drain $d_spine [expr {$by + 20.0}] [expr {$by + 3.0 + $strip}] [expr {$top + $strip}] m1
+    link $source $s_spine [expr {$by + 24.0}] [expr {$by + 3.0}] [expr {$top + 0.5}]
     return [expr {$bx + $width}]
 }
 
@@ -602,7 +607,7 @@ lappend ports f0 f1 f2 f3 f4 f5
 set index 1
 foreach name $ports {
     lassign $place($name) x y
-    box [u $x] [u $y] [u $x] [u $y]
+    box values [u $x] [u $y] [u $x] [u $y]
     port make $index
     incr index
 }
