@@ -32,7 +32,7 @@ proc ptap {x y} {
     square psd $x $y 0.25; square psc $x $y 0.085
     square li $x $y 0.165; square mcon $x $y 0.085; square m1 $x $y 0.16
 }
-# Substrate or well tap with no metal, for the latch-up distance inside the arrays
+# Substrate tap with no metal, for the latch-up distance inside the arrays
 proc bare_ptap {x y} { square psd $x $y 0.25; square psc $x $y 0.085; square li $x $y 0.165 }
 
 proc ntap {x y} {
@@ -102,6 +102,7 @@ proc dummy_tie {model w l nf x y low} {
 set rows 58                     ;# active rows of the lvt array
 set columns 26
 set pitch_row 3.0
+# Units per lvt diode, 31 to 63, and width with fingers of nfet_01v8 diodes 1 to 30
 set units {2 2 2 2 4 4 4 6 6 6 8 10 12 12 16 16 20 24 26 32 36 40 48 56 64 76 86 98 116 134 154 178 208}
 set fine_lengths {1.724 3.419 6.808 13.587 27.144 54.26}
 set corner {5 1}
@@ -125,7 +126,6 @@ set cell_width 20.0
 
 set diode 31
 set left [lindex $units 0]
-set order 0
 for {set offset 0} {$offset < $columns / 2} {incr offset} {
     set c [expr {$columns / 2 - 1 - $offset}]
     for {set r 0} {$r < $rows} {incr r} {

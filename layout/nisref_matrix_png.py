@@ -31,7 +31,7 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1600, 1000)
+    view.save_image(png, 1200, 760)
 
 
 if __name__ == "__main__":

@@ -39,6 +39,35 @@
 - With the first parallel diode at W=0.86 um, next to an outlier bin, the first step was 7.1 mV at ff and 70 C. At W=0.62 um it is 4.3 mV at tt and 6.1 mV at ff.
 - A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
 - With that bias the slope at the 0.80 V code spreads over the corners: statics reads 343 ppm/C at slow (−270 uV/K), 158 at tt and 30 at fast. The slow corner misses the drift row after these two attempts.
+- For the drawn bank every lvt diode is a whole, even number of 2 um units (see Layout), and the coarse diodes use 10 um fingers. The medium steps at tt are 3.9 to 6.6 mV (matrix_dc, schematic), the largest at diode 35, which grew by 22 %.
+
+## Layout
+
+layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit's device generators, with straight wires and no router (`make layout`, about 15 s). The cell is 387 by 204 um. From left to right it holds the lvt bank array with the nfet_01v8 row below it, three columns of 21 bit cells (leg switch and inverter pair), and the stack: 13 driver cells for the coarse and fine bits, a column of vertical net lines, the fine and segment resistors, the two coarse diodes in their deep n-wells and the current source. vss runs in metal 3 along the bottom and vdd along the top. `make layout-png` draws doc/nisref_matrix_layout.png.
+
+- Diodes 31 to 63 are 1508 nfet_01v8_lvt units of 2 by 0.5 um in 58 rows of 26 columns. The units come in pairs placed point-symmetrically about the array's centre, so the centroid of every diode lies at the centre in both directions. Pairs are dealt column by column from the centre outwards, diode 31 first, so a column carries few diodes. Each diode in a column has its own vertical metal-2 track there, which meets the diode's leg line in metal 3.
+- A ring of dummy units surrounds the array. Each dummy has every terminal on vss and shares no diffusion with a bank unit, so it draws nothing from the bank. The cornerstone and diodes 1 to 30 sit in one nfet_01v8 row below the array, with a dummy at each end, and the lvt units fill rows of their own.
+- Point symmetry needs whole pairs, so every lvt diode is now an even number of units. Each was rounded so that the running total of the bank stays nearest the landed one. Diodes 31 to 40 moved by up to 29 % (diode 34 from 5.6 to 4 um), the others by under 10 %.
+- The finger widths of diodes 1 to 30 are on the 10 nm grid (changes under 0.5 %). The generator rounds a width such as 1.334 um to 1.33 um, and the drain ties first stopped 4 nm short of the contact, which LVS showed as open diodes.
+- Both coarse diodes are four generator instances of 39 fingers of 10 um. With 2 um fingers the extracted matrix held 3,748 devices, and matrix_dc on it had not finished after 30 minutes at tt (4.5 s a sweep point, most of it in the sparse matrix reordering). With 10 um fingers it holds 2,500.
+- Every port is labelled on metal in the top cell and numbered in the schematic's order. The bank, source, leg1 to leg63 and the gate lines of every switch and driver (m1_on, m1_bar and so on) are labelled as well.
+- Each segment is one folded generator resistor of seven legs of 62.95 um. Magic reads its body as 442.6 um, 0.45 % above the schematic's 440.65 um.
+- Magic's full rules include the latch-up distance of 15 um from any n-diffusion to a p-tap, which the array and the coarse diodes broke. Taps without metal now sit between the units and between the coarse diodes' rows.
+- Gate straps of the multi-finger diodes first drawn as solid metal-1 blocks broke the wide-metal spacing rule (met1.3). Narrow risers replaced them.
+- The generator's folded resistor carries no metal on its terminals, so the five segments were first left open. The script adds the contact.
+
+The schematic lost its estimated wire loads and ideal capacitors (Cvmat, Cbank, Cwell6, Cwell7, Cdeep6, Cdeep7), since LVS refuses ideal elements. Magic extracts the p-well over deep n-well as a plain capacitance of 120 aF/um² and no pw2dn diode, so the diode's internal node, which wrecked the first cut's operating point, does not arise. Each isolated p-well reads about 350 fF to vdd (coarse6 and fine6) against the 560 fF the schematic carried at 1.4 V of reverse bias, and the two deep n-wells with their rings read 1.3 pF from vdd to vss (extraction of the drawn matrix).
+
+### Leakage
+
+benches/matrix_leakage.sp feeds an ideal 40 nA into vmat with the matrix's own source off, every coarse and fine element bypassed and every parallel branch off. A copy of the cornerstone held at the bank's voltage gives the current that the drawn cornerstone carries, and the rest of the 40 nA leaks elsewhere.
+
+| Run | Leakage (pA) |
+|---|---|
+| matrix_leakage, fast (70 C), extracted | 786 |
+| matrix_leakage, fast (70 C), schematic | 788 |
+
+The 200 pA budget is not met. The off switches carry only 22 pA of it and the dummies nothing. The rest is the junction leakage of the bank's drains and of the legs' sources, which the diodes feed from the bank: diode 63 alone leaks about 50 pA from each side (device currents in a schematic run at fast, not kept). The budget counted the switches alone. Separate units carry twice the drain area of a shared-drain layout, but shared drains would still leave about 600 pA.
 
 ## Benches
 
