@@ -3,7 +3,7 @@ SHELL := /bin/bash
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 
-.PHONY: all lint cosim calibration decks crossings pytest test signoff
+.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract
 
 all: calibration
 
@@ -29,6 +29,21 @@ calibration: cosim
 decks:
 	python3 benches/matrix_dc.py > benches/matrix_dc.sp
 
+# A script error leaves Magic without a GDS to write, so the file's presence is the check.
+layout:
+	mkdir -p build/layout && rm -f build/layout/nisref_matrix.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nisref_matrix.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/nisref_matrix.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/nisref_matrix_png.py build/layout/nisref_matrix.gds doc/nisref_matrix_layout.png
+
+# Magic's extraction, with its parallel unit fingers merged, is the netlist that both configurations simulate
+extract: layout
+	rm -f build/extracted/nisref_matrix.spice build/extracted/nisref_matrix_merged.spice
+	signoff extract signoff/nisref_matrix.toml -D extracted= nisref_matrix
+	python3 layout/merge_parallel.py build/extracted/nisref_matrix.spice build/extracted/nisref_matrix_merged.spice
+
 signoff:
 	signoff run signoff/nisref_matrix.toml
 	signoff run signoff/nisref.toml
@@ -36,7 +51,7 @@ signoff:
 pytest:
 	python3 -m pytest -q tests
 
-test: lint cosim pytest signoff
+test: lint cosim pytest extract signoff
 
 # Each block's bench once at the crossings that the supply, temperature and passive ranges allow, outside CI
 CROSSING_CORNERS := slow_cold fast_hot_low_supply slow_low_passives fast_high_passives
