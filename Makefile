@@ -2,6 +2,7 @@ SHELL := /bin/bash
 
 RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract
 
