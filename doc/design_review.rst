@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - V_G0 of a weak-inversion nfet_01v8 diode is near 0.70 V, so one diode plus a PTAT resistor drop reaches 0.80 V with a slope of about +0.33 mV/K (420 ppm/C).
      - high
      - The matrix current mixes a CTAT share (V_GS/R_C, near 15 %) into the PTAT current, with R_C of the same poly. The share is set from V_G0 measured on the cornerstone and three segments at tt, ss and ff.
-     - Cornerstone stack bench: V_G0 of 0.745, 0.762 and 0.728 V at tt, ss and ff. The share came out at zero (design notes). Drift row: 158, 343 and 30 ppm/C at tt, slow and fast, still open at slow
+     - Cornerstone stack bench: V_G0 of 0.745, 0.762 and 0.728 V at tt, ss and ff. The share came out at zero (design notes). Drift row after the third attempt: 21, 134 and 66 ppm/C at tt, slow and fast (statics on the extracted matrix)
    * - R2
      - The drift budget summed to the limit, with the slow corner trimmed at 0 C and the off-switch leakage left out (about 215 ppm/C).
      - high
      - Slope budgeted at each corner's trim temperature, parallel switches in the diode sources so that an off branch limits its own leakage, and 200 pA of leakage in all at 70 C. The budget is 8.0 mV against 11.2 mV.
-     - Drift row at every corner (open at slow); off-switch leakage 22 pA in all at the fast corner (matrix_dc)
+     - Drift row at every corner; off-switch leakage 22 pA in all at the fast corner (matrix_leakage on the extracted matrix), 786 pA with the bank's junctions
    * - R3
      - ngspice drops the temperature coefficient of res_xhigh_po, which in silicon adds about +84 uV/K at the 0.80 V code.
      - medium
@@ -41,12 +41,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - With 1 pF of Miller capacitance the fast corner's low MIM value leaves about 60 degrees of phase margin before the mirror doublet.
      - high
      - About 1.3 pF with a nulling resistor. The loop bench carries the mirror node, the comparator input and 5 pF.
-     - buffer_stability at both common-mode ends: 66.8 degrees at the fast corner
+     - buffer_stability at both common-mode ends: 68.5 degrees at the fast corner
    * - R7
      - A 20/1 um comparator pair with unsized loads has a 3 sigma offset above 5 mV.
      - medium
      - Pair of about 20/4 um and loads of at least 80 um² each, 4.5 mV budgeted.
-     - calibrated_error with five mismatch samples: at most 2.1 mV at every corner
+     - calibrated_error with five mismatch samples: at most 1.34 mV at every corner
    * - R8
      - Three binary trials cannot decide nine coarse outcomes, so range_error could neither flag 1.45 V nor stay low on in-range targets.
      - medium
@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - res_xhigh_po carries its own capacitance. At 20 nA the stack reaches about 45 MOhm and 0.8 pF, and vmat settles with about 34 us at the slow corner, so medium ends several codes off.
      - high
      - The matrix runs on 40 nA, every trial lasts three clock periods, and the stack holds from ground the bank, the fine string, the coarse diodes and the resistor segments.
-     - matrix_settling row: 14.1 us at tt and 13.9 us at slow; calibration at 1.05 V on the slow corner, with mismatch
+     - matrix_settling row on the extracted matrix: 18.6 us at tt and 18.3 us at slow; calibration at 1.05 V on the slow corner, with mismatch
    * - R16
      - A model that fits the bank voltage smoothly over the medium code hides a misplaced diode, so the step rows stay green over a broken matrix.
      - high
@@ -126,7 +126,7 @@ The first cut was then read as netlists and waveforms and run in CI, and one mor
      - The sign-off's device models give res_xhigh_po no temperature coefficient, while the kit's ngspice library applies about −1.4e-3/K. The diode current rises by it in silicon, about +53 uV/K per diode at the 0.80 V code.
      - high
      - The statics bench has a twin, statics_kit_tc, with only that resistor's model swapped, and the own row drift_kit_tc holds it at 200 ppm/C at every corner.
-     - @R20@
+     - drift_kit_tc row: 74, 48 and 136 ppm/C at tt, slow and fast (statics_kit_tc on the extracted matrix), beside drift at 21, 134 and 66 ppm/C (statics)
    * - R21
      - When cmp_en fell at done, the bias's mirror gate jumped by 10 mV and vref stayed more than 10 mV off for about 18 us after done.
      - medium
@@ -151,7 +151,7 @@ The first cut was then read as netlists and waveforms and run in CI, and one mor
      - Centred for the sign-off's models alone, the fast corner reaches about 209 ppm/C with the coefficient, and a twin under the whole ngspice library would change the transistor models too.
      - high
      - One budget for both rows. The twin keeps the sign-off's header and replaces only the resistor file by the kit's ngspice-library res_xhigh_po with its parasitic model and corner parameter.
-     - @R25@
+     - drift and drift_kit_tc at every corner, both met (statics and statics_kit_tc on the extracted matrix)
    * - R26
      - done came on the very edge at which cmp_en fell, so in DONE the logic could neither wait for nor sense the kick.
      - medium
@@ -166,9 +166,9 @@ The first cut was then read as netlists and waveforms and run in CI, and one mor
      - The bank is drawn in two device types whose share moves over the corners, so the step at g = 31 moves by 1 to 2 mV.
      - low
      - Each device type sits in its own rows of the drawn bank, and the step across the boundary is read at every corner.
-     - @R28@
+     - The drawn bank keeps the nfet_01v8_lvt units in rows of their own and the nfet_01v8 diodes in one row (layout/nisref_matrix.tcl). matrix_step_max on the extracted matrix: largest medium step 6.77 mV at fast (matrix_dc). The model's sweep at 0 and 70 C is not built yet (open)
    * - R29
      - Edge dummies that share a diffusion with a bank unit leak from the bank, about 20 pA each at the fast corner and 70 C.
      - medium
      - Every terminal of a dummy on vss and no diffusion shared with a bank unit. The dummies count in the leakage run on the extracted matrix.
-     - @R29@
+     - matrix_leakage on the extracted matrix at fast and 70 C with every branch off: 22 pA in the off switches and none in the dummies, but 786 pA in all, because the drain and leg junctions of the bank leak a further 764 pA that the budget left out (design notes, Layout). The drift row at fast holds with it

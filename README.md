@@ -9,58 +9,67 @@ The matrix is the heart of the design. Series diode-connected devices in weak in
 | Block | File | Contents |
 |---|---|---|
 | nisref_bias | spice/nisref_bias.spice | Cascoded beta multiplier with a capacitive start-up, outputs for the matrix source, buffer and comparator |
-| nisref_matrix | spice/nisref_matrix.spice | Current source, cornerstone and 63 parallel diodes, fine string, two coarse diodes, five resistor segments, switches and their drivers |
+| nisref_matrix | spice/nisref_matrix.spice, layout/nisref_matrix.tcl | Current source, cornerstone and 63 parallel diodes, fine string, two coarse diodes, five resistor segments, switches and their drivers |
 | nisref_buffer | spice/nisref_buffer.spice | Two-stage Miller OTA in unity gain |
-| nisref_comparator | spice/nisref_comparator.spice | Continuous-time comparator with power-down |
+| nisref_comparator | spice/nisref_comparator.spice | Continuous-time comparator with power-down and a starved-tail detector |
 | nisref_core | spice/nisref_core.spice | The four blocks wired together, included by the benches |
-| nisref_search | rtl/nisref_search.sv | Search state machine, thermometer decoders and clock gate |
+| nisref_search | rtl/nisref_search.sv | Search state machine with a settling state, thermometer decoders and clock gate |
 
-Every block is a first cut on schematic, with estimated wire loads. Nothing is drawn yet. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan.
+The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan and of the first cut.
 
 ## Results
 
-All figures below are from the schematic, run with `signoff sim signoff/nisref.toml BENCH --corner CORNER`. The whole circuit runs on transistors with the search logic co-simulated through d_cosim and Verilator.
+Every figure below comes from the run of `bash .ci/run` on a fresh clone (`signoff run` on both configurations), with the extracted matrix and the other blocks on schematic. The whole circuit runs on transistors with the search logic co-simulated through d_cosim and Verilator.
 
 Calibration bench, nominal runs:
 
-| Corner | Target (V) | Error (mV) | Start-up (ms) | Supply current (nA) |
-|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.50 | 0.22 | 1.785 | 359 |
-| tt, 1.8 V, 27 C | 0.80 | 0.015 | 1.792 | 367 |
-| tt, 1.8 V, 27 C | 1.05 | 0.32 | 1.799 | 374 |
-| slow, 1.62 V, 0 C | 0.50 to 1.05 | 0.19 at 0.80 | 1.822 at most | 315 to 329 |
-| fast, 1.98 V, 70 C | 0.50 to 1.05 | 0.043 at 0.80 | 1.805 at most | 440 to 455 |
+| Corner | Target (V) | Error (mV) | Error from done on (mV) | Start-up (ms) | Supply current (nA) |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.50 | 0.066 | 0.066 | 1.777 | 358 |
+| tt, 1.8 V, 27 C | 0.80 | 0.42 | 0.42 | 1.777 | 366 |
+| tt, 1.8 V, 27 C | 1.05 | 0.36 | 0.36 | 1.777 | 372 |
+| slow, 1.62 V, 0 C | 0.50 | 0.16 | 0.16 | 1.797 | 304 |
+| slow, 1.62 V, 0 C | 0.80 | 0.30 | 0.30 | 1.797 | 312 |
+| slow, 1.62 V, 0 C | 1.05 | 0.059 | 0.061 | 1.797 | 318 |
+| fast, 1.98 V, 70 C | 0.50 | 0.24 | 0.24 | 1.785 | 451 |
+| fast, 1.98 V, 70 C | 0.80 | 0.12 | 0.12 | 1.785 | 459 |
+| fast, 1.98 V, 70 C | 1.05 | 0.042 | 0.048 | 1.785 | 466 |
 
-With five fixed-seed mismatch samples for each target, the largest calibrated error is 2.05 mV at tt, 2.10 mV at slow and 1.78 mV at fast. The supply current row is judged at tt only, as the specification sets it.
+With five fixed-seed mismatch samples for each target, the largest calibrated error is 1.31 mV at tt, 1.33 mV at slow and 1.34 mV at fast, and the largest error from done onward is the same within 0.01 mV. The supply current row is judged at tt only, as the specification sets it.
 
-Statics bench (DC trim search on transistors, then sweeps of the trimmed codes):
+Outside the 0.50 to 1.05 V targets, the search raises range_error with done. At tt a target of 1.45 V ends flagged 60 mV away and 0.05 V ends flagged 59 mV away. At slow, 0.22 and 0.30 V are flagged, because the comparator's tail starves below about 0.33 V of common mode there, while 1.15 and 1.40 V calibrate to 0.23 and 0.057 mV.
 
-| Corner | Drift at the 0.80 V code (ppm/C) | Line regulation (mV/V) |
-|---|---|---|
-| tt | 158 | 1.8 |
-| slow | 343 | 5.8 |
-| fast | 30 | 1.5 |
+Statics benches (DC trim search on transistors, then sweeps of the trimmed codes):
 
-The drift at the slow corner misses the 200 ppm/C limit and stays in signoff/pending. The other blocks' figures are:
+| Corner | Drift at the 0.80 V code (ppm/C) | With the kit's res_xhigh_po coefficient (ppm/C) | Line regulation (mV/V) |
+|---|---|---|---|
+| tt | 21 | 74 | 1.9 |
+| slow | 134 | 48 | 5.7 |
+| fast | 66 | 136 | 1.5 |
+
+The drift rows hold at every corner after the third attempt in the bias (design notes). The slow corner misses the 100 ppm/C stretch row, which gates nothing. The other blocks' figures are:
 
 | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|
-| Buffer phase margin at 0.50 and 1.05 V (deg) | 71.3, 72.0 | 78.1, 79.2 | 66.8, 66.8 | buffer_loop |
-| Bias start-up from the supply ramp (us) | 21.8 | 26.8 | 18.5 | bias_startup |
-| Comparator delay for a 1 mV step (us) | 0.98 | 0.96 | 1.02 | comparator |
-| Comparator off current (nA) | 0.070 | 0.066 | 0.091 | comparator |
-| Time constant at vmat after a medium step (us) | 14.1 | 13.9 | 9.8 | matrix_step |
-| Medium steps at coarse code 3, fixed 40 nA (mV) | 4.3 to 5.6 | 2.8 to 5.4 | 3.2 to 6.8 | matrix_dc |
+| Buffer phase margin at 0.50 and 1.05 V (deg) | 70.7, 71.4 | 74.5, 75.2 | 68.5, 68.7 | buffer_loop |
+| Bias start-up from the supply ramp (us) | 72.8 | 84.3 | 59.9 | bias_startup |
+| Comparator delay for a 1 mV step, rise and fall (us) | 0.88, 1.11 | 0.91, 1.14 | 0.83, 1.04 | comparator |
+| Comparator off current (nA) | 0.073 | 0.068 | 0.099 | comparator |
+| Time constant at vmat after a medium step (us, extracted) | 18.6 | 18.3 | 12.6 | matrix_step |
+| Medium steps at coarse code 3, fixed 40 nA (mV, extracted) | 3.9 to 6.6 | 2.8 to 6.6 | 3.2 to 6.8 | matrix_dc |
 
-The buffer loop bench uses a stand-in bias of ideal currents into PMOS mirrors, because an AC analysis needs an operating point and the bias start-up acts on the supply ramp alone.
+The drawn matrix is 387 by 204 um (78,861 um²). Its own configuration, signoff/nisref_matrix.toml, signs off with DRC, LVS, extraction and the locked largest medium step (6.77 mV at most). The crossings of the supply, temperature and passive ranges are recorded in the design notes (`make crossings`, schematic).
 
-Not built yet: the Verilog-A model and its bench (code steps, range and agreement rows), the logic's own bench, reset test and flow, the matrix layout, the planted faults and the datasheet. Each stands in signoff/pending.
+Still open, and listed in signoff/pending: the Verilog-A model of the matrix and buffer with its bench (code steps, range and agreement rows), the search logic's own bench, reset test and flow, the planted fault that moves a model figure, the planted logic fault, and the datasheet.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make` | Builds the co-simulation library and calibrates the whole circuit to 0.50, 0.80 and 1.05 V at the typical corner |
-| `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests and runs `signoff run` on signoff/nisref_matrix.toml and signoff/nisref.toml |
+| `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests, draws and extracts the matrix, and runs `signoff run` on signoff/nisref_matrix.toml and signoff/nisref.toml |
+| `make layout`, `make extract` | Draws the matrix into build/layout/nisref_matrix.gds, then extracts it and merges its parallel devices into build/extracted |
+| `make crossings` | Runs each block's bench and the calibration at 0.80 V at the crossing corners (outside CI) |
+| `make decks` | Rewrites benches/matrix_dc.sp from its generator |
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, and its tests need pytest. A whole run of `bash .ci/run` took 5 min 43 s of wall time (36 min of CPU time) on an 8-core machine, most of it in the 54 calibration transients of about 35 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. At this stage the verdict is SIGNOFF OPEN.

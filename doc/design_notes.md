@@ -104,7 +104,7 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 - `.op` and the initial point of a transient found false solutions of the stack, and a transient over all codes did not finish in 20 minutes. matrix_dc is one dc sweep that ramps the supply and the bias first and then steps the codes, so every point starts from the one before. When several fine bits switched at once, a point sometimes landed with the bank near 18 V, so fine codes are visited in Gray order and sorted back.
 - With the first parallel diode at W=0.86 um, next to an outlier bin, the first step was 7.1 mV at ff and 70 C. At W=0.62 um it is 4.3 mV at tt and 6.1 mV at ff.
 - A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
-- With that bias the slope at the 0.80 V code spreads over the corners: statics reads 343 ppm/C at slow (−270 uV/K), 158 at tt and 30 at fast. The slow corner misses the drift row after these two attempts.
+- With the second bias the slope at the 0.80 V code spread over the corners (343 ppm/C at slow, 158 at tt and 30 at fast, statics). The third attempt in the bias brought the slow corner within the drift row (see Temperature slope at the 0.80 V code).
 - For the drawn bank every lvt diode is a whole, even number of 2 um units (see Layout), and the coarse diodes use 10 um fingers. The medium steps at tt are 3.9 to 6.6 mV (matrix_dc, schematic), the largest at diode 35, which grew by 22 %.
 
 ## Layout
@@ -165,3 +165,4 @@ Every block works at every crossing, and every figure that has a row holds there
 
 - With slow transistors and low passives the bias current is 25 % above its design value scaled to the temperature (11.4 nA against 9.1 nA for the buffer's share), so buffer_loop's own check refused to print its loop figures. The loop was still analysed in that run, and its measures give 83 kHz of unity gain with 67.7 degrees of phase margin. The check does not know the resistor corner, which moves the PTAT current by the resistor's spread. It stands as it is, because every signed-off corner pairs slow transistors with high resistors.
 - At fast transistors, 70 C and low passives, the coarse diodes drop only 44 mV each, so with the fixed 40 nA of matrix_dc the matrix tops out at 1.015 V. In the circuit the bias gives 52 nA there, which raises every segment by the same ratio, and the calibration at 1.05 V at this crossing ends on coarse code 5 with 0.056 mV of error (0.25 mV at slow transistors with low passives, same bench).
+- matrix_dc on the extracted matrix at the slow corner lands in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV and their two own rows stand on the pending list. The coarse windows and medium steps at slow, and every figure at tt and fast, are sound on the same netlist. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. A sweep that checks each point against the supply and repeats a false one from its neighbour is the next try.
