@@ -143,6 +143,7 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
 - The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
+- matrix_dc on the extracted matrix at the slow corner lands in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV and their two own rows stand on the pending list. The coarse windows and medium steps at slow, and every figure at tt and fast, are sound on the same netlist. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. A sweep that checks each point against the supply and repeats a false one from its neighbour is the next try.
 
 ## Crossings
 
@@ -165,4 +166,3 @@ Every block works at every crossing, and every figure that has a row holds there
 
 - With slow transistors and low passives the bias current is 25 % above its design value scaled to the temperature (11.4 nA against 9.1 nA for the buffer's share), so buffer_loop's own check refused to print its loop figures. The loop was still analysed in that run, and its measures give 83 kHz of unity gain with 67.7 degrees of phase margin. The check does not know the resistor corner, which moves the PTAT current by the resistor's spread. It stands as it is, because every signed-off corner pairs slow transistors with high resistors.
 - At fast transistors, 70 C and low passives, the coarse diodes drop only 44 mV each, so with the fixed 40 nA of matrix_dc the matrix tops out at 1.015 V. In the circuit the bias gives 52 nA there, which raises every segment by the same ratio, and the calibration at 1.05 V at this crossing ends on coarse code 5 with 0.056 mV of error (0.25 mV at slow transistors with low passives, same bench).
-- matrix_dc on the extracted matrix at the slow corner lands in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV and their two own rows stand on the pending list. The coarse windows and medium steps at slow, and every figure at tt and fast, are sound on the same netlist. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. A sweep that checks each point against the supply and repeats a false one from its neighbour is the next try.
