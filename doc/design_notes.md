@@ -115,14 +115,15 @@ layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit
 - A ring of dummy units surrounds the array. Each dummy has every terminal on vss and shares no diffusion with a bank unit, so it draws nothing from the bank. The cornerstone and diodes 1 to 30 sit in one nfet_01v8 row below the array, with a dummy at each end, and the lvt units fill rows of their own.
 - Point symmetry needs whole pairs, so every lvt diode is now an even number of units. Each was rounded so that the running total of the bank stays nearest the landed one. Diodes 31 to 40 moved by up to 29 % (diode 34 from 5.6 to 4 um), the others by under 10 %.
 - The finger widths of diodes 1 to 30 are on the 10 nm grid (changes under 0.5 %). The generator rounds a width such as 1.334 um to 1.33 um, and the drain ties first stopped 4 nm short of the contact, which LVS showed as open diodes.
-- Both coarse diodes are four generator instances of 39 fingers of 10 um. With 2 um fingers the extracted matrix held 3,748 devices, and matrix_dc on it had not finished after 30 minutes at tt (4.5 s a sweep point, most of it in the sparse matrix reordering). With 10 um fingers it holds 2,500.
+- Both coarse diodes are four generator instances of 39 fingers of 10 um. With 2 um fingers the extracted matrix held 3,748 devices, and matrix_dc on it had not finished after 30 minutes at tt (4.5 s a sweep point, most of it in the sparse matrix reordering). With 10 um fingers it holds 2,500, and matrix_dc on Magic's own netlist takes 16 to 26 minutes a corner on one thread. Both configurations therefore simulate the extraction with the parallel unit fingers merged into one device each (layout/merge_parallel.py, `make extract`), which holds 456 devices and every extracted capacitor, and on which matrix_dc takes about 5 minutes a corner and a calibration transient about 90 s against 5 min 42 s (tt).
+- At the default reltol of 1e-3, matrix_dc on Magic's own netlist landed on false points (vmat at −0.69 V, bank at 18.8 V) at four of its 144 samples at tt and at one at slow. A reltol of 1e-4 cleared them there. On the merged netlist the sweep is clean at tt and fast, but at slow one fine code still lands on a false point (see Benches). The deck with reltol = 1e-4 ran more than 17 minutes at slow on the merged netlist without finishing, alongside a CI run, so it is not in CI yet.
 - Every port is labelled on metal in the top cell and numbered in the schematic's order. The bank, source, leg1 to leg63 and the gate lines of every switch and driver (m1_on, m1_bar and so on) are labelled as well.
 - Each segment is one folded generator resistor of seven legs of 62.95 um. Magic reads its body as 442.6 um, 0.45 % above the schematic's 440.65 um.
 - Magic's full rules include the latch-up distance of 15 um from any n-diffusion to a p-tap, which the array and the coarse diodes broke. Taps without metal now sit between the units and between the coarse diodes' rows.
 - Gate straps of the multi-finger diodes first drawn as solid metal-1 blocks broke the wide-metal spacing rule (met1.3). Narrow risers replaced them.
 - The generator's folded resistor carries no metal on its terminals, so the five segments were first left open. The script adds the contact.
 
-The schematic lost its estimated wire loads and ideal capacitors (Cvmat, Cbank, Cwell6, Cwell7, Cdeep6, Cdeep7), since LVS refuses ideal elements. Magic extracts the p-well over deep n-well as a plain capacitance of 120 aF/um² and no pw2dn diode, so the diode's internal node, which wrecked the first cut's operating point, does not arise. Each isolated p-well reads about 350 fF to vdd (coarse6 and fine6) against the 560 fF the schematic carried at 1.4 V of reverse bias, and the two deep n-wells with their rings read 1.3 pF from vdd to vss (extraction of the drawn matrix).
+The schematic lost its estimated wire loads and ideal capacitors (Cvmat, Cbank, Cwell6, Cwell7, Cdeep6, Cdeep7), since LVS refuses ideal elements. Magic extracts the p-well over deep n-well as a plain capacitance of 120 aF/um² and no pw2dn diode, so the diode's internal node, which wrecked the first cut's operating point, does not arise. Each isolated p-well reads about 214 fF to vdd (coarse6 and fine6) against the 560 fF the schematic carried at 1.4 V of reverse bias, because the wells are smaller than the 2,600 um² assumed and Magic's linear figure is a third of the kit's at zero bias. The deep n-wells, their rings and the other n-wells read 1.05 pF from vdd to vss, and the wiring adds 7.3 pF in all (extraction of the drawn matrix).
 
 ### Leakage
 
@@ -130,7 +131,7 @@ benches/matrix_leakage.sp feeds an ideal 40 nA into vmat with the matrix's own s
 
 | Run | Leakage (pA) |
 |---|---|
-| matrix_leakage, fast (70 C), extracted | 786 |
+| matrix_leakage, fast (70 C), extracted | 789 |
 | matrix_leakage, fast (70 C), schematic | 788 |
 
 The 200 pA budget is not met. The off switches carry only 22 pA of it and the dummies nothing. The rest is the junction leakage of the bank's drains and of the legs' sources, which the diodes feed from the bank: diode 63 alone leaks about 50 pA from each side (device currents in a schematic run at fast, not kept). The budget counted the switches alone. Separate units carry twice the drain area of a shared-drain layout, but shared drains would still leave about 600 pA.
