@@ -72,4 +72,11 @@ Still open, and listed in signoff/pending: the Verilog-A model of the matrix and
 | `make crossings` | Runs each block's bench and the calibration at 0.80 V at the crossing corners (outside CI) |
 | `make decks` | Rewrites benches/matrix_dc.sp from its generator |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, and its tests need pytest. A whole run of `bash .ci/run` took 5 min 43 s of wall time (36 min of CPU time) on an 8-core machine, most of it in the 54 calibration transients of about 35 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. At this stage the verdict is SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, and its tests need pytest. A whole run of `bash .ci/run` on a fresh clone took 26 min 31 s of wall time on an 8-core machine, against an aim of 30 minutes. Most of it goes to the 60 calibration transients of about 90 s each on the extracted matrix, and to matrix_dc, which both configurations run for about 5 minutes a corner. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. signoff/nisref_matrix.toml now ends with SIGNOFF PASS, and signoff/nisref.toml with SIGNOFF OPEN for the items on the pending list.
+
+The pending list, signoff/pending, holds in plain words:
+
+- the fine-step rows of matrix_dc, whose sweep falls into a false DC solution at one fine code on the extracted matrix at the slow corner;
+- the model's rows (code steps, code range and agreement with the transistors), since the Verilog-A model and its bench are not built;
+- the six rows of the search logic's bench, reset test and flow, which are not built;
+- the Verilog-A model itself, the planted circuit fault that moves a model figure, the planted logic fault and the datasheet.
