@@ -196,11 +196,41 @@ echo idd_na = $&idd_na
 echo mirror_vds_v = $&mirror_vds_v
 
 * SAMPLES AT EVERY CODE
+set sweep_plot = $curplot
 let sample = vector(144)
+let bank = vector(144)
 let n = 0
 while n lt 144
   let index = 44 + 4*n
   let sample[n] = v(vmat)[index]
+  let bank[n] = v(xdut.bank)[index]
+  let n = n + 1
+end
+
+* FALSE POINTS
+* A point with a node outside the supply is a false solution. It is solved again by a finer sweep from the
+* code before it at a tighter reltol, which clears it. One that is still false stays in and spoils its figures.
+let supply = v(vdd_matrix)[length(v(vdd_matrix)) - 1]
+let n = 1
+while n lt 144
+  let value = sample[n]
+  let inner = bank[n]
+  if (inner > supply) | (value < 0) | (value > supply)
+    set redo = $&n
+    let start = 11 + n - 1
+    let stop = 11 + n
+    option reltol=1e-4
+    dc vsweep $&start $&stop 0.05
+    option reltol=1e-3
+    let repaired = v(vmat)[length(v(vmat)) - 1]
+    let repaired_bank = v(xdut.bank)[length(v(vmat)) - 1]
+    set repaired = $&repaired
+    set repaired_bank = $&repaired_bank
+    setplot $sweep_plot
+    let sample[$redo] = $repaired
+    let bank[$redo] = $repaired_bank
+    echo false point at sample $redo solved again, vmat $repaired V and bank $repaired_bank V
+  end
   let n = n + 1
 end
 
@@ -313,8 +343,7 @@ echo fine_lsb_mv_max = $&fine_lsb_mv_max
 let n = 0
 while n lt 144
   let value = sample[n]
-  let index = 44 + 4*n
-  let inner = v(xdut.bank)[index]
+  let inner = bank[n]
   echo sample_row $&n $&value $&inner
   let n = n + 1
 end

@@ -76,7 +76,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 The pending list, signoff/pending, holds in plain words:
 
-- the fine-step rows of matrix_dc, whose sweep falls into a false DC solution at one fine code on the extracted matrix at the slow corner;
 - the model's rows (code steps, code range and agreement with the transistors), since the Verilog-A model and its bench are not built;
 - the six rows of the search logic's bench, reset test and flow, which are not built;
 - the Verilog-A model itself, the planted circuit fault that moves a model figure, the planted logic fault and the datasheet.

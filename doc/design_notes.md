@@ -144,7 +144,7 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
 - The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
-- matrix_dc on the extracted matrix at the slow corner lands in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV and their two own rows stand on the pending list. The coarse windows and medium steps at slow, and every figure at tt and fast, are sound on the same netlist. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. A sweep that checks each point against the supply and repeats a false one from its neighbour is the next try.
+- matrix_dc on the extracted matrix at the slow corner landed in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. The deck now checks every sample against the supply, and solves a false one again with a sweep in steps of 0.05 from the code before it at a reltol of 1e-4. At slow the one false sample came back at 0.809 V with the bank at 0.339 V, and the fine steps read 0.557 to 0.715 mV (`signoff sim signoff/nisref_matrix.toml matrix_dc --corner slow`, extracted matrix, 6 min 38 s). A sample that is still false after this stays in, so its figures fail.
 
 ## Crossings
 
