@@ -1,15 +1,23 @@
-// Latch-based clock gate, mapped to sky130_fd_sc_hd__dlclkp in synthesis.
+// Latch-based clock gate, which synthesis takes as the kit's sky130_fd_sc_hd__dlclkp cell.
 module nisref_clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
 );
 
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 gate (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+`else
     logic enable_latched;
 
     always_latch
         if (!clk) enable_latched = enable;
 
     assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
