@@ -4,7 +4,7 @@ RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract
+.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract logic-reset logic-flow
 
 all: calibration
 
@@ -25,6 +25,13 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 # One calibration at the typical corner for each target, no mismatch
 calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
+
+# The search logic's reset test in Icarus, and its OpenROAD flow (about 3 minutes on two threads)
+logic-reset:
+	signoff sim signoff/nisref.toml logic_reset
+
+logic-flow:
+	signoff sim signoff/nisref.toml logic_flow
 
 # benches/matrix_dc.sp is written by its generator
 decks:
