@@ -70,12 +70,15 @@ def test_route_violations_add_routing_and_antenna_counts():
     assert route_violations(case("logic_route.json")) == 5
 
 
+ROUTE = case("logic_route.json")
+
+
 @pytest.mark.parametrize("text", [
     "",
     "{",
-    case("logic_route.json").replace('"detailedroute__route__drc_errors": 3,', ""),
-    case("logic_route.json").replace('"detailedroute__antenna__violating__nets": 2', '"detailedroute__antenna__violating__nets": -1'),
-    case("logic_route.json").replace('"detailedroute__route__drc_errors": 3', '"detailedroute__route__drc_errors": "3"'),
+    ROUTE.replace('"detailedroute__route__drc_errors": 3,', ""),
+    ROUTE.replace('"detailedroute__antenna__violating__nets": 2', '"detailedroute__antenna__violating__nets": -1'),
+    ROUTE.replace('"detailedroute__route__drc_errors": 3', '"detailedroute__route__drc_errors": "3"'),
 ])
 def test_route_violations_reject_missing_or_garbled_metrics(text):
     with pytest.raises(ValueError):
@@ -114,10 +117,13 @@ def test_flow_report_of_a_known_run():
 
 def test_flow_report_takes_the_worst_group_in_either_order():
     text = case("logic_flow.rpt")
-    swapped = text.replace("asynchronous                            0.1767", "asynchronous                           -0.0500")
-    assert parse_flow_report(swapped)["slack"]["fast", "min"] == -0.05
-    swapped = text.replace("clk                                     0.1096", "clk                                     0.9000")
-    assert parse_flow_report(swapped)["slack"]["fast", "min"] == 0.1767
+    lower = text.replace("asynchronous                            0.1767", "asynchronous   -0.0500")
+    assert parse_flow_report(lower)["slack"]["fast", "min"] == -0.05
+    higher = text.replace("clk                                     0.1096", "clk   0.9000")
+    assert parse_flow_report(higher)["slack"]["fast", "min"] == 0.1767
+
+
+TOTAL = "Total                1.6456e-08 3.4814e-09 1.8912e-09 2.1828e-08 100.0%"
 
 
 @pytest.mark.parametrize("old, new", [
@@ -126,9 +132,10 @@ def test_flow_report_takes_the_worst_group_in_either_order():
     ("== time unit ns\n", "== time unit ps\n"),
     ("== clock gates 1\n", ""),
     ("clk                                     0.1096", "clk                                     N/A"),
-    ("asynchronous                            0.1767\nclk                                     0.1096\n", "No paths found.\n"),
-    ("Total                1.6456e-08 3.4814e-09 1.8912e-09 2.1828e-08 100.0%", "Total  1.6456e-08"),
-    ("Total                1.6456e-08 3.4814e-09 1.8912e-09 2.1828e-08 100.0%\n", ""),
+    ("asynchronous                            0.1767\n"
+     "clk                                     0.1096\n", "No paths found.\n"),
+    (TOTAL, "Total  1.6456e-08"),
+    (TOTAL + "\n", ""),
     ("Clock                1.3780e-08", "Clock                nan"),
 ])
 def test_flow_report_rejects_missing_or_garbled_sections(old, new):
