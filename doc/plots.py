@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def run_folder(spec, bench, name):
+    folder = os.path.join(spec, bench, name)
+    if not os.path.isdir(folder):
+        raise PlotError(f"no run folder {folder}; run signoff on signoff/nisref.toml first")
+    return folder
+
+
+def printed_figures(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"no log {path}")
+    figures = {}
+    with open(path) as log:
+        for line in log:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def read_columns(path, count):
+    rows = []
+    with open(path) as table:
+        for line in table:
+            fields = line.split()
+            if len(fields) != 2 * count:
+                raise PlotError(f"unexpected line in {path}: {line.strip()}")
+            rows.append([float(value) for value in fields[1::2]] + [float(fields[0])])
+    if not rows:
+        raise PlotError(f"{path} is empty")
+    return list(zip(*rows))
+
+
+# CALIBRATION TRANSIENT
+
+def calibration_wave(folder):
+    """Reruns the calibration deck of one run with its waveforms written out."""
+    with open(os.path.join(folder, "run.sp")) as deck:
+        text = deck.read()
+    end = text.rstrip().rfind("\n.end")
+    if end < 0:
+        raise PlotError(f"no .end in {folder}/run.sp")
+    control = "\n.control\nset num_threads=1\nrun\nwrdata wave.txt v(vref) v(target) v(done)\n.endc\n.end\n"
+    with open(os.path.join(folder, "wave.sp"), "w") as deck:
+        deck.write(text[:end] + control)
+
+    # ngspice takes its compatibility mode from the .spiceinit that signoff wrote beside the runs
+    settings = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(folder))), "spice", ".spiceinit")
+    if not os.path.isfile(settings):
+        raise PlotError(f"no {settings}")
+    shutil.copyfile(settings, os.path.join(folder, ".spiceinit"))
+    result = subprocess.run(["ngspice", "-b", "wave.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(os.path.join(folder, "wave.txt")):
+        raise PlotError(f"rerun of {folder}/run.sp failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    vref, target, done, time = read_columns(os.path.join(folder, "wave.txt"), 3)
+    return time, vref, target, done
+
+
+def plot_calibration(spec, output, run_name):
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.5, 6.5), sharex=True)
+    for axis, corner in zip(axes, CORNERS):
+        time, vref, target, done = calibration_wave(run_folder(spec, "calibration", f"{corner}_target_0.8"))
+        milliseconds = [t * 1e3 for t in time]
+        axis.plot(milliseconds, vref, color=COLOURS[corner], label="vref")
+        axis.plot(milliseconds, target, color="black", linewidth=0.8, linestyle="--", label="vtarget")
+        done_at = next((t for t, level in zip(milliseconds, done) if level > 0.5 * max(done)), None)
+        if done_at is not None:
+            axis.axvline(done_at, color="grey", linewidth=0.8)
+            axis.text(done_at, 0.15, " done", color="grey", fontsize=8)
+        axis.set_ylim(0.0, 1.2)
+        axis.set_ylabel(f"{corner} (V)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(loc="lower right", fontsize=8)
+    axes[-1].set_xlabel("time (ms)")
+    axes[0].set_title("Calibration to 0.80 V, whole circuit with the extracted matrix", fontsize=10)
+    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+# DRIFT AT THE 0.80 V CODE
+
+def plot_temperature(spec, output, run_name):
+    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+    for corner in CORNERS:
+        figures = printed_figures(os.path.join(run_folder(spec, "statics", corner), "run.log"))
+        points = sorted(
+            (int(match.group(1)), value)
+            for name, value in figures.items()
+            if (match := re.fullmatch(r"vref_(\d+)c_v", name))
+        )
+        if len(points) < 3:
+            raise PlotError(f"statics at {corner} printed {len(points)} temperature points")
+        temperatures, voltages = zip(*points)
+        axis.plot(temperatures, [1e3 * (v - voltages[0]) for v in voltages], "o-", color=COLOURS[corner],
+                  label=f"{corner}, {voltages[0]:.4f} V at 0 C")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vref change from 0 C (mV)")
+    axis.set_title("vref at the 0.80 V code, trimmed at the corner", fontsize=10)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plot", choices=("calibration", "temperature"))
+    parser.add_argument("--spec", default=os.path.join(ROOT, "build", "signoff", "nisref", "spec"))
+    parser.add_argument("--run", default="signoff run signoff/nisref.toml", help="the run named under the plot")
+    parser.add_argument("--output", required=True)
+    arguments = parser.parse_args()
+    plot = {"calibration": plot_calibration, "temperature": plot_temperature}[arguments.plot]
+    try:
+        plot(arguments.spec, arguments.output, arguments.run)
+    except (PlotError, OSError, ValueError) as failure:
+        print(f"plots: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
