@@ -172,3 +172,23 @@ The first cut was then read as netlists and waveforms and run in CI, and one mor
      - medium
      - Every terminal of a dummy on vss and no diffusion shared with a bank unit. The dummies count in the leakage run on the extracted matrix.
      - matrix_leakage on the extracted matrix at fast and 70 C with every branch off: 22 pA in the off switches and none in the dummies, but 786 pA in all, because the drain and leg junctions of the bank leak a further 764 pA that the budget left out (design notes, Layout). The drift row at fast holds with it
+
+Review of the model and logic
+-----------------------------
+
+The search logic's flow and reset test were read together with the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R30
+     - cmp comes from a continuous-time comparator and fed every search register directly. With vref within the comparator's noise of the target, cmp can change at the decision edge, so the code registers and the bounds of the binary search could take different decisions, and a search whose bounds cross never ends.
+     - medium
+     - One flop takes cmp on the falling clock edge in the last period of each trial, and every register decides on that copy at the next rising edge. The trial keeps 76 us of settling before the sample instead of 91 us, still four time constants of vmat.
+     - Calibration at 0.80 V at tt unchanged at 0.42 mV and 1.777 ms; logic_flow setup slack 5.26 us at slow on the half-period path; logic_reset

@@ -46,6 +46,11 @@ module nisref_search #(
         .gated_clk (gated_clk)
     );
 
+    // COMPARATOR SAMPLE
+    // cmp is asynchronous, so one flop takes it half a period before the decision edge and every register
+    // decides on that copy. Sampled directly, a change of cmp at the edge could split one decision.
+    logic cmp_sample;
+
     // SEARCH REGISTERS
     logic [3:0] period;
     logic [5:0] low, high;
@@ -76,10 +81,10 @@ module nisref_search #(
 
         last_period = (period == trial_periods - 4'd1);
 
-        // Coarse looks for vref above the target, medium_code and fine for vref below it
-        accept = (state == COARSE) ? cmp : !cmp;
+        // Coarse looks for vref above the target, medium and fine for vref below it
+        accept = (state == COARSE) ? cmp_sample : !cmp_sample;
 
-        // Coarse and medium_code keep the lowest accepted code, fine the highest
+        // Coarse and medium keep the lowest accepted code, fine the highest
         next_low  = low;
         next_high = high;
         if (state == FINE) begin
@@ -96,6 +101,10 @@ module nisref_search #(
     function automatic logic [5:0] midpoint(input logic [5:0] a, input logic [5:0] b, input logic round_up);
         return 6'((7'(a) + 7'(b) + 7'(round_up)) >> 1);
     endfunction
+
+    always_ff @(negedge gated_clk or negedge rst_sync_n)
+        if (!rst_sync_n)      cmp_sample <= 1'b0;
+        else if (last_period) cmp_sample <= cmp;
 
     // STATE MACHINE
     always_ff @(posedge gated_clk or negedge rst_sync_n) begin
