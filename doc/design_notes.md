@@ -11,6 +11,7 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 
 - In the first cut cmp_en fell on the same edge that raised done, and the comparator's power-down kicked vbp by 10 mV. vref was 32 mV off just after done and more than 10 mV off for about 18 us (calibration at tt and 0.80 V, schematic). The kick is now fixed in the bias (see Comparator), and SETTLE lets what remains die away before done. At 0.80 V the largest error from done onward is 0.016 mV at tt, 0.19 mV at slow and 0.48 mV at fast, and the largest error inside SETTLE is 4.0, 3.8 and 3.7 mV (calibration, schematic).
 - Below about 0.3 V of common mode at the slow corner the comparator's tail sink leaves saturation. Its decisions then take longer than a trial and shift with mismatch, and the search can end on an inner fine code far from the target. A target of 0.22 V at slow ended with range_error low and 12.3 mV of error in one of three mismatch samples (medium 63, fine 15). The comparator now reads vref above the target whenever its tail starves (see Comparator), so every such target runs to fine code 0 and is flagged. The nominal run and the same three samples at 0.22 V all end on fine code 0 with range_error high (calibration, slow, schematic).
+- cmp went straight from the comparator to every search register, so a change of cmp at the decision edge could be taken one way by the code registers and the other way by the bounds of the binary search, and a search whose bounds cross never ends. One flop now takes cmp on the falling edge in the last period of each trial, and every register decides on that copy at the next rising edge. This costs half a period of settling, leaving 76 us before the sample. The calibration at 0.80 V at tt was unchanged at 0.42 mV (calibration, extracted matrix).
 - The reachable range seen by the search is 0.109 to 1.396 V at tt (calibration at 0.05 and 1.45 V, schematic). At slow the comparator's floor sets the bottom, so targets at 0.30 V and below are flagged, while 0.50, 1.15 and 1.40 V calibrate to 0.27, 0.28 and 0.09 mV (calibration, slow, schematic).
 
 ## Buffer
