@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import contextlib
 import os
 import re
 import shutil
@@ -55,8 +56,8 @@ def read_columns(path, count):
 
 # CALIBRATION TRANSIENT
 
-def calibration_wave(folder):
-    """Reruns the calibration deck of one run with its waveforms written out."""
+def start_wave(folder):
+    """Starts a rerun of the calibration deck of one run with its waveforms written out."""
     with open(os.path.join(folder, "run.sp")) as deck:
         text = deck.read()
     end = text.rstrip().rfind("\n.end")
@@ -71,17 +72,26 @@ def calibration_wave(folder):
     if not os.path.isfile(settings):
         raise PlotError(f"no {settings}")
     shutil.copyfile(settings, os.path.join(folder, ".spiceinit"))
-    result = subprocess.run(["ngspice", "-b", "wave.sp"], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.isfile(os.path.join(folder, "wave.txt")):
-        raise PlotError(f"rerun of {folder}/run.sp failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    with contextlib.suppress(FileNotFoundError):
+        os.remove(os.path.join(folder, "wave.txt"))
+    log = open(os.path.join(folder, "wave.log"), "w")
+    return subprocess.Popen(["ngspice", "-b", "wave.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def finish_wave(folder, process):
+    if process.wait() != 0 or not os.path.isfile(os.path.join(folder, "wave.txt")):
+        raise PlotError(f"rerun of {folder}/run.sp failed, see wave.log there")
     vref, target, done, time = read_columns(os.path.join(folder, "wave.txt"), 3)
     return time, vref, target, done
 
 
 def plot_calibration(spec, output, run_name):
+    folders = {corner: run_folder(spec, "calibration", f"{corner}_target_0.8") for corner in CORNERS}
+    processes = {corner: start_wave(folder) for corner, folder in folders.items()}
+    waves = {corner: finish_wave(folders[corner], process) for corner, process in processes.items()}
     figure, axes = plt.subplots(len(CORNERS), 1, figsize=(6.5, 6.5), sharex=True)
     for axis, corner in zip(axes, CORNERS):
-        time, vref, target, done = calibration_wave(run_folder(spec, "calibration", f"{corner}_target_0.8"))
+        time, vref, target, done = waves[corner]
         milliseconds = [t * 1e3 for t in time]
         axis.plot(milliseconds, vref, color=COLOURS[corner], label="vref")
         axis.plot(milliseconds, target, color="black", linewidth=0.8, linestyle="--", label="vtarget")
@@ -89,7 +99,7 @@ def plot_calibration(spec, output, run_name):
         if done_at is not None:
             axis.axvline(done_at, color="grey", linewidth=0.8)
             axis.text(done_at, 0.15, " done", color="grey", fontsize=8)
-        axis.set_ylim(0.0, 1.2)
+        axis.set_ylim(0.0, 1.6)
         axis.set_ylabel(f"{corner} (V)")
         axis.grid(alpha=0.3)
     axes[0].legend(loc="lower right", fontsize=8)
@@ -106,7 +116,7 @@ def plot_calibration(spec, output, run_name):
 def plot_temperature(spec, output, run_name):
     figure, axis = plt.subplots(figsize=(6.5, 3.6))
     for corner in CORNERS:
-        figures = printed_figures(os.path.join(run_folder(spec, "statics", corner), "run.log"))
+        figures = printed_figures(os.path.join(run_folder(spec, "statics", corner), "command.log"))
         points = sorted(
             (int(match.group(1)), value)
             for name, value in figures.items()
