@@ -138,14 +138,57 @@ def plot_temperature(spec, output, run_name):
     plt.close(figure)
 
 
+# CODE SWEEP OF THE MODEL
+
+def read_codes(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"no code sweep {path}")
+    table = {}
+    with open(path) as sweep:
+        header = sweep.readline().strip().split(",")
+        if header != ["coarse", "medium", "fine", "vref_v"]:
+            raise PlotError(f"unexpected header in {path}: {header}")
+        for line in sweep:
+            coarse, medium, fine, vref = line.strip().split(",")
+            table[int(coarse), int(medium), int(fine)] = float(vref)
+    if len(table) != 8 * 64 * 64:
+        raise PlotError(f"{path} holds {len(table)} codes instead of 32768")
+    return table
+
+
+def plot_codes(spec, output, run_name):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.5, 6.5), sharex=True)
+    for corner in CORNERS:
+        table = read_codes(os.path.join(run_folder(spec, "model", corner), "model_codes.csv"))
+        for coarse in range(8):
+            levels = [table[coarse, medium, 32] for medium in range(64)]
+            steps = [1e3 * (levels[g] - levels[g + 1]) for g in range(63)]
+            label = corner if coarse == 0 else None
+            upper.plot(range(64), levels, color=COLOURS[corner], linewidth=0.9, label=label)
+            lower.plot(range(1, 64), steps, color=COLOURS[corner], linewidth=0.7, alpha=0.8, label=label)
+    upper.set_ylabel("vref at fine code 32 (V)")
+    upper.set_title("Model code sweep at the corner, one curve for each coarse code", fontsize=10)
+    upper.legend(fontsize=8)
+    upper.grid(alpha=0.3)
+    lower.axhline(8.0, color="black", linewidth=0.8, linestyle="--")
+    lower.axhline(0.0, color="black", linewidth=0.8, linestyle="--")
+    lower.set_ylabel("medium step (mV)")
+    lower.set_xlabel("medium code g")
+    lower.grid(alpha=0.3)
+    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=("calibration", "temperature"))
+    parser.add_argument("plot", choices=("calibration", "temperature", "codes"))
     parser.add_argument("--spec", default=os.path.join(ROOT, "build", "signoff", "nisref", "spec"))
     parser.add_argument("--run", default="signoff run signoff/nisref.toml", help="the run named under the plot")
     parser.add_argument("--output", required=True)
     arguments = parser.parse_args()
-    plot = {"calibration": plot_calibration, "temperature": plot_temperature}[arguments.plot]
+    plot = {"calibration": plot_calibration, "temperature": plot_temperature, "codes": plot_codes}[arguments.plot]
     try:
         plot(arguments.spec, arguments.output, arguments.run)
     except (PlotError, OSError, ValueError) as failure:

@@ -117,7 +117,7 @@ layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit
 - Point symmetry needs whole pairs, so every lvt diode is now an even number of units. Each was rounded so that the running total of the bank stays nearest the landed one. Diodes 31 to 40 moved by up to 29 % (diode 34 from 5.6 to 4 um), the others by under 10 %.
 - The finger widths of diodes 1 to 30 are on the 10 nm grid (changes under 0.5 %). The generator rounds a width such as 1.334 um to 1.33 um, and the drain ties first stopped 4 nm short of the contact, which LVS showed as open diodes.
 - Both coarse diodes are four generator instances of 39 fingers of 10 um. With 2 um fingers the extracted matrix held 3,748 devices, and matrix_dc on it had not finished after 30 minutes at tt (4.5 s a sweep point, most of it in the sparse matrix reordering). With 10 um fingers it holds 2,500, and matrix_dc on Magic's own netlist takes 16 to 26 minutes a corner on one thread. Both configurations therefore simulate the extraction with the parallel unit fingers merged into one device each (layout/merge_parallel.py, `make extract`), which holds 456 devices and every extracted capacitor, and on which matrix_dc takes about 5 minutes a corner and a calibration transient about 90 s against 5 min 42 s (tt).
-- At the default reltol of 1e-3, matrix_dc on Magic's own netlist landed on false points (vmat at −0.69 V, bank at 18.8 V) at four of its 144 samples at tt and at one at slow. A reltol of 1e-4 cleared them there. On the merged netlist the sweep is clean at tt and fast, but at slow one fine code still lands on a false point (see Benches). The deck with reltol = 1e-4 ran more than 17 minutes at slow on the merged netlist without finishing, alongside a CI run, so it is not in CI yet.
+- At the default reltol of 1e-3, matrix_dc on Magic's own netlist landed on false points (vmat at −0.69 V, bank at 18.8 V) at four of its 144 samples at tt and at one at slow. A reltol of 1e-4 cleared them there. On the merged netlist the sweep is clean at tt and fast, but at slow one fine code still landed on a false point. The whole deck at a reltol of 1e-4 ran more than 17 minutes at slow on the merged netlist without finishing, so the deck now solves only a false point again at that reltol (see Benches).
 - Every port is labelled on metal in the top cell and numbered in the schematic's order. The bank, source, leg1 to leg63 and the gate lines of every switch and driver (m1_on, m1_bar and so on) are labelled as well.
 - Each segment is one folded generator resistor of seven legs of 62.95 um. Magic reads its body as 442.6 um, 0.45 % above the schematic's 440.65 um.
 - Magic's full rules include the latch-up distance of 15 um from any n-diffusion to a p-tap, which the array and the coarse diodes broke. Taps without metal now sit between the units and between the coarse diodes' rows.
