@@ -1,0 +1,529 @@
+import ctypes
+import os
+import shutil
+import subprocess
+
+import numpy as np
+
+from nisref.code_map import COARSE_CODES, FINE_CODES, FINE_MID, MEDIUM_CODES, fit_temperature
+from nisref.ngspice import Session, SimulationError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+SOURCE = os.path.join(ROOT, "model", "nisref_matrix_buffer.va")
+MODULE = "nisref_matrix_buffer"
+MODEL = "nisref_mb"
+
+TEMPERATURES = (0.0, 27.0, 70.0)
+NOMINAL = 27.0
+BUFFER_POINTS = 161
+PINS = ([f"c{index}" for index in range(1, COARSE_CODES)] + [f"m{index}" for index in range(1, MEDIUM_CODES)]
+        + [f"f{bit}" for bit in range(6)])
+SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
+
+# The bank and fine tables are taken in coarse window 3, which holds 0.80 V, and the coarse
+# table at the lowest bank, so that even code 7 stays clear of the source's compliance.
+TABLE_COARSE = 3
+TABLE_MEDIUM = 32
+COARSE_MEDIUM = MEDIUM_CODES - 1
+TOP_CODE = (COARSE_CODES - 1, 0, FINE_CODES - 1)
+
+# TIMING OF THE TRANSIENT
+# Every point is the settled end of one code in a transient that starts with the supply ramp, so the
+# bias starts as at power-up and no operating point is ever solved. A dc sweep on the extracted matrix
+# fell back to gmin stepping at most codes above coarse 5 and cost seconds a point.
+# Every leg whose branch is off floats up on its own diode's current, which falls as C*n*Vt/t, so from
+# the all-zero start the bank reads 96 uV under its operating point at 0.7 ms and 14 uV at 5 ms (tt, 0 C).
+# The table run starts at medium 0 and holds it 5 ms, and then only switches branches on until the
+# compliance point. The fine and coarse entries are differences along the stack and do not see it.
+START = 5e-3
+DWELL = 200e-6           # about 9 time constants of vmat at its slowest
+DWELL_LONG = 400e-6      # after a coarse change or a jump across the codes
+DWELL_TOP = 1e-3
+EDGE = 1e-6
+SAMPLE_GUARD = 1e-9
+MAX_STEP = 25e-6
+SETTLE_TOLERANCE = 50e-6
+# The compliance point follows the switching off of every parallel branch at once, and its legs float
+# up for milliseconds. The point only caps the range, so it is held longer and checked more loosely.
+TOP_TOLERANCE = 0.5e-3
+RAIL_MARGIN = 10e-3
+BIAS_TOLERANCE = 0.20
+BIAS_RUNNING = 5e-9
+
+PROBES = {"vmat": "vmat", "vref": "vref", "bank": "xmatrix.bank", "fine_top": "xmatrix.fine6"}
+# vref is left out of the table run's settling check: below the buffer's floor it follows vmat slowly, and
+# the tables take the buffer from its own staircase.
+MATRIX_PROBES = ("vmat", "xmatrix.bank", "xmatrix.fine6")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value
+
+
+def gray(index):
+    return index ^ (index >> 1)
+
+
+def line_levels(code):
+    coarse, medium, fine = code
+    if not (0 <= coarse < COARSE_CODES and 0 <= medium < MEDIUM_CODES and 0 <= fine < FINE_CODES):
+        raise ValueError(f"code out of range: {code}")
+    levels = {f"c{index}": int(index <= coarse) for index in range(1, COARSE_CODES)}
+    levels.update({f"m{index}": int(index <= medium) for index in range(1, MEDIUM_CODES)})
+    levels.update({f"f{bit}": (fine >> bit) & 1 for bit in range(6)})
+    return levels
+
+
+# SCHEDULE
+
+def table_schedule():
+    """Codes of the table run in the order visited, each with the table entries that it gives."""
+    visits = []
+    for medium in range(MEDIUM_CODES):
+        entries = [("bank", medium)]
+        if medium == COARSE_MEDIUM:
+            entries.append(("coarse", TABLE_COARSE))
+        visits.append(((TABLE_COARSE, medium, FINE_MID), entries))
+    for coarse in (2, 1, 0, 4, 5, 6, 7):
+        visits.append(((coarse, COARSE_MEDIUM, FINE_MID), [("coarse", coarse)]))
+    visits.append((TOP_CODE, [("top", 0)]))
+    for index in range(FINE_CODES):
+        visits.append(((TABLE_COARSE, TABLE_MEDIUM, gray(index)), [("fine", gray(index))]))
+    return visits
+
+
+def dwell_times(codes):
+    """Time that each code is held; the first one covers the supply ramp and the bias start."""
+    times = [START]
+    for before, after in zip(codes, codes[1:]):
+        small = before[0] == after[0] and abs(before[1] - after[1]) <= 1
+        small = small and bin(before[2] ^ after[2]).count("1") <= 1
+        times.append(DWELL_TOP if after == TOP_CODE else DWELL if small else DWELL_LONG)
+    return times
+
+
+def pwl(points):
+    return " ".join(f"{time:.9g} {value:.9g}" for time, value in points)
+
+
+def line_source(name, levels, starts, vdd):
+    """PWL source of one control line; it follows the supply ramp and changes only where its level does."""
+    points = [(0.0, 0.0), (100e-6, vdd * levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points.append((starts[index], vdd * levels[index - 1]))
+            points.append((starts[index] + EDGE, vdd * levels[index]))
+    return f"v{name} line_{name} 0 pwl({pwl(points)})"
+
+
+def write_block_deck(path, header, netlist, vdd, codes, starts):
+    lines = [
+        "Nisref model points",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLY",
+        f"vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})",
+        "vbias_meter vdd vdd_bias 0",
+        "vcmp_en cmp_en 0 0",
+        "",
+        "* CODE LINES",
+    ]
+    per_code = [line_levels(code) for code in codes]
+    for pin in PINS:
+        lines.append(line_source(pin, [levels[pin] for levels in per_code], starts, vdd))
+        lines.append(f"r{pin} line_{pin} {pin} 1k")
+    lines += [
+        "",
+        "* BIAS, MATRIX AND BUFFER",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xmatrix vdd 0 vbp vbc vmat " + " ".join(PINS) + " nisref_matrix",
+        "xbuffer vdd 0 ibuf vmat vref vref nisref_buffer",
+        "cload vref 0 5p",
+        "* The comparator's bias diode loads the comparator leg, which cmp_en holds off",
+        "xcomparator_bias icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    ]
+    lines += [
+        "",
+        ".options klu method=gear",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+# TRANSIENT RUNS
+
+def _array(session, name):
+    info = session.library.ngGet_Vec_Info(name.encode())
+    if not info or info.contents.length < 1 or not info.contents.real:
+        raise SimulationError(f"no vector {name}")
+    return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+
+def _node_names(session):
+    library = session.library
+    library.ngSpice_CurPlot.restype = ctypes.c_char_p
+    library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+    library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+    names = library.ngSpice_AllVecs(library.ngSpice_CurPlot())
+    found, index = [], 0
+    while names[index]:
+        found.append(names[index].decode())
+        index += 1
+    # Device-internal nodes and branch currents carry a '#'
+    return [name for name in found if "#" not in name and name not in ("time", "v-sweep")]
+
+
+class Run:
+    """One transient over a code schedule at one temperature, sampled at the end of every code."""
+
+    def __init__(self, session, vdd, temperature, stop):
+        self.vdd = vdd
+        self.temperature = temperature
+        session.command("destroy all")
+        session.command(f"option temp={temperature}")
+        session.command(f"tran 1u {stop:.9g} 0 {MAX_STEP:.9g} uic")
+        self.session = session
+        self.time = _array(session, "time")
+        self.names = _node_names(session)
+
+    def values(self, name, times):
+        return np.interp(times, self.time, _array(self.session, name))
+
+    def check(self, times, dwells, probes, label, tolerances=SETTLE_TOLERANCE):
+        """Fail on a point that is not settled or has a node off the rails."""
+        times = np.asarray(times)
+        earlier = times - np.asarray(dwells) / 3
+        for name in probes:
+            drift = np.abs(self.values(name, times) - self.values(name, earlier)) - tolerances
+            worst = int(np.argmax(drift))
+            if drift[worst] > 0:
+                raise SimulationError(
+                    f"{label} at {self.temperature:g} C: {name} moves by {drift[worst] * 1e6:.1f} uV more than "
+                    f"allowed at point {worst}"
+                )
+        for name in self.names:
+            voltages = self.values(name, times)
+            if voltages.max() > self.vdd + RAIL_MARGIN or voltages.min() < -RAIL_MARGIN:
+                raise SimulationError(
+                    f"{label} at {self.temperature:g} C: node {name} reaches {voltages.max():.4f} V "
+                    f"and {voltages.min():.4f} V against a {self.vdd} V supply"
+                )
+
+    def check_bias(self, meter, times, label):
+        currents = self.values(f"i({meter})", times)
+        started = currents[0]
+        if not started > BIAS_RUNNING:
+            raise SimulationError(f"{label} at {self.temperature:g} C: the bias draws {started * 1e9:.2f} nA after the ramp")
+        error = np.abs(currents / started - 1)
+        if error.max() > BIAS_TOLERANCE:
+            raise SimulationError(
+                f"{label} at {self.temperature:g} C: the bias current moves by {error.max() * 100:.1f} % from its start"
+            )
+
+
+def open_session(log_path):
+    session = Session(log_path)
+    for setting in SETTINGS:
+        session.command(setting)
+    return session
+
+
+class Points:
+    """Transistor DC points of the tables, one set for each temperature."""
+
+    def __init__(self, vdd, temperatures):
+        self.vdd = vdd
+        self.temperatures = tuple(temperatures)
+        self.buffer_step = vdd / (BUFFER_POINTS - 1)
+        count = len(self.temperatures)
+        self.tables = {
+            "bank": np.full((count, MEDIUM_CODES), np.nan),
+            "coarse": np.full((count, COARSE_CODES), np.nan),
+            "fine": np.full((count, FINE_CODES), np.nan),
+            "top": np.full((count, 1), np.nan),
+            "buffer": np.full((count, BUFFER_POINTS), np.nan),
+        }
+        self.samples = []
+
+    def complete(self):
+        for name, table in self.tables.items():
+            if not np.all(np.isfinite(table)):
+                raise SimulationError(f"the {name} table has missing points")
+
+
+def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, session=None):
+    visits = table_schedule()
+    codes = [code for code, _ in visits]
+    dwells = dwell_times(codes)
+    starts = np.concatenate(([0.0], np.cumsum(dwells)))
+    stop = float(starts[-1])
+    deck = os.path.join(directory, "model_points.sp")
+    write_block_deck(deck, header, netlist, vdd, codes, starts)
+
+    session = session or open_session(os.path.join(directory, "model_points.log"))
+    session.load(deck)
+    points = Points(vdd, temperatures)
+    samples = starts[1:] - SAMPLE_GUARD
+    tolerances = np.array([TOP_TOLERANCE if code == TOP_CODE else SETTLE_TOLERANCE for code in codes])
+    for row, temperature in enumerate(temperatures):
+        run = Run(session, vdd, temperature, stop)
+        run.check(samples, dwells, MATRIX_PROBES, "table run", tolerances)
+        run.check_bias("vbias_meter", samples, "table run")
+
+        probes = {key: run.values(name, samples) for key, name in PROBES.items()}
+        for index, (code, entries) in enumerate(visits):
+            point = {key: float(values[index]) for key, values in probes.items()}
+            points.samples.append((temperature, code, point))
+            for table, entry in entries:
+                if table == "bank":
+                    value = point["bank"]
+                elif table == "fine":
+                    value = point["fine_top"] - point["bank"]
+                elif table == "coarse":
+                    value = point["vmat"] - point["fine_top"]
+                else:
+                    value = point["vmat"]
+                points.tables[table][row, entry] = value
+    session.command("destroy all")
+    return points
+
+
+def write_buffer_deck(path, header, netlist, vdd, level, nodesets=None):
+    lines = [
+        "Nisref model buffer transfer",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLY",
+        f"vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})",
+        "vbias_meter vdd vdd_bias 0",
+        "vcmp_en cmp_en 0 0",
+        "",
+        "* BIAS AND BUFFER",
+        "* The input comes through about the matrix's output resistance.",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xbuffer vdd 0 ibuf input vref vref nisref_buffer",
+        "cload vref 0 5p",
+        "xcomparator_bias icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"vinput source 0 dc {level:.9g}",
+        "rinput source input 1meg",
+        "",
+        ".options method=gear",
+    ]
+    if nodesets:
+        lines.append("* Node voltages at the end of a start from the supply ramp, which steer the bias into its running state")
+        lines += [f".nodeset v({name})={value:.9g}" for name, value in nodesets.items()]
+    lines.append(".end")
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+def buffer_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, session=None):
+    """vref against the buffer input on the table's grid, one row for each temperature.
+
+    Below its floor the buffer follows its input over milliseconds, so a staircase in a transient never
+    settles there. Each grid point is a dc point instead, swept from mid-range outwards from an
+    operating point that nodesets taken after a supply ramp steer into the bias's running state.
+    """
+    step = vdd / (BUFFER_POINTS - 1)
+    middle = (BUFFER_POINTS - 1) // 2
+    deck = os.path.join(directory, "model_buffer.sp")
+    session = session or open_session(os.path.join(directory, "model_buffer.log"))
+
+    write_buffer_deck(deck, header, netlist, vdd, middle * step)
+    session.load(deck)
+    session.command("destroy all")
+    session.command(f"option temp={NOMINAL}")
+    session.command(f"tran 1u {START:.9g} 0 {MAX_STEP:.9g} uic")
+    nodesets = {name: float(_array(session, name)[-1]) for name in _node_names(session)}
+    write_buffer_deck(deck, header, netlist, vdd, middle * step, nodesets)
+    session.load(deck)
+
+    table = np.empty((len(temperatures), BUFFER_POINTS))
+    for row, temperature in enumerate(temperatures):
+        session.command("destroy all")
+        session.command(f"option temp={temperature}")
+        session.command(f"tran 1u {START:.9g} 0 {MAX_STEP:.9g} uic")
+        started = float(_array(session, "i(vbias_meter)")[-1])
+        if not started > BIAS_RUNNING:
+            raise SimulationError(f"buffer run at {temperature:g} C: the bias draws {started * 1e9:.2f} nA after the ramp")
+        for first, last in ((middle, 0), (middle, BUFFER_POINTS - 1)):
+            direction = 1 if last > first else -1
+            session.command(f"dc vinput {first * step:.9g} {last * step:.9g} {direction * step:.9g}")
+            inputs = _array(session, "v(source)")
+            indices = np.arange(first, last + direction, direction)
+            if inputs.size != indices.size or np.max(np.abs(inputs - indices * step)) > 1e-9:
+                raise SimulationError(f"buffer run at {temperature:g} C: the dc sweep missed grid points")
+            currents = _array(session, "i(vbias_meter)")
+            if np.max(np.abs(currents / started - 1)) > BIAS_TOLERANCE:
+                raise SimulationError(
+                    f"buffer run at {temperature:g} C: a dc point draws {currents.min() * 1e9:.2f} to "
+                    f"{currents.max() * 1e9:.2f} nA in the bias against {started * 1e9:.2f} nA after the ramp"
+                )
+            for name in _node_names(session):
+                voltages = _array(session, name)
+                if voltages.max() > vdd + RAIL_MARGIN or voltages.min() < -RAIL_MARGIN:
+                    raise SimulationError(f"buffer run at {temperature:g} C: node {name} leaves the rails at a dc point")
+            table[row, indices] = _array(session, "v(vref)")
+    session.command("destroy all")
+    return table
+
+
+def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, session=None):
+    """vref of bias, matrix and buffer at each code, settled in one transient per temperature."""
+    # Rising medium codes only switch branches on, so no leg is left floating up
+    order = sorted(range(len(codes)), key=lambda index: codes[index][1])
+    schedule = [(TABLE_COARSE, 0, FINE_MID)] + [codes[index] for index in order]
+    dwells = [START] + [DWELL_LONG] * len(codes)
+    starts = np.concatenate(([0.0], np.cumsum(dwells)))
+    stop = float(starts[-1])
+    deck = os.path.join(directory, "model_agreement.sp")
+    write_block_deck(deck, header, netlist, vdd, schedule, starts)
+
+    session = session or open_session(os.path.join(directory, "model_agreement.log"))
+    session.load(deck)
+    samples = starts[1:] - SAMPLE_GUARD
+    outputs = np.empty((len(temperatures), len(codes)))
+    for row, temperature in enumerate(temperatures):
+        run = Run(session, vdd, temperature, stop)
+        run.check(samples, dwells, PROBES.values(), "agreement run")
+        run.check_bias("vbias_meter", samples, "agreement run")
+        outputs[row, order] = run.values("vref", samples)[1:]
+    session.command("destroy all")
+    return outputs
+
+
+# FIT AND CARD
+
+def fit_parameters(points, nominal=NOMINAL):
+    parameters = {"tnom": nominal, "buffer_step": points.buffer_step}
+    for name, table in points.tables.items():
+        for index in range(table.shape[1]):
+            entry = "top" if name == "top" else f"{name}_{index}"
+            value, slope, curvature = fit_temperature(points.temperatures, table[:, index], nominal)
+            parameters[entry] = value
+            parameters[f"{entry}_t1"] = slope
+            parameters[f"{entry}_t2"] = curvature
+    return parameters
+
+
+def write_card(path, parameters):
+    words = [f"{name}={value:.10g}" for name, value in parameters.items()]
+    lines = [f".model {MODEL} {MODULE}"]
+    for start in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[start:start + 6]))
+    with open(path, "w") as card:
+        card.write("\n".join(lines) + "\n")
+
+
+def compile_model(directory):
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        raise SimulationError("openvaf not found")
+    target = os.path.join(directory, f"{MODULE}.osdi")
+    result = subprocess.run([compiler, SOURCE, "-o", target], capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(target):
+        raise SimulationError(f"openvaf failed: {result.stderr.strip()[-400:]}")
+    return target
+
+
+# COMPILED MODEL
+
+def _decode(name):
+    """B-source expression for one pin at sweep index index = 4096*coarse + 64*medium + fine."""
+    code = "(v(code)+0.5)"
+    if name.startswith("c"):
+        return f"u({code} - {int(name[1:]) * 4096})"
+    if name.startswith("m"):
+        return f"u(floor({code}/64) - 64*floor({code}/4096) - {int(name[1:]) - 0.5})"
+    bit = int(name[1:])
+    return f"u(floor({code}/{2 ** bit}) - 2*floor({code}/{2 ** (bit + 1)}) - 0.5)"
+
+
+class Model:
+    def __init__(self, directory, osdi, card, vdd, points=None, parameters=None):
+        self.directory = directory
+        self.osdi = osdi
+        self.card = card
+        self.vdd = vdd
+        self.points = points
+        self.parameters = parameters
+
+    def instance(self, name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=None):
+        if pins is None:
+            nodes = list(PINS)
+        elif isinstance(pins, dict):
+            unknown = set(pins) - set(PINS)
+            if unknown:
+                raise ValueError(f"no such pins: {sorted(unknown)}")
+            nodes = [pins.get(pin, pin) for pin in PINS]
+        else:
+            nodes = list(pins)
+            if len(nodes) != len(PINS):
+                raise ValueError(f"{len(PINS)} pin nodes are needed, got {len(nodes)}")
+        return " ".join([name, vdd, vss, vref] + nodes + [MODEL])
+
+    def _batch(self, tag, lines, analysis, vectors):
+        """Runs the compiled model in batch ngspice and returns the written columns."""
+        deck = os.path.join(self.directory, f"{tag}.sp")
+        data = os.path.join(self.directory, f"{tag}.txt")
+        if os.path.exists(data):
+            os.remove(data)
+        text = [f"Nisref model {tag}", f".include {self.card}", f"vsupply vdd 0 {self.vdd}"] + lines
+        text += [self.instance(), ".control", f"pre_osdi {self.osdi}", analysis,
+                 "set wr_singlescale", f"wrdata {data} " + " ".join(vectors), "quit", ".endc", ".end"]
+        with open(deck, "w") as target:
+            target.write("\n".join(text) + "\n")
+        result = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True)
+        failed = [line for line in result.stdout.splitlines() + result.stderr.splitlines() if "rror" in line]
+        if result.returncode != 0 or failed or not os.path.isfile(data):
+            raise SimulationError(f"model run {tag} failed: " + " | ".join(failed[:5]))
+        return np.loadtxt(data, ndmin=2)
+
+    def sweep(self, temperature_c):
+        """vref at every code as an array [coarse, medium, fine], swept in the order that the search moves."""
+        count = COARSE_CODES * MEDIUM_CODES * FINE_CODES
+        lines = [f".temp {temperature_c}", "vcode code 0 0"]
+        lines += [f"b{pin} {pin} 0 v = {self.vdd}*{_decode(pin)}" for pin in PINS]
+        columns = self._batch(f"model_sweep_{temperature_c:g}c", lines, f"dc vcode 0 {count - 1} 1", ["v(vref)"])
+        if columns.shape != (count, 2) or not np.array_equal(columns[:, 0], np.arange(count)):
+            raise SimulationError("the model sweep did not return every code")
+        return columns[:, 1].reshape(COARSE_CODES, MEDIUM_CODES, FINE_CODES)
+
+    def temperature_curve(self, code, temperatures):
+        """vref at one code over a list of evenly spaced temperatures (C)."""
+        temperatures = np.asarray(temperatures, dtype=float)
+        step = temperatures[1] - temperatures[0]
+        if temperatures.size < 2 or step <= 0 or not np.allclose(np.diff(temperatures), step):
+            raise ValueError("temperatures must be evenly spaced and rising")
+        lines = [f"v{pin} {pin} 0 {self.vdd * level}" for pin, level in line_levels(code).items()]
+        columns = self._batch("model_temperature", lines,
+                              f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}", ["v(vref)"])
+        if columns.shape[0] != temperatures.size or not np.allclose(columns[:, 0], temperatures):
+            raise SimulationError("the model's temperature sweep did not return every temperature")
+        return columns[:, 1]
+
+    def reachable(self, temperature_c):
+        table = self.sweep(temperature_c)
+        return float(table.min()), float(table.max())
+
+
+def make_model(directory, temperatures=TEMPERATURES):
+    """Block simulations at the corner of the SIGNOFF_* environment, fit, card and compiled model."""
+    os.makedirs(directory, exist_ok=True)
+    vdd = float(environment("SIGNOFF_VDD"))
+    header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+    session = open_session(os.path.join(directory, "model.log"))
+    points = block_points(directory, header, netlist, vdd, temperatures, session)
+    points.tables["buffer"][:] = buffer_points(directory, header, netlist, vdd, temperatures, session)
+    points.complete()
+    parameters = fit_parameters(points)
+    card = os.path.join(directory, f"{MODEL}.model")
+    write_card(card, parameters)
+    osdi = compile_model(directory)
+    return Model(directory, osdi, card, vdd, points, parameters)
