@@ -446,13 +446,16 @@ def _decode(name):
 
 
 class Model:
-    def __init__(self, directory, osdi, card, vdd, points=None, parameters=None):
+    """The compiled model and its card, with the transistor points and the session that made them."""
+
+    def __init__(self, directory, osdi, card, vdd, points=None, parameters=None, session=None):
         self.directory = directory
         self.osdi = osdi
         self.card = card
         self.vdd = vdd
         self.points = points
         self.parameters = parameters
+        self.session = session
 
     def instance(self, name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=None):
         if pins is None:
@@ -474,7 +477,10 @@ class Model:
         data = os.path.join(self.directory, f"{tag}.txt")
         if os.path.exists(data):
             os.remove(data)
+        # The output has no derivative with respect to the code pins, so at the default reltol a dc point
+        # whose code step moves vref by less than reltol times vref keeps the previous code's output.
         text = [f"Nisref model {tag}", f".include {self.card}", f"vsupply vdd 0 {self.vdd}"] + lines
+        text.append(".options gmin=1e-15 abstol=1e-15 reltol=1e-7 vntol=1e-9")
         text += [self.instance(), ".control", f"pre_osdi {self.osdi}", analysis,
                  "set wr_singlescale", f"wrdata {data} " + " ".join(vectors), "quit", ".endc", ".end"]
         with open(deck, "w") as target:
@@ -526,4 +532,4 @@ def make_model(directory, temperatures=TEMPERATURES):
     card = os.path.join(directory, f"{MODEL}.model")
     write_card(card, parameters)
     osdi = compile_model(directory)
-    return Model(directory, osdi, card, vdd, points, parameters)
+    return Model(directory, osdi, card, vdd, points, parameters, session)

@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+import csv
+import os
+import resource
+import sys
+import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "python"))
+
+import numpy as np  # noqa: E402
+
+from nisref.code_map import CENTRE, FINE_MID, agreement_mv, step_extremes, step_range  # noqa: E402
+from nisref.measure import trim_search  # noqa: E402
+from nisref.model import TEMPERATURES, environment, make_model, transistor_outputs  # noqa: E402
+from nisref.ngspice import SimulationError  # noqa: E402
+
+TARGETS = (0.50, 0.80, 1.05)
+CURVE = np.arange(0.0, 71.0, 1.0)
+CHECK_TEMPERATURES = (0.0, 27.0, 45.0, 70.0)  # 45 C lies between the fitted points
+BOUNDARY = (3, 30)  # coarse code and the last nfet_01v8 diode; diode 31 is the first nfet_01v8_lvt
+
+
+def label(target):
+    return f"{target:.2f}".replace(".", "p")
+
+
+def trimmed(table, target):
+    coarse, medium, fine, _, _ = trim_search(lambda k, g, f: table[k, g, f], target)
+    return coarse, medium, fine
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as target:
+        writer = csv.writer(target)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def main():
+    started = time.process_time()
+    directory = environment("SIGNOFF_DIR")
+    corner = float(environment("SIGNOFF_TEMP"))
+
+    # POINTS, FIT AND MODEL
+    model = make_model(directory)
+
+    # CODE SWEEPS
+    sweeps = {temperature: model.sweep(temperature) for temperature in sorted(set(TEMPERATURES) | {corner})}
+    table = sweeps[corner]
+    step_max, step_min = step_extremes(table)
+    range_low, range_high = step_range(table, CENTRE)
+    ends = {temperature: step_extremes(sweeps[temperature]) for temperature in (0.0, 70.0)}
+    coarse, diode = BOUNDARY
+    boundary = {temperature: sweeps[temperature][coarse, diode, FINE_MID] - sweeps[temperature][coarse, diode + 1, FINE_MID]
+                for temperature in TEMPERATURES}
+
+    # AGREEMENT WITH THE TRANSISTORS
+    codes = {target: trimmed(table, target) for target in TARGETS}
+    temperatures = [corner] + [temperature for temperature in CHECK_TEMPERATURES if temperature != corner]
+    transistors = transistor_outputs(directory, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                                     model.vdd, [codes[target] for target in TARGETS], temperatures, model.session)
+    modelled = [table[codes[target]] for target in TARGETS]
+    agreement = {target: agreement_mv(value, transistors[0, index])
+                 for index, (target, value) in enumerate(zip(TARGETS, modelled))}
+
+    # TEMPERATURE CURVES
+    curves = {target: model.temperature_curve(codes[target], CURVE) for target in TARGETS}
+    middle = TARGETS.index(CENTRE)
+    curve_at = [curves[CENTRE][int(np.argmin(np.abs(CURVE - temperature)))] for temperature in temperatures]
+    if not np.allclose([CURVE[int(np.argmin(np.abs(CURVE - t)))] for t in temperatures], temperatures):
+        raise ValueError("the temperature curve misses a transistor point")
+    agreement_curve = agreement_mv(curve_at, transistors[:, middle])
+
+    # DATASHEET TABLES
+    code_rows = [(k, g, f, f"{table[k, g, f]:.6f}") for k in range(table.shape[0])
+                 for g in range(table.shape[1]) for f in range(table.shape[2])]
+    write_csv(os.path.join(directory, "model_codes.csv"), ["coarse", "medium", "fine", "vref_v"], code_rows)
+    curve_rows = []
+    for target in TARGETS:
+        curve_rows += [("model", target, *codes[target], temperature, f"{value:.6f}")
+                       for temperature, value in zip(CURVE, curves[target])]
+    for row, temperature in enumerate(temperatures):
+        for index, target in enumerate(TARGETS):
+            curve_rows.append(("transistors", target, *codes[target], temperature, f"{transistors[row, index]:.6f}"))
+    write_csv(os.path.join(directory, "model_temperature.csv"),
+              ["source", "target_v", "coarse", "medium", "fine", "temperature_c", "vref_v"], curve_rows)
+    point_rows = []
+    for name, entries in model.points.tables.items():
+        for row, temperature in enumerate(model.points.temperatures):
+            point_rows += [(name, index, temperature, f"{value:.7f}") for index, value in enumerate(entries[row])]
+    write_csv(os.path.join(directory, "model_points.csv"), ["table", "index", "temperature_c", "value_v"], point_rows)
+
+    # FIGURES
+    print(f"step_max_mv = {step_max * 1e3:.4f}")
+    print(f"step_min_mv = {step_min * 1e3:.4f}")
+    print(f"range_low_v = {range_low:.5f}")
+    print(f"range_high_v = {range_high:.5f}")
+    print(f"agree_mv = {agreement[CENTRE]:.4f}")
+    for target in TARGETS:
+        name = label(target)
+        coarse, medium, fine = codes[target]
+        print(f"coarse_{name} = {coarse}")
+        print(f"medium_{name} = {medium}")
+        print(f"fine_{name} = {fine}")
+        print(f"model_{name}_v = {table[codes[target]]:.6f}")
+        print(f"transistor_{name}_v = {transistors[0, TARGETS.index(target)]:.6f}")
+    print(f"agree_0p50_mv = {agreement[0.50]:.4f}")
+    print(f"agree_1p05_mv = {agreement[1.05]:.4f}")
+    print(f"agree_temperature_mv = {agreement_curve:.4f}")
+    for temperature, (largest, smallest) in ends.items():
+        print(f"step_max_{temperature:.0f}c_mv = {largest * 1e3:.4f}")
+        print(f"step_min_{temperature:.0f}c_mv = {smallest * 1e3:.4f}")
+    for temperature, value in boundary.items():
+        print(f"boundary_step_{temperature:.0f}c_mv = {value * 1e3:.4f}")
+    reachable = (float(table.min()), float(table.max()))
+    print(f"reachable_low_v = {reachable[0]:.5f}")
+    print(f"reachable_high_v = {reachable[1]:.5f}")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = time.process_time() - started + children.ru_utime + children.ru_stime
+    print(f"model: {used:.0f} s of CPU time", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"model failed: {failure}", file=sys.stderr)
+        sys.exit(1)
