@@ -489,7 +489,9 @@ class Model:
         failed = [line for line in result.stdout.splitlines() + result.stderr.splitlines() if "rror" in line]
         if result.returncode != 0 or failed or not os.path.isfile(data):
             raise SimulationError(f"model run {tag} failed: " + " | ".join(failed[:5]))
-        return np.loadtxt(data, ndmin=2)
+        columns = np.loadtxt(data, ndmin=2)
+        os.remove(data)
+        return columns
 
     def sweep(self, temperature_c):
         """vref at every code as an array [coarse, medium, fine], swept in the order that the search moves."""
