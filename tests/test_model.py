@@ -11,8 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from nisref.model import (  # noqa: E402
-    BUFFER_POINTS, PINS, SOURCE, TOP_CODE, Model, Points, compile_model, fit_parameters, line_levels, table_schedule,
-    write_card,
+    BUFFER_POINTS, MEDIUM_MOVE, PINS, SOURCE, TOP_CODE, Model, Points, compile_model, fit_parameters, line_levels,
+    table_schedule, walk, write_card,
 )
 from nisref.ngspice import SimulationError  # noqa: E402
 
@@ -48,6 +48,16 @@ def test_schedule_visits_every_table_entry_once():
     assert sorted(seen["fine"]) == list(range(64))
     assert seen["top"] == [0]
     assert (TOP_CODE, [("top", 0)]) in table_schedule()
+
+
+@pytest.mark.parametrize("start, end", [((7, 0, 63), (3, 32, 0)), ((3, 0, 32), (1, 17, 33)), ((0, 63, 0), (7, 0, 63))])
+def test_walk_moves_one_coarse_line_and_a_few_branches_at_a_time(start, end):
+    path = walk(start, end)
+    assert path[-1] == end
+    for before, after in zip([start] + path, path):
+        assert abs(after[0] - before[0]) <= 1 and abs(after[1] - before[1]) <= MEDIUM_MOVE
+        assert (after[0] != before[0]) + (after[1] != before[1]) + (after[2] != before[2]) == 1
+    assert walk(end, end) == []
 
 
 def test_line_levels_of_one_code():

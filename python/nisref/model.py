@@ -20,11 +20,14 @@ PINS = ([f"c{index}" for index in range(1, COARSE_CODES)] + [f"m{index}" for ind
         + [f"f{bit}" for bit in range(6)])
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
-# The bank and fine tables are taken in coarse window 3, which holds 0.80 V, and the coarse
-# table at the lowest bank, so that even code 7 stays clear of the source's compliance.
+# The bank and fine tables are taken in coarse window 3, which holds 0.80 V. The coarse table is taken
+# at medium 16, the middle of the upper half of each window, which is the half that the search uses since
+# it picks the lowest window whose top clears the target. The ladder's drop is not the same across a
+# window: at slow near 0.85 V neither half of the bypass gates over segments 4 and 5 conducts well, and
+# in window 3 the ladder drops 5.9 mV more at medium 0 than at medium 63 (0 C).
 TABLE_COARSE = 3
 TABLE_MEDIUM = 32
-COARSE_MEDIUM = MEDIUM_CODES - 1
+COARSE_MEDIUM = 16
 TOP_CODE = (COARSE_CODES - 1, 0, FINE_CODES - 1)
 
 # TIMING OF THE TRANSIENT
@@ -39,7 +42,8 @@ START = 5e-3
 DWELL = 200e-6           # about 9 time constants of vmat at its slowest
 DWELL_LONG = 400e-6      # after a coarse change or a jump across the codes
 DWELL_TOP = 1e-3
-EDGE = 1e-6
+MEDIUM_MOVE = 8
+EDGE = 10e-9            # as the logic drives the lines; see walk()
 SAMPLE_GUARD = 1e-9
 MAX_STEP = 25e-6
 SETTLE_TOLERANCE = 50e-6
@@ -47,13 +51,11 @@ SETTLE_TOLERANCE = 50e-6
 # up for milliseconds. The point only caps the range, so it is held longer and checked more loosely.
 TOP_TOLERANCE = 0.5e-3
 RAIL_MARGIN = 10e-3
+GLITCH_MARGIN = 1.0      # beyond the rails between samples; a junction clamps any real node well inside it
 BIAS_TOLERANCE = 0.20
 BIAS_RUNNING = 5e-9
 
 PROBES = {"vmat": "vmat", "vref": "vref", "bank": "xmatrix.bank", "fine_top": "xmatrix.fine6"}
-# vref is left out of the table run's settling check: below the buffer's floor it follows vmat slowly, and
-# the tables take the buffer from its own staircase.
-MATRIX_PROBES = ("vmat", "xmatrix.bank", "xmatrix.fine6")
 
 
 def environment(name):
@@ -79,20 +81,66 @@ def line_levels(code):
 
 # SCHEDULE
 
-def table_schedule():
-    """Codes of the table run in the order visited, each with the table entries that it gives."""
-    visits = []
-    for medium in range(MEDIUM_CODES):
-        entries = [("bank", medium)]
-        if medium == COARSE_MEDIUM:
-            entries.append(("coarse", TABLE_COARSE))
-        visits.append(((TABLE_COARSE, medium, FINE_MID), entries))
-    for coarse in (2, 1, 0, 4, 5, 6, 7):
-        visits.append(((coarse, COARSE_MEDIUM, FINE_MID), [("coarse", coarse)]))
-    visits.append((TOP_CODE, [("top", 0)]))
-    for index in range(FINE_CODES):
-        visits.append(((TABLE_COARSE, TABLE_MEDIUM, gray(index)), [("fine", gray(index))]))
+def walk(start, end):
+    """Codes from start to end: the fine bits first, then a few branches and one coarse line a move.
+
+    With line edges of 1 us the time step grew inside an edge, and at fast and 0 C the transient then
+    jumped into a false state (the buffer's zero node near 900 V, vmat at -0.5 V), after a jump of 42
+    lines and once after a single fine bit. The lines now switch in 10 ns, and large moves are cut up.
+    """
+    coarse, medium, fine = start
+    path = []
+    if fine != end[2]:
+        fine = end[2]
+        path.append((coarse, medium, fine))
+    while medium != end[1]:
+        medium += max(-MEDIUM_MOVE, min(MEDIUM_MOVE, end[1] - medium))
+        path.append((coarse, medium, fine))
+    while coarse != end[0]:
+        coarse += 1 if end[0] > coarse else -1
+        path.append((coarse, medium, fine))
+    return path
+
+
+def expand(sampled, start):
+    """The sampled codes with the waypoints that lead to each, as (code, entries) in visiting order."""
+    visits, code = [(start, [])], start
+    for target, entries in sampled:
+        path = walk(code, target) or [target]
+        visits += [(waypoint, []) for waypoint in path[:-1]] + [(target, entries)]
+        code = target
     return visits
+
+
+def table_schedule():
+    """Codes of the table run in visiting order, each with the table entries that it gives.
+
+    The run holds medium 0 through the start and then only switches branches on, apart from the
+    compliance point at the end.
+    """
+    sampled = [((TABLE_COARSE, medium, FINE_MID), [("bank", medium)]) for medium in range(1, COARSE_MEDIUM + 1)]
+    sampled[-1][1].append(("coarse", TABLE_COARSE))
+    sampled += [((coarse, COARSE_MEDIUM, FINE_MID), [("coarse", coarse)]) for coarse in (2, 1, 0, 4, 5, 6, 7)]
+    sampled += [((TABLE_COARSE, medium, FINE_MID), [("bank", medium)])
+                for medium in range(COARSE_MEDIUM + 1, TABLE_MEDIUM + 1)]
+    sampled += [((TABLE_COARSE, TABLE_MEDIUM, gray(index)), [("fine", gray(index))]) for index in range(FINE_CODES)]
+    sampled += [((TABLE_COARSE, medium, FINE_MID), [("bank", medium)])
+                for medium in range(TABLE_MEDIUM + 1, MEDIUM_CODES)]
+    sampled.append((TOP_CODE, [("top", 0)]))
+    visits = expand(sampled, (TABLE_COARSE, 0, FINE_MID))
+    visits[0] = (visits[0][0], [("bank", 0)])
+    return visits
+
+
+def entry_value(table, point):
+    """A table entry from the probes at one code: the bank, or the drop along the string or the ladder."""
+    if table == "bank":
+        return point["bank"]
+    if table == "fine":
+        return point["fine_top"] - point["bank"]
+    if table == "coarse":
+        return point["vmat"] - point["fine_top"]
+    return point["vmat"]
 
 
 def dwell_times(codes):
@@ -194,25 +242,30 @@ class Run:
     def values(self, name, times):
         return np.interp(times, self.time, _array(self.session, name))
 
-    def check(self, times, dwells, probes, label, tolerances=SETTLE_TOLERANCE):
-        """Fail on a point that is not settled or has a node off the rails."""
-        times = np.asarray(times)
-        earlier = times - np.asarray(dwells) / 3
-        for name in probes:
-            drift = np.abs(self.values(name, times) - self.values(name, earlier)) - tolerances
-            worst = int(np.argmax(drift))
-            if drift[worst] > 0:
-                raise SimulationError(
-                    f"{label} at {self.temperature:g} C: {name} moves by {drift[worst] * 1e6:.1f} uV more than "
-                    f"allowed at point {worst}"
-                )
+    def probes(self, times):
+        return {key: self.values(name, times) for key, name in PROBES.items()}
+
+    def check_settled(self, now, before, tolerances, label, names):
+        """Fail on a point whose value still moves by more than its tolerance over the last third of its dwell."""
+        drift = np.abs(np.asarray(now) - np.asarray(before)) - tolerances
+        worst = int(np.argmax(drift))
+        if drift[worst] > 0:
+            raise SimulationError(
+                f"{label} at {self.temperature:g} C: {names[worst]} moves by {drift[worst] * 1e6:.1f} uV more "
+                f"than allowed at the end of its code"
+            )
+
+    def check_rails(self, times, label):
+        """Fail on a node off the rails at a sample, or far off them anywhere in the run."""
         for name in self.names:
-            voltages = self.values(name, times)
-            if voltages.max() > self.vdd + RAIL_MARGIN or voltages.min() < -RAIL_MARGIN:
-                raise SimulationError(
-                    f"{label} at {self.temperature:g} C: node {name} reaches {voltages.max():.4f} V "
-                    f"and {voltages.min():.4f} V against a {self.vdd} V supply"
-                )
+            waveform = _array(self.session, name)
+            voltages = np.interp(times, self.time, waveform)
+            for values, margin in ((voltages, RAIL_MARGIN), (waveform, GLITCH_MARGIN)):
+                if values.max() > self.vdd + margin or values.min() < -margin:
+                    raise SimulationError(
+                        f"{label} at {self.temperature:g} C: node {name} reaches {values.max():.4f} V "
+                        f"and {values.min():.4f} V against a {self.vdd} V supply"
+                    )
 
     def check_bias(self, meter, times, label):
         currents = self.values(f"i({meter})", times)
@@ -268,27 +321,27 @@ def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, ses
     session = session or open_session(os.path.join(directory, "model_points.log"))
     session.load(deck)
     points = Points(vdd, temperatures)
+    sampled = [index for index, (_, entries) in enumerate(visits) if entries]
     samples = starts[1:] - SAMPLE_GUARD
-    tolerances = np.array([TOP_TOLERANCE if code == TOP_CODE else SETTLE_TOLERANCE for code in codes])
+    earlier = samples - np.asarray(dwells) / 3
     for row, temperature in enumerate(temperatures):
         run = Run(session, vdd, temperature, stop)
-        run.check(samples, dwells, MATRIX_PROBES, "table run", tolerances)
+        run.check_rails(samples[sampled], "table run")
         run.check_bias("vbias_meter", samples, "table run")
-
-        probes = {key: run.values(name, samples) for key, name in PROBES.items()}
-        for index, (code, entries) in enumerate(visits):
-            point = {key: float(values[index]) for key, values in probes.items()}
+        now, before = run.probes(samples), run.probes(earlier)
+        values, previous, tolerances, names = [], [], [], []
+        for index in sampled:
+            code, entries = visits[index]
+            point = {key: float(probe[index]) for key, probe in now.items()}
             points.samples.append((temperature, code, point))
             for table, entry in entries:
-                if table == "bank":
-                    value = point["bank"]
-                elif table == "fine":
-                    value = point["fine_top"] - point["bank"]
-                elif table == "coarse":
-                    value = point["vmat"] - point["fine_top"]
-                else:
-                    value = point["vmat"]
+                value = entry_value(table, point)
                 points.tables[table][row, entry] = value
+                values.append(value)
+                previous.append(entry_value(table, {key: float(probe[index]) for key, probe in before.items()}))
+                tolerances.append(TOP_TOLERANCE if table == "top" else SETTLE_TOLERANCE)
+                names.append(f"{table} entry {entry}")
+        run.check_settled(values, previous, np.array(tolerances), "table run", names)
     session.command("destroy all")
     return points
 
@@ -378,12 +431,15 @@ def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, ses
     """vref of bias, matrix and buffer at each code, settled in one transient per temperature."""
     # Rising medium codes only switch branches on, so no leg is left floating up
     order = sorted(range(len(codes)), key=lambda index: codes[index][1])
-    schedule = [(TABLE_COARSE, 0, FINE_MID)] + [codes[index] for index in order]
-    dwells = [START] + [DWELL_LONG] * len(codes)
+    visits = expand([(codes[index], [index]) for index in order], (TABLE_COARSE, 0, FINE_MID))
+    schedule = [code for code, _ in visits]
+    dwells = [START] + [DWELL_LONG] * (len(schedule) - 1)
     starts = np.concatenate(([0.0], np.cumsum(dwells)))
     stop = float(starts[-1])
     deck = os.path.join(directory, "model_agreement.sp")
     write_block_deck(deck, header, netlist, vdd, schedule, starts)
+    sampled = [index for index, (_, entries) in enumerate(visits) if entries]
+    targets = [visits[index][1][0] for index in sampled]
 
     session = session or open_session(os.path.join(directory, "model_agreement.log"))
     session.load(deck)
@@ -391,9 +447,12 @@ def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, ses
     outputs = np.empty((len(temperatures), len(codes)))
     for row, temperature in enumerate(temperatures):
         run = Run(session, vdd, temperature, stop)
-        run.check(samples, dwells, PROBES.values(), "agreement run")
+        run.check_rails(samples[sampled], "agreement run")
         run.check_bias("vbias_meter", samples, "agreement run")
-        outputs[row, order] = run.values("vref", samples)[1:]
+        times = samples[sampled]
+        now, before = run.values("vref", times), run.values("vref", times - DWELL_LONG / 3)
+        run.check_settled(now, before, SETTLE_TOLERANCE, "agreement run", [f"vref at {codes[t]}" for t in targets])
+        outputs[row, targets] = now
     session.command("destroy all")
     return outputs
 
