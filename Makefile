@@ -26,9 +26,10 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
 
-# benches/matrix_dc.sp is written by its generator
+# benches/matrix_dc.sp and the model's Verilog-A are written by their generators
 decks:
 	python3 benches/matrix_dc.py > benches/matrix_dc.sp
+	python3 model/nisref_matrix_buffer_va.py
 
 # A script error leaves Magic without a GDS to write, so the file's presence is the check.
 layout:

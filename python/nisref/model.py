@@ -20,24 +20,23 @@ PINS = ([f"c{index}" for index in range(1, COARSE_CODES)] + [f"m{index}" for ind
         + [f"f{bit}" for bit in range(6)])
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
-# The bank and fine tables are taken in coarse window 3, which holds 0.80 V. The coarse table is taken
-# at medium 16, the middle of the upper half of each window, which is the half that the search uses since
-# it picks the lowest window whose top clears the target. The ladder's drop is not the same across a
-# window: at slow near 0.85 V neither half of the bypass gates over segments 4 and 5 conducts well, and
-# in window 3 the ladder drops 5.9 mV more at medium 0 than at medium 63 (0 C).
+# TABLE CODES
+# The coarse ladder's drop changes across a window, because at slow near 0.85 V neither half of the
+# bypass gates over segments 4 and 5 conducts well (window 3 drops 5.9 mV more at medium 0 than at
+# medium 63, 0 C). The coarse entries are therefore taken at medium 16, the middle of the upper half of
+# each window, which is the half that the search uses.
 TABLE_COARSE = 3
 TABLE_MEDIUM = 32
 COARSE_MEDIUM = 16
 TOP_CODE = (COARSE_CODES - 1, 0, FINE_CODES - 1)
 
-# TIMING OF THE TRANSIENT
-# Every point is the settled end of one code in a transient that starts with the supply ramp, so the
-# bias starts as at power-up and no operating point is ever solved. A dc sweep on the extracted matrix
-# fell back to gmin stepping at most codes above coarse 5 and cost seconds a point.
-# Every leg whose branch is off floats up on its own diode's current, which falls as C*n*Vt/t, so from
-# the all-zero start the bank reads 96 uV under its operating point at 0.7 ms and 14 uV at 5 ms (tt, 0 C).
-# The table run starts at medium 0 and holds it 5 ms, and then only switches branches on until the
-# compliance point. The fine and coarse entries are differences along the stack and do not see it.
+# TRANSIENT TIMING
+# Every point is the settled end of one code in a transient that starts with the supply ramp, so that
+# the bias starts as at power-up. A dc sweep on the extracted matrix fell back to gmin stepping at most
+# codes above coarse 5 and took seconds a point.
+# The leg of a branch that is off floats up on its own diode's current, which falls as C*n*Vt/t. From
+# the all-zero start the bank reads 96 uV under its operating point at 0.7 ms and 14 uV at 5 ms (tt, 0 C),
+# so the start is held 5 ms and branches are only switched on until the compliance point.
 START = 5e-3
 DWELL = 200e-6           # about 9 time constants of vmat at its slowest
 DWELL_LONG = 400e-6      # after a coarse change or a jump across the codes
@@ -193,8 +192,6 @@ def write_block_deck(path, header, netlist, vdd, codes, starts):
         "cload vref 0 5p",
         "* The comparator's bias diode loads the comparator leg, which cmp_en holds off",
         "xcomparator_bias icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-    ]
-    lines += [
         "",
         ".options klu method=gear",
         ".end",
@@ -494,7 +491,7 @@ def compile_model(directory):
 # COMPILED MODEL
 
 def _decode(name):
-    """B-source expression for one pin at sweep index index = 4096*coarse + 64*medium + fine."""
+    """B-source expression for one pin at the sweep value 4096*coarse + 64*medium + fine."""
     code = "(v(code)+0.5)"
     if name.startswith("c"):
         return f"u({code} - {int(name[1:]) * 4096})"
@@ -565,8 +562,10 @@ class Model:
     def temperature_curve(self, code, temperatures):
         """vref at one code over a list of evenly spaced temperatures (C)."""
         temperatures = np.asarray(temperatures, dtype=float)
+        if temperatures.ndim != 1 or temperatures.size < 2:
+            raise ValueError("a temperature curve needs at least two temperatures")
         step = temperatures[1] - temperatures[0]
-        if temperatures.size < 2 or step <= 0 or not np.allclose(np.diff(temperatures), step):
+        if step <= 0 or not np.allclose(np.diff(temperatures), step):
             raise ValueError("temperatures must be evenly spaced and rising")
         lines = [f"v{pin} {pin} 0 {self.vdd * level}" for pin, level in line_levels(code).items()]
         columns = self._batch("model_temperature", lines,
