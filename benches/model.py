@@ -51,8 +51,8 @@ def main():
     range_low, range_high = step_range(table, CENTRE)
     ends = {temperature: step_extremes(sweeps[temperature]) for temperature in (0.0, 70.0)}
     coarse, diode = BOUNDARY
-    boundary = {temperature: sweeps[temperature][coarse, diode, FINE_MID] - sweeps[temperature][coarse, diode + 1, FINE_MID]
-                for temperature in TEMPERATURES}
+    boundary = {temperature: sweep[coarse, diode, FINE_MID] - sweep[coarse, diode + 1, FINE_MID]
+                for temperature, sweep in sweeps.items() if temperature in TEMPERATURES}
 
     # AGREEMENT WITH THE TRANSISTORS
     codes = {target: trimmed(table, target) for target in TARGETS}
@@ -65,11 +65,11 @@ def main():
 
     # TEMPERATURE CURVES
     curves = {target: model.temperature_curve(codes[target], CURVE) for target in TARGETS}
-    middle = TARGETS.index(CENTRE)
-    curve_at = [curves[CENTRE][int(np.argmin(np.abs(CURVE - temperature)))] for temperature in temperatures]
-    if not np.allclose([CURVE[int(np.argmin(np.abs(CURVE - t)))] for t in temperatures], temperatures):
+    positions = [np.flatnonzero(np.isclose(CURVE, temperature)) for temperature in temperatures]
+    if any(position.size != 1 for position in positions):
         raise ValueError("the temperature curve misses a transistor point")
-    agreement_curve = agreement_mv(curve_at, transistors[:, middle])
+    curve_at = [curves[CENTRE][position[0]] for position in positions]
+    agreement_curve = agreement_mv(curve_at, transistors[:, TARGETS.index(CENTRE)])
 
     # DATASHEET TABLES
     code_rows = [(k, g, f, f"{table[k, g, f]:.6f}") for k in range(table.shape[0])
