@@ -84,6 +84,8 @@ def generate():
     emit("        dt = $temperature - 273.15 - tnom;")
     emit("")
     emit("        // CODE PINS")
+    emit("        // vref has no derivative with respect to these pins, so at the default reltol a dc point can keep")
+    emit("        // the previous code's output when a step moves vref by less than reltol times vref.")
     names = pins()
     emit("        coarse_code =")
     out.extend("            " + line for line in level_sum(names[:COARSE_LINES], [1] * COARSE_LINES))
