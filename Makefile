@@ -33,9 +33,10 @@ logic-reset:
 logic-flow:
 	signoff sim signoff/nisref.toml logic_flow
 
-# benches/matrix_dc.sp is written by its generator
+# benches/matrix_dc.sp and the model's Verilog-A are written by their generators
 decks:
 	python3 benches/matrix_dc.py > benches/matrix_dc.sp
+	python3 model/nisref_matrix_buffer_va.py
 
 # A script error leaves Magic without a GDS to write, so the file's presence is the check.
 layout:
