@@ -4,7 +4,7 @@ RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract logic-reset logic-flow
+.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract plots logic-reset logic-flow
 
 all: calibration
 
@@ -72,3 +72,12 @@ crossings: cosim
 	  | xargs -P 4 -n 2 sh -c 'signoff sim crossings/nisref_crossings.toml $$1 --corner $$0 --samples 0 --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
 	cat build/crossings/*.txt | grep -E "^[a-z_]+ [a-z_]+: " > build/crossings/summary.txt
 	cat build/crossings/summary.txt
+
+# The datasheet's plots, from the run folders of the last `signoff run signoff/nisref.toml` (outside CI).
+# The calibration plot reruns the three 0.80 V runs with their waveforms written out.
+RUN_NAME ?= signoff run signoff/nisref.toml, commit $(shell git rev-parse --short HEAD)
+
+plots:
+	python3 doc/plots.py calibration --run "$(RUN_NAME)" --output doc/nisref_calibration.png
+	python3 doc/plots.py temperature --run "$(RUN_NAME)" --output doc/nisref_drift.png
+	python3 doc/plots.py codes --run "$(RUN_NAME)" --output doc/nisref_codes.png
