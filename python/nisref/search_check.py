@@ -1,0 +1,389 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from nisref.measure import FINE_START, trim_search
+
+TABLE_SHAPE = (8, 64, 64)
+STATES = ("WAIT", "COARSE", "MEDIUM", "FINE", "SETTLE", "DONE")
+CONTRACT_ERROR = 0.010
+RESET_CODE = (0, 0, FINE_START)
+EDGE_TOLERANCE = 1e-6
+VECTORS = ("vref", "vtarget", "rst_n", "done", "range_error", "cmp_en",
+           "coarse_code", "medium_code", "fine_code", "coarse_breaks", "medium_breaks")
+
+
+class CaseError(ValueError):
+    """A case that cannot be judged."""
+
+
+def checked_table(table):
+    array = np.asarray(table, dtype=float)
+    if array.shape != TABLE_SHAPE:
+        raise ValueError(f"code table has shape {array.shape}, expected {TABLE_SHAPE}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("code table holds a non-finite output")
+    return array
+
+
+def code_pins():
+    return [f"c{index}" for index in range(1, 8)] + [f"m{index}" for index in range(1, 64)] + \
+        [f"f{bit}" for bit in range(6)]
+
+
+def logic_outputs():
+    """Output nodes of the co-simulation wrapper in d_cosim's order, most significant bit of each word first."""
+    bits = ["cmp_en", "done", "range_error"] + code_pins()
+    words = (bits[0:31], bits[31:62], bits[62:79])
+    return [name for word in words for name in reversed(word)]
+
+
+# EXPECTED RESULT OF A SEARCH
+
+def expected_code(table, target):
+    """The code that the search must end on, read from the model's outputs.
+
+    Coarse is the lowest code whose window top (medium 0, fine at mid-scale) lies above
+    the target, medium the lowest code not above it and fine the highest code not above it. A
+    segment with no such code ends on the extreme that its binary search leaves untested.
+    """
+    table = checked_table(table)
+    if not math.isfinite(target):
+        raise ValueError("target is not finite")
+    above = np.flatnonzero(table[:, 0, FINE_START] > target)
+    coarse = int(above[0]) if above.size else 7
+    below = np.flatnonzero(~(table[coarse, :, FINE_START] > target))
+    medium = int(below[0]) if below.size else 63
+    below = np.flatnonzero(~(table[coarse, medium, :] > target))
+    fine = int(below[-1]) if below.size else 0
+    return coarse, medium, fine
+
+
+def code_flag(code):
+    return int(code[2] in (0, 63))
+
+
+def trial_margin(table, target):
+    """Smallest distance between the target and the output of any trial of the search."""
+    table = checked_table(table)
+    trials = trim_search(lambda coarse, medium, fine: table[coarse, medium, fine], target)[4]
+    return min(abs(vref - target) for *_, vref in trials)
+
+
+def off_grid_target(table, nominal, min_margin, shifts=3):
+    """A target near nominal, halfway between two fine outputs, that no trial comes near."""
+    table = checked_table(table)
+    coarse, medium, fine = expected_code(table, nominal)
+    row = table[coarse, medium]
+    for shift in sorted(range(-shifts, shifts + 1), key=lambda step: (abs(step), step)):
+        low = fine + shift
+        if 0 <= low < 63:
+            target = float(row[low] + row[low + 1]) / 2
+            if trial_margin(table, target) >= min_margin:
+                return target
+    raise CaseError(f"no target near {nominal:.5f} V clears every trial by {min_margin * 1e6:.0f} uV")
+
+
+def range_flag(reachable, target, margin):
+    """range_error expected from the reachable range, or None within margin of either end."""
+    low, high = (float(value) for value in reachable)
+    if not (math.isfinite(low) and math.isfinite(high) and low < high):
+        raise ValueError(f"reachable range {low} to {high} is not a range")
+    if target < low - margin or target > high + margin:
+        return 1
+    if low + margin <= target <= high - margin:
+        return 0
+    return None
+
+
+# SCHEDULE AND TIMING
+
+class Schedule:
+    """Clock edges of each state, counted from the first edge after the reset release as 1."""
+
+    def __init__(self, periods):
+        missing = [name for name in ("synchroniser",) + STATES[:-1] if name not in periods]
+        if missing:
+            raise ValueError("schedule lacks " + ", ".join(missing))
+        self.begin = {}
+        edge = int(periods["synchroniser"])
+        for state in STATES:
+            self.begin[state] = edge
+            edge += int(periods.get(state, 0))
+        self.done_edge = self.begin["DONE"]
+
+    def middle_edge(self, state):
+        index = STATES.index(state)
+        end = self.begin[STATES[index + 1]] if index + 1 < len(STATES) else self.done_edge + 6
+        return (self.begin[state] + end) // 2
+
+
+class Timing:
+    def __init__(self, period, clock_delay):
+        self.period = period
+        self.clock_delay = clock_delay
+
+    def first_edge(self, release):
+        """Time of the first rising clock edge after release."""
+        count = math.floor((release - self.clock_delay) / self.period) + 1
+        return self.clock_delay + max(count, 0) * self.period
+
+    def edge(self, release, number):
+        return self.first_edge(release) + (number - 1) * self.period
+
+    def reset_time(self, release, schedule, state):
+        """A quarter period after the middle edge of state, clear of every clock edge."""
+        return self.edge(release, schedule.middle_edge(state)) + self.period / 4
+
+
+# CASES
+
+@dataclass
+class Case:
+    name: str
+    target: float
+    code: tuple = None          # expected final code, None where only the contract is judged
+    flag: int = None            # expected range_error, None where the target is near an end of the range
+    first_target: float = None  # target before the reset
+    state: str = None           # state in which rst_n is asserted
+
+
+@dataclass
+class Stimulus:
+    start: float                # first release of rst_n
+    release: float              # last release of rst_n
+    stop: float
+    reset: float = None         # rst_n falls
+    switch: float = None        # target steps from first_target to target
+
+
+def stimulus(case, timing, schedule, start, reset_periods=2, end_periods=3):
+    """Reset and target timing of a case, with the run ending end_periods after done is due."""
+    if case.state is None:
+        release, reset, switch = start, None, None
+    else:
+        reset = timing.reset_time(start, schedule, case.state)
+        release = reset + reset_periods * timing.period
+        switch = reset + timing.period / 2
+    stop = timing.edge(release, schedule.done_edge + end_periods)
+    return Stimulus(start, release, stop, reset, switch)
+
+
+# WAVEFORMS
+
+class Waves:
+    def __init__(self, names, data):
+        self.columns = {}
+        data = np.asarray(data, dtype=float)
+        if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+            raise CaseError("waveform file has no data or a column count unlike its header")
+        if not np.all(np.isfinite(data)):
+            raise CaseError("waveform file holds a non-finite value")
+        for index, name in enumerate(names):
+            self.columns[name] = data[:, index]
+        if "time" not in self.columns:
+            raise CaseError("waveform file has no time column")
+        self.time = self.columns["time"]
+        if np.any(np.diff(self.time) < 0):
+            raise CaseError("waveform time runs backwards")
+
+    @classmethod
+    def read(cls, path):
+        with open(path) as source:
+            header = source.readline().split()
+            names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+            rows = [line.split() for line in source if line.strip()]
+        try:
+            data = [[float(value) for value in row] for row in rows]
+        except ValueError as garbled:
+            raise CaseError(f"waveform file {path} is garbled: {garbled}") from None
+        if any(len(row) != len(names) for row in data):
+            raise CaseError(f"waveform file {path} has a short row")
+        return cls(names, data)
+
+    def vector(self, name):
+        if name not in self.columns:
+            raise CaseError(f"no vector {name}")
+        return self.columns[name]
+
+    def at(self, name, time):
+        if not self.time[0] <= time <= self.time[-1]:
+            raise CaseError(f"{name} is not simulated at {time * 1e6:.1f} us")
+        return float(np.interp(time, self.time, self.vector(name)))
+
+    def first_rise(self, name, level, after):
+        """Time at which name first crosses level upwards after the given time, or None."""
+        values = self.vector(name)
+        high = values > level
+        for index in np.flatnonzero(high[1:] & ~high[:-1]) + 1:
+            before, now = values[index - 1], values[index]
+            step = self.time[index] - self.time[index - 1]
+            crossing = self.time[index - 1] + (level - before) / (now - before) * step
+            if crossing > after:
+                return float(crossing)
+        return None
+
+
+def _code(waves, time):
+    return tuple(int(round(waves.at(name, time))) for name in ("coarse_code", "medium_code", "fine_code"))
+
+
+def _logic(waves, name, time, level):
+    return int(waves.at(name, time) > level)
+
+
+def _state_seen(state, code, cmp_en, done):
+    """Whether the outputs at a moment fit the state at the middle of its schedule."""
+    coarse, medium, fine = code
+    return {
+        "WAIT": code == RESET_CODE and cmp_en and not done,
+        "COARSE": coarse != 0 and medium == 0 and fine == FINE_START and cmp_en and not done,
+        "MEDIUM": medium != 0 and fine == FINE_START and cmp_en and not done,
+        "FINE": fine != FINE_START and cmp_en and not done,
+        "SETTLE": not cmp_en and not done,
+        "DONE": not cmp_en and done,
+    }[state]
+
+
+def _show(code):
+    return "/".join(str(value) for value in code)
+
+
+def judge(case, waves, timing, schedule, vdd, run):
+    """Reasons why a case fails, empty when it passes. Raises CaseError when it cannot be judged."""
+    level = vdd / 2
+    misses = []
+    for name in VECTORS:
+        waves.vector(name)
+    release = run.release
+    if waves.time[-1] < run.stop * (1 - 1e-6):
+        raise CaseError(f"simulation ends at {waves.time[-1] * 1e3:.3f} ms, before {run.stop * 1e3:.3f} ms")
+
+    # RESET
+    if case.state is not None:
+        asserted = run.reset
+        seen = _code(waves, asserted - EDGE_TOLERANCE), _logic(waves, "cmp_en", asserted - EDGE_TOLERANCE, level), \
+            _logic(waves, "done", asserted - EDGE_TOLERANCE, level)
+        if not _state_seen(case.state, *seen):
+            misses.append(f"outputs {_show(seen[0])}, cmp_en {seen[1]}, done {seen[2]} do not show {case.state} "
+                          "when rst_n falls")
+        held = release - EDGE_TOLERANCE
+        reset_outputs = (_code(waves, held), _logic(waves, "cmp_en", held, level), _logic(waves, "done", held, level),
+                         _logic(waves, "range_error", held, level))
+        if reset_outputs != (RESET_CODE, 1, 0, 0):
+            misses.append(f"in reset: code {_show(reset_outputs[0])}, cmp_en {reset_outputs[1]}, "
+                          f"done {reset_outputs[2]}, range_error {reset_outputs[3]}")
+
+    # DONE
+    done_at = waves.first_rise("done", level, release)
+    if done_at is None:
+        raise CaseError("done never rises")
+    due = timing.edge(release, schedule.done_edge)
+    if abs(done_at - due) > EDGE_TOLERANCE:
+        misses.append(f"done at {(done_at - release) / timing.period:.2f} periods after release, "
+                      f"due at {(due - release) / timing.period:.2f}")
+    after = waves.time >= done_at + EDGE_TOLERANCE
+    if np.any(waves.vector("done")[after] < level):
+        misses.append("done falls")
+    flagged_early = (waves.vector("range_error") > level) & (waves.vector("done") < level)
+    if np.any(flagged_early[waves.time > release]):
+        misses.append("range_error without done")
+
+    # RESULT
+    end = waves.time[-1]
+    code = _code(waves, end)
+    flag = _logic(waves, "range_error", end, level)
+    if _code(waves, done_at + EDGE_TOLERANCE) != code:
+        misses.append(f"code moves after done, from {_show(_code(waves, done_at + EDGE_TOLERANCE))} to {_show(code)}")
+    if _logic(waves, "cmp_en", end, level):
+        misses.append("comparator left on")
+    if waves.at("coarse_breaks", end) > 0.5 or waves.at("medium_breaks", end) > 0.5:
+        misses.append("thermometer lines out of order")
+    if case.code is not None and code != tuple(case.code):
+        misses.append(f"code {_show(code)}, expected {_show(case.code)}")
+    if case.flag is not None and flag != case.flag:
+        misses.append(f"range_error {flag}, expected {case.flag}")
+    error = abs(waves.at("vref", end) - waves.at("vtarget", end))
+    if error > CONTRACT_ERROR and not flag:
+        misses.append(f"error {error * 1e3:.2f} mV with no range_error")
+    return misses, {"code": code, "flag": flag, "error": error, "done_periods": (done_at - release) / timing.period}
+
+
+# CASES FROM THEIR DEFINITION
+
+def _expected(table, reachable, target, range_margin):
+    code = expected_code(table, target)
+    flag = range_flag(reachable, target, range_margin)
+    return code, code_flag(code) if flag is None else flag
+
+
+def _label(volts):
+    return f"{volts:.3f}".replace(".", "p")
+
+
+def build_cases(definition, table, reachable):
+    """Cases with their targets and expected results, from the model's outputs and range."""
+    table = checked_table(table)
+    low, high = (float(value) for value in reachable)
+    range_margin = float(definition["range_margin_mv"]) * 1e-3
+    min_margin = float(definition["trial_margin_uv"]) * 1e-6
+    span = high - low - 2 * range_margin
+    if span <= 0:
+        raise ValueError(f"reachable range {low:.3f} to {high:.3f} V is narrower than its margins")
+    cases = []
+
+    def snapped(nominal):
+        return off_grid_target(table, nominal, min_margin)
+
+    def add(name, target, **fields):
+        code, flag = _expected(table, reachable, target, range_margin)
+        cases.append(Case(name, target, code, flag, **fields))
+
+    # ACROSS THE RANGE
+    count = int(definition["sweep"]["count"])
+    if count < 2:
+        raise ValueError("the sweep needs at least two targets")
+    for index in range(count):
+        add(f"sweep_{index:02d}", snapped(low + range_margin + span * index / (count - 1)))
+
+    # COARSE WINDOW EDGES
+    offset = float(definition["edges"]["offset_mv"]) * 1e-3
+    for coarse in range(8):
+        for edge, medium in (("top", 0), ("bottom", 63)):
+            corner = float(table[coarse, medium, FINE_START])
+            for side, sign in (("below", -1), ("above", 1)):
+                name, nominal = f"edge_{edge}{coarse}_{side}", corner + sign * offset
+                try:
+                    add(name, snapped(nominal))
+                except CaseError:
+                    # Where the buffer's floor flattens the outputs, no target clears every trial
+                    # and the case is judged on its contract alone
+                    cases.append(Case(name, nominal, None, range_flag(reachable, nominal, range_margin)))
+
+    # OUTSIDE THE RANGE
+    for beyond in definition["outside"]["beyond_mv"]:
+        add(f"outside_above_{int(beyond)}mv", high + beyond * 1e-3)
+        add(f"outside_below_{int(beyond)}mv", low - beyond * 1e-3)
+    for target in definition["outside"]["targets"]:
+        add(f"outside_{_label(target)}", float(target))
+    for case in cases:
+        if case.name.startswith("outside") and trial_margin(table, case.target) < min_margin:
+            raise CaseError(f"{case.name}: {case.target:.5f} V lies within {min_margin * 1e6:.0f} uV of a trial")
+
+    # RANGE CONTRACT
+    contract = definition["contract"]
+    first, last, step = (float(contract[key]) for key in ("first", "last", "step"))
+    for index in range(int(round((last - first) / step)) + 1):
+        target = round(first + index * step, 6)
+        cases.append(Case(f"contract_{_label(target)}", target, None, range_flag(reachable, target, range_margin)))
+
+    # RESET IN EVERY STATE
+    for reset in definition["reset"]:
+        state = reset["state"]
+        if state not in STATES:
+            raise ValueError(f"unknown state {state}")
+        before = snapped(low + range_margin + span * float(reset["before"]))
+        after = snapped(low + range_margin + span * float(reset["after"]))
+        add(f"reset_{state.lower()}", after, first_target=before, state=state)
+    return cases

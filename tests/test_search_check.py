@@ -1,0 +1,289 @@
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from nisref.measure import trim_search  # noqa: E402
+from nisref.search_check import (  # noqa: E402
+    RESET_CODE, Case, CaseError, Schedule, Timing, Waves, build_cases, code_flag, expected_code, judge,
+    logic_outputs, off_grid_target, range_flag, stimulus, trial_margin,
+)
+
+PERIOD = 1 / 32768
+VDD = 1.8
+SCHEDULE = {"synchroniser": 2, "WAIT": 9, "COARSE": 9, "MEDIUM": 18, "FINE": 18, "SETTLE": 3}
+
+
+def table(medium_step=0.004, lsb=0.0005):
+    coarse, medium, fine = np.meshgrid(np.arange(8), np.arange(64), np.arange(64), indexing="ij")
+    return 0.2 + 0.1 * coarse + medium_step * (63 - medium) + lsb * fine
+
+
+# EXPECTED CODE
+
+def test_expected_code_of_a_known_target():
+    # Window tops are 0.468 + 0.1 k, so 0.7012 V takes coarse 3, where 0.768 - 0.004 g falls
+    # below it from g = 17 and 0.684 + 0.0005 f stays below it up to f = 34
+    assert expected_code(table(), 0.7012) == (3, 17, 34)
+    assert expected_code(table(medium_step=0.008), 0.7012) != (3, 17, 34)
+    assert expected_code(table(lsb=0.001), 0.7012) != (3, 17, 34)
+
+
+def test_expected_code_agrees_with_the_binary_search():
+    outputs = table()
+    for target in np.linspace(0.3, 1.5, 97):
+        search = trim_search(lambda coarse, medium, fine: outputs[coarse, medium, fine], target)
+        assert expected_code(outputs, target) == search[:3]
+
+
+def test_targets_beyond_the_range_end_on_the_extremes():
+    assert expected_code(table(), 2.0) == (7, 0, 63)
+    assert expected_code(table(), 0.0) == (0, 63, 0)
+    assert code_flag((7, 0, 63)) == 1 and code_flag((0, 63, 0)) == 1 and code_flag((3, 17, 34)) == 0
+
+
+@pytest.mark.parametrize("outputs, target", [
+    (np.zeros((8, 64, 63)), 0.7),
+    (np.zeros((7, 64, 64)), 0.7),
+    (np.full((8, 64, 64), np.nan), 0.7),
+    (table(), float("nan")),
+    ([[0.5]], 0.7),
+])
+def test_expected_code_rejects_garbled_input(outputs, target):
+    with pytest.raises(ValueError):
+        expected_code(outputs, target)
+
+
+# MARGINS AND OFF-GRID TARGETS
+
+@pytest.mark.parametrize("offset", [3e-6, -3e-6])
+def test_trial_margin_is_the_nearest_trial(offset):
+    # The first trial is coarse 3, medium 0, fine 32 and every other output lies 0.5 mV or more away
+    first = table()[3, 0, 32]
+    assert trial_margin(table(), first + offset) == pytest.approx(3e-6, abs=1e-9)
+
+
+def test_off_grid_target_lies_halfway_between_fine_outputs():
+    outputs = table()
+    target = off_grid_target(outputs, 0.7012, 10e-6)
+    coarse, medium, fine = expected_code(outputs, target)
+    assert target - outputs[coarse, medium, fine] == pytest.approx(0.25e-3, abs=1e-9)
+    assert trial_margin(outputs, target) >= 10e-6
+
+
+def test_flat_outputs_give_no_off_grid_target():
+    with pytest.raises(CaseError):
+        off_grid_target(np.full((8, 64, 64), 0.25), 0.25, 10e-6)
+
+
+def test_range_flag_inside_outside_and_near_an_end():
+    assert range_flag((0.2, 1.4), 0.8, 0.02) == 0
+    assert range_flag((0.2, 1.4), 1.45, 0.02) == 1
+    assert range_flag((0.2, 1.4), 0.05, 0.02) == 1
+    assert range_flag((0.2, 1.4), 1.39, 0.02) is None
+    assert range_flag((0.2, 1.4), 0.19, 0.02) is None
+
+
+@pytest.mark.parametrize("reachable", [(1.4, 0.2), (0.2, float("nan")), (0.5, 0.5)])
+def test_range_flag_rejects_a_garbled_range(reachable):
+    with pytest.raises(ValueError):
+        range_flag(reachable, 0.8, 0.02)
+
+
+# SCHEDULE AND TIMING
+
+def test_schedule_edges():
+    schedule = Schedule(SCHEDULE)
+    assert [schedule.begin[state] for state in ("WAIT", "COARSE", "MEDIUM", "FINE", "SETTLE", "DONE")] == \
+        [2, 11, 20, 38, 56, 59]
+    assert schedule.done_edge == 59
+    assert schedule.middle_edge("MEDIUM") == 29
+    assert schedule.middle_edge("DONE") == 62
+
+
+def test_schedule_rejects_a_missing_state():
+    with pytest.raises(ValueError):
+        Schedule({key: value for key, value in SCHEDULE.items() if key != "FINE"})
+
+
+def test_first_edge_after_release():
+    timing = Timing(PERIOD, 5e-6)
+    assert timing.first_edge(10e-6) == pytest.approx(5e-6 + PERIOD)
+    assert timing.first_edge(5e-6 + PERIOD) == pytest.approx(5e-6 + 2 * PERIOD)
+    assert timing.first_edge(0) == pytest.approx(5e-6)
+    assert timing.edge(10e-6, 59) == pytest.approx(5e-6 + 59 * PERIOD)
+
+
+def test_reset_falls_a_quarter_period_after_the_middle_edge():
+    timing, schedule = Timing(PERIOD, 5e-6), Schedule(SCHEDULE)
+    case = Case("reset_fine", 0.7, (3, 17, 34), 0, first_target=0.9, state="FINE")
+    run = stimulus(case, timing, schedule, 10e-6)
+    assert run.reset == pytest.approx(5e-6 + 47 * PERIOD + PERIOD / 4)
+    assert run.release == pytest.approx(run.reset + 2 * PERIOD)
+    assert run.stop == pytest.approx(timing.edge(run.release, 62))
+
+
+# CO-SIMULATION NODE ORDER
+
+def test_logic_outputs_follow_the_calibration_deck():
+    with open(os.path.join(ROOT, "benches", "calibration.sp")) as source:
+        text = source.read().replace("\n+", " ")
+    listed = re.search(r"alogic \[[^\]]*\]\s*\[([^\]]*)\]", text).group(1).split()
+    assert listed == [f"d_{name}" for name in logic_outputs()]
+
+
+# WAVEFORMS
+
+NAMES = ["time", "vref", "vtarget", "rst_n", "done", "range_error", "cmp_en", "coarse_code", "medium_code",
+         "fine_code", "coarse_breaks", "medium_breaks"]
+
+
+def steps(time, points):
+    """Piecewise-constant signal: value of the last (start, value) point at or before each time."""
+    values = np.zeros_like(time)
+    for start, value in points:
+        values[time >= start] = value
+    return values
+
+
+def run_waves(case, done_shift=0.0, code=None, flag=0, vref=None, done=True, reset_code=RESET_CODE):
+    timing, schedule = Timing(PERIOD, 5e-6), Schedule(SCHEDULE)
+    run = stimulus(case, timing, schedule, 10e-6)
+    due = timing.edge(run.release, schedule.done_edge) + done_shift
+    settle = timing.edge(run.release, schedule.begin["SETTLE"])
+    code = code or case.code
+    time = np.union1d(np.linspace(0, run.stop, 4000), [due - 1e-9, due + 1e-9, settle - 1e-9, settle + 1e-9])
+    columns = {
+        "time": time,
+        "vref": steps(time, [(0, 0.3), (settle, case.target + 2e-4 if vref is None else vref)]),
+        "vtarget": np.full_like(time, case.target),
+        "rst_n": steps(time, [(run.release, VDD)]),
+        "done": steps(time, [(due, VDD if done else 0)]),
+        "range_error": steps(time, [(due, VDD * flag)]),
+        "cmp_en": steps(time, [(0, VDD), (settle, 0)]),
+        "coarse_code": steps(time, [(0, reset_code[0]), (settle, code[0])]),
+        "medium_code": steps(time, [(0, reset_code[1]), (settle, code[1])]),
+        "fine_code": steps(time, [(0, reset_code[2]), (settle, code[2])]),
+        "coarse_breaks": np.zeros_like(time),
+        "medium_breaks": np.zeros_like(time),
+    }
+    return Waves(NAMES, np.column_stack([columns[name] for name in NAMES])), timing, schedule, run
+
+
+def judged(case, **changes):
+    waves, timing, schedule, run = run_waves(case, **changes)
+    return judge(case, waves, timing, schedule, VDD, run)
+
+
+CASE = Case("sweep_00", 0.7012, (3, 17, 34), 0)
+
+
+def test_a_clean_run_passes():
+    misses, result = judged(CASE)
+    assert misses == []
+    assert result["code"] == (3, 17, 34)
+    assert result["error"] == pytest.approx(2e-4, abs=1e-9)
+    assert result["done_periods"] == pytest.approx(58.84, abs=0.01)
+
+
+def test_a_wrong_code_is_a_miss():
+    misses, _ = judged(CASE, code=(3, 17, 33))
+    assert any("expected 3/17/34" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("shift", [PERIOD, -PERIOD])
+def test_done_a_period_off_is_a_miss(shift):
+    misses, _ = judged(CASE, done_shift=shift)
+    assert any(miss.startswith("done at") for miss in misses)
+
+
+def test_no_done_cannot_be_judged():
+    with pytest.raises(CaseError):
+        judged(CASE, done=False)
+
+
+def test_a_large_error_needs_the_flag():
+    contract = Case("contract_1p450", 1.45, None, None)
+    misses, _ = judged(contract, code=(7, 0, 63), vref=1.425)
+    assert misses == ["error 25.00 mV with no range_error"]
+    misses, _ = judged(contract, code=(7, 0, 63), vref=1.425, flag=1)
+    assert misses == []
+
+
+def test_an_unexpected_flag_is_a_miss():
+    misses, _ = judged(CASE, flag=1)
+    assert "range_error 1, expected 0" in misses
+
+
+def test_outputs_during_reset_are_checked():
+    case = Case("reset_wait", 0.7012, (3, 17, 34), 0, first_target=0.9, state="WAIT")
+    misses, _ = judged(case)
+    assert misses == []
+    misses, _ = judged(case, reset_code=(0, 0, 31))
+    assert any(miss.startswith("outputs 0/0/31") for miss in misses)
+    assert any(miss.startswith("in reset: code 0/0/31") for miss in misses)
+
+
+def test_a_missing_vector_cannot_be_judged():
+    waves, timing, schedule, run = run_waves(CASE)
+    del waves.columns["medium_breaks"]
+    with pytest.raises(CaseError):
+        judge(CASE, waves, timing, schedule, VDD, run)
+
+
+def test_a_short_run_cannot_be_judged():
+    waves, timing, schedule, run = run_waves(CASE)
+    run.stop *= 1.1
+    with pytest.raises(CaseError):
+        judge(CASE, waves, timing, schedule, VDD, run)
+
+
+def test_waveform_file_is_read_by_name(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text(" time v(done)\n 0 0\n 1e-3 0\n 2e-3 1.8\n")
+    waves = Waves.read(path)
+    assert waves.first_rise("done", 0.9, 0) == pytest.approx(1.5e-3)
+    assert waves.first_rise("done", 0.9, 1.6e-3) is None
+    assert waves.at("done", 1.75e-3) == pytest.approx(1.35)
+
+
+@pytest.mark.parametrize("text", [
+    " time v(done)\n 0 0\n 1e-3 zero\n",
+    " time v(done)\n 0 0\n 1e-3\n",
+    " time v(done)\n",
+    " v(vref) v(done)\n 0 0\n 1e-3 1.8\n",
+    " time v(done)\n 1e-3 0\n 0 1.8\n",
+])
+def test_garbled_waveform_files_fail(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(CaseError):
+        Waves.read(path)
+
+
+# CASE LIST
+
+def test_case_list_from_the_definition():
+    import tomllib
+    with open(os.path.join(ROOT, "tests", "cases", "logic_bench.toml"), "rb") as source:
+        definition = tomllib.load(source)
+    outputs = table()
+    cases = build_cases(definition, outputs, (float(outputs.min()), float(outputs.max())))
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names))
+    assert {f"reset_{state}" for state in ("wait", "coarse", "medium", "fine", "settle", "done")} <= set(names)
+    for case in cases:
+        if case.code is not None:
+            assert case.code == expected_code(outputs, case.target)
+        if case.name.startswith("sweep"):
+            assert case.flag == 0 and trial_margin(outputs, case.target) >= 10e-6
+        if case.name.startswith("outside"):
+            assert case.flag == 1
+    above = next(case for case in cases if case.name == "edge_top2_above")
+    below = next(case for case in cases if case.name == "edge_top2_below")
+    assert above.code[0] == 3 and below.code[0] == 2
