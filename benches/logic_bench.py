@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+from nisref.model import make_model  # noqa: E402
+from nisref.search_check import (  # noqa: E402
+    CaseError, Schedule, Timing, Waves, build_cases, checked_table, code_pins, judge, logic_outputs, stimulus,
+)
+
+CASES = os.path.join(ROOT, "tests", "cases", "logic_bench.toml")
+COSIM = os.path.join(ROOT, "build", "cosim", "nisref_search_cosim.so")
+PERIOD = 1 / 32768
+CLOCK_DELAY = 5e-6
+START = 10e-6
+RUN_SECONDS = 120
+FAILED_RUN = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation interrupted|could not|cannot|"
+                        r"unknown (subckt|model|device)|no such vector", re.IGNORECASE | re.MULTILINE)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise CaseError(f"{name} is not set")
+    return value
+
+
+def sum_of_lines(lines, weights=None):
+    weights = weights or [1] * len(lines)
+    return " + ".join(f"{weight}*(v({line}) > vdd/2)" for weight, line in zip(weights, lines))
+
+
+def breaks(lines):
+    return " + ".join(f"(v({upper}) > vdd/2)*(v({lower}) < vdd/2)" for lower, upper in zip(lines, lines[1:]))
+
+
+def continued(prefix, words, width=16):
+    rows = [" ".join(words[index:index + width]) for index in range(0, len(words), width)]
+    return [prefix + rows[0]] + ["+ " + row for row in rows[1:]]
+
+
+def deck(case, run, model, vdd, waves_file):
+    pins = code_pins()
+    outputs = logic_outputs()
+    reset = f"pwl(0 0 {run.start} 0 {run.start + 5e-9} {{vdd}})"
+    target = f"dc {case.target}"
+    if case.state is not None:
+        reset = (f"pwl(0 0 {run.start} 0 {run.start + 5e-9} {{vdd}} {run.reset} {{vdd}} {run.reset + 5e-9} 0 "
+                 f"{run.release} 0 {run.release + 5e-9} {{vdd}})")
+        target = f"pwl(0 {case.first_target} {run.switch} {case.first_target} {run.switch + 1e-6} {case.target})"
+    coarse, medium, fine = pins[:7], pins[7:70], pins[70:]
+    lines = [
+        f"Nisref search logic around the model, case {case.name}",
+        f".param vdd={vdd}",
+        f".param period={PERIOD}",
+        ".options gmin=1e-15 abstol=1e-15",
+        "",
+        "* SUPPLY, CLOCK AND RESET",
+        "* Clock and reset come from logic drivers with about 1 kOhm of output resistance and 5 ns edges.",
+        "vsupply vdd 0 {vdd}",
+        f"vclock clock_source 0 pulse(0 {{vdd}} {CLOCK_DELAY} 5n 5n {{period/2-5n}} {{period}})",
+        "rclock clock_source clk 1k",
+        f"vreset reset_source 0 {reset}",
+        "rreset reset_source rst_n 1k",
+        "cpin_clk clk 0 2f",
+        "cpin_reset rst_n 0 2f",
+        "",
+        "* TARGET AND LOAD",
+        f"vtarget target 0 {target}",
+        "rsource target vtarget 10k",
+        "cload vref 0 5p",
+        "",
+        "* MATRIX AND BUFFER MODEL",
+        f".include {model.card}",
+        model.instance(name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=pins),
+        "",
+        "* COMPARATOR",
+        "* Resolves a few microvolts with a 1 us output edge, so that every trial's decision is the model's",
+        "bcompare decision 0 v='vdd/2*(1+tanh((v(vref)-v(vtarget))/1u))'",
+        "rcompare decision cmp 100k",
+        "ccompare cmp 0 10p",
+        "",
+        "* SEARCH LOGIC",
+        "* Bridges switch at 30 and 70 percent of the supply and drive the supply, as in the calibration bench",
+        "asample [cmp rst_n clk] [d_cmp d_rst_n d_clk] to_digital",
+        ".model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p",
+        "alogic [d_cmp d_rst_n d_clk]",
+        *continued("+ [ ", [f"d_{name}" for name in outputs] + ["]"]),
+        "+ search",
+        f'.model search d_cosim simulation="{COSIM}"',
+        "adrive",
+        *continued("+ [ ", [f"d_{name}" for name in outputs] + ["]"]),
+        *continued("+ [ ", outputs + ["]"]),
+        "+ to_analog",
+        ".model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p",
+        "",
+        "* CODES",
+        f"bcoarse coarse_code 0 v='{sum_of_lines(coarse)}'",
+        f"bmedium medium_code 0 v='{sum_of_lines(medium)}'",
+        f"bfine fine_code 0 v='{sum_of_lines(fine, [1 << bit for bit in range(6)])}'",
+        f"bcoarse_breaks coarse_breaks 0 v='{breaks(coarse)}'",
+        f"bmedium_breaks medium_breaks 0 v='{breaks(medium)}'",
+        "",
+        ".control",
+        f"pre_osdi {model.osdi}",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1u {run.stop}",
+        "wrdata " + waves_file + " " + " ".join(f"v({name})" for name in (
+            "vref", "vtarget", "rst_n", "done", "range_error", "cmp_en", "coarse_code", "medium_code",
+            "fine_code", "coarse_breaks", "medium_breaks")),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(case, run, model, vdd, directory):
+    """One transient of a case, returning its waveforms. Raises CaseError when the run fails."""
+    folder = os.path.join(directory, case.name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "deck.sp"), "w") as target:
+        target.write(deck(case, run, model, vdd, "waves.txt"))
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise CaseError(f"ngspice ran past {RUN_SECONDS} s") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "ngspice.log"), "w") as target:
+        target.write(log)
+    if result.returncode != 0:
+        raise CaseError(f"ngspice exits with {result.returncode}")
+    failure = FAILED_RUN.search(log)
+    if failure:
+        raise CaseError(f"ngspice reports '{failure.group(0).strip()}'")
+    waves = os.path.join(folder, "waves.txt")
+    if not os.path.isfile(waves):
+        raise CaseError("ngspice wrote no waveforms")
+    return Waves.read(waves)
+
+
+def main():
+    directory = os.path.abspath(environment("SIGNOFF_DIR"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    if not os.path.isfile(COSIM):
+        raise CaseError(f"{COSIM} is missing; make cosim builds it")
+    with open(CASES, "rb") as source:
+        definition = tomllib.load(source)
+
+    # MODEL AT THE CORNER
+    model = make_model(os.path.join(directory, "model"))
+    table = checked_table(model.sweep(temperature))
+    reachable = model.reachable(temperature)
+    print(f"range_low_v = {reachable[0]:.5f}")
+    print(f"range_high_v = {reachable[1]:.5f}")
+
+    # CASES
+    schedule = Schedule(definition["schedule"])
+    timing = Timing(PERIOD, CLOCK_DELAY)
+    cases = build_cases(definition, table, reachable)
+    misses, unjudged = {}, []
+    for case in cases:
+        run = stimulus(case, timing, schedule, START)
+        try:
+            reasons, result = judge(case, simulate(case, run, model, vdd, directory), timing, schedule, vdd, run)
+        except CaseError as failure:
+            misses[case.name] = [f"not judged: {failure}"]
+            unjudged.append(case.name)
+            print(f"case {case.name}: target {case.target:.5f} V, not judged ({failure})")
+            continue
+        expected = "-" if case.code is None else "/".join(map(str, case.code))
+        print(f"case {case.name}: target {case.target:.5f} V, code {'/'.join(map(str, result['code']))} "
+              f"(expected {expected}), range_error {result['flag']} (expected "
+              f"{'-' if case.flag is None else case.flag}), error {result['error'] * 1e3:.3f} mV, "
+              f"done after {result['done_periods']:.2f} periods, {'miss' if reasons else 'pass'}")
+        if reasons:
+            misses[case.name] = reasons
+
+    # SUMMARY
+    print(f"cases = {len(cases)}")
+    print(f"failures = {len(misses)}")
+    for name, reasons in misses.items():
+        print(f"miss {name}: " + "; ".join(reasons))
+    if unjudged:
+        print(f"logic_bench: {len(unjudged)} cases could not be judged", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CaseError, ValueError, OSError, KeyError) as failure:
+        print(f"logic_bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

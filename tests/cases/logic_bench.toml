@@ -1,0 +1,63 @@
+# Cases of the search logic's bench. Each expected code and flag comes from the model's outputs
+# and reachable range at the corner, so targets are given relative to that range.
+
+range_margin_mv = 20        # flag expected only this far outside or inside the reachable range
+trial_margin_uv = 10        # least distance from a target to the output of any trial
+
+# Clock edges after the reset release, as the search logic's state table gives them
+[schedule]
+synchroniser = 2
+WAIT = 9
+COARSE = 9
+MEDIUM = 18
+FINE = 18
+SETTLE = 3
+
+# Evenly over the reachable range less the margins, each moved halfway between two fine outputs
+[sweep]
+count = 16
+
+# Either side of the top (medium 0) and bottom (medium 63) of every coarse window, fine at mid-scale
+[edges]
+offset_mv = 2
+
+[outside]
+beyond_mv = [20, 60]
+targets = [0.05, 1.45]
+
+# Every target over the contract's span, judged on done and on the error or the flag
+[contract]
+first = 0.05
+last = 1.45
+step = 0.025
+
+# Targets before and after the reset as fractions of the reachable range less the margins
+[[reset]]
+state = "WAIT"
+before = 0.30
+after = 0.75
+
+[[reset]]
+state = "COARSE"
+before = 0.75
+after = 0.30
+
+[[reset]]
+state = "MEDIUM"
+before = 0.45
+after = 0.90
+
+[[reset]]
+state = "FINE"
+before = 0.90
+after = 0.10
+
+[[reset]]
+state = "SETTLE"
+before = 0.10
+after = 0.60
+
+[[reset]]
+state = "DONE"
+before = 0.60
+after = 0.20
