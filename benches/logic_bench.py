@@ -9,6 +9,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from nisref.model import make_model  # noqa: E402
+from nisref.ngspice import SimulationError  # noqa: E402
 from nisref.search_check import (  # noqa: E402
     CaseError, Schedule, Timing, Waves, build_cases, checked_table, code_pins, judge, logic_outputs, stimulus,
 )
@@ -144,7 +145,7 @@ def simulate(case, run, model, vdd, directory):
     waves = os.path.join(folder, "waves.txt")
     if not os.path.isfile(waves):
         raise CaseError("ngspice wrote no waveforms")
-    return Waves.read(waves)
+    return Waves.read(waves), waves
 
 
 def main():
@@ -160,8 +161,8 @@ def main():
     model = make_model(os.path.join(directory, "model"))
     table = checked_table(model.sweep(temperature))
     reachable = model.reachable(temperature)
-    print(f"range_low_v = {reachable[0]:.5f}")
-    print(f"range_high_v = {reachable[1]:.5f}")
+    print(f"reachable_low_v = {reachable[0]:.5f}")
+    print(f"reachable_high_v = {reachable[1]:.5f}")
 
     # CASES
     schedule = Schedule(definition["schedule"])
@@ -171,7 +172,8 @@ def main():
     for case in cases:
         run = stimulus(case, timing, schedule, START)
         try:
-            reasons, result = judge(case, simulate(case, run, model, vdd, directory), timing, schedule, vdd, run)
+            waves, waves_file = simulate(case, run, model, vdd, directory)
+            reasons, result = judge(case, waves, timing, schedule, vdd, run)
         except CaseError as failure:
             misses[case.name] = [f"not judged: {failure}"]
             unjudged.append(case.name)
@@ -184,6 +186,9 @@ def main():
               f"done after {result['done_periods']:.2f} periods, {'miss' if reasons else 'pass'}")
         if reasons:
             misses[case.name] = reasons
+        else:
+            # Waveforms are kept for missed cases only, since the whole set takes over 100 MB
+            os.remove(waves_file)
 
     # SUMMARY
     print(f"cases = {len(cases)}")
@@ -198,6 +203,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (CaseError, ValueError, OSError, KeyError) as failure:
+    except (CaseError, SimulationError, ValueError, OSError, KeyError) as failure:
         print(f"logic_bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
