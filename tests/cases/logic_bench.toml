@@ -1,6 +1,3 @@
-# Cases of the search logic's bench. Each expected code and flag comes from the model's outputs
-# and reachable range at the corner, so targets are given relative to that range.
-
 range_margin_mv = 20        # flag expected only this far outside or inside the reachable range
 trial_margin_uv = 10        # least distance from a target to the output of any trial
 
