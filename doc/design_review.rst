@@ -26,17 +26,17 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - ngspice drops the temperature coefficient of res_xhigh_po, which in silicon adds about +84 uV/K at the 0.80 V code.
      - medium
      - The transistor slope is centred near −40 uV/K, and the model prints a drift with the coefficient restored, which gates nothing.
-     - Model bench, restored drift (open)
+     - Superseded by R20 and R25. The coefficient is covered on transistors by statics_kit_tc and its own row, and the model carries none, so that agreement stays like for like (R4)
    * - R4
      - Restoring that coefficient around 25 C would move the fast corner's model by 4.3 mV against the 3 mV agreement row.
      - low
      - Agreement compares like for like, with no restored coefficient.
-     - model_agreement row (open)
+     - model_agreement row: 0.033, 0.53 and 0.0016 mV at tt, slow and fast (model bench, extracted matrix)
    * - R5
      - A medium trial sampled before the node settles leaves vref above the target, and a fine string that only adds cannot bring it down.
      - high
      - The fine string starts at mid-scale and spans ±16 mV, so it corrects medium errors in both directions.
-     - Calibration at 1.05 V on the slow corner, with mismatch; logic bench case 2 mV below a medium code (open)
+     - Calibration at 1.05 V on the slow corner, with mismatch; the logic bench's edge cases 2 mV inside and outside every coarse window, all at their expected codes (logic_bench, 117 cases, no failure)
    * - R6
      - With 1 pF of Miller capacitance the fast corner's low MIM value leaves about 60 degrees of phase margin before the mirror doublet.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - Three binary trials cannot decide nine coarse outcomes, so range_error could neither flag 1.45 V nor stay low on in-range targets.
      - medium
      - Each search keeps its last code untested, and range_error is judged on the final fine code alone (0 or 63).
-     - Logic bench targets outside and at window tops (open); calibration at 0.50, 0.80 and 1.05 V with range_error low
+     - Logic bench cases 20 and 60 mV outside the range and at every window's top, all at their expected codes and flags; calibration at 0.50, 0.80 and 1.05 V with range_error low
    * - R9
      - The default bridge threshold of 2 V is above every supply, so the logic reads unknown inputs.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - Coarse diodes on the substrate follow the bank voltage through the body effect and stretch the medium steps of codes 6 and 7.
      - low
      - Each coarse diode sits in an isolated p-well with its body on its source.
-     - code_step_max from the model (open)
+     - code_step_max from the model: 6.62, 6.27 and 6.73 mV at tt, slow and fast, with codes 6 and 7 in the sweep
    * - R13
      - A free-running clock after DONE costs about 20 nA in the flip-flops' clock pins.
      - low
      - A latch clock gate stops the clock in DONE.
-     - Flow power report (open)
+     - logic_flow: 22.2 nW in all and 2.0 nW of leakage in DONE at the typical Liberty corner, with the clock gated by one sky130_fd_sc_hd__dlclkp
    * - R14
      - Calibration runs of 3 minutes make CI too long, and a circuit fault on the calibrated error reruns every sample.
      - medium
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A model that fits the bank voltage smoothly over the medium code hides a misplaced diode, so the step rows stay green over a broken matrix.
      - high
      - The model holds tables of all 64 bank, 8 coarse and 64 fine DC points from the transistors at the corner, and fits only their temperature dependence.
-     - code_step_max and code_step_min from the table model, and a planted fault that resizes one parallel diode (open)
+     - code_step_max and code_step_min from the table model. The planted fault that draws and netlists parallel diode 5 at 3.33 um instead of 1.33 um passes LVS and raises step_max_mv to 10.9 mV at slow (tests/faults/diode5_width_slip.patch)
    * - R17
      - The plan named two stack orders. With the fine string on top, its switches at 1.03 V have no drive on the slow corner.
      - medium
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - With r = 1.16 the bank reaches below 0.10 V, so low out-of-range test targets could be inside the range, and the steps exceed 5 mV.
      - low
      - r is set from the measured slope factor, and out-of-range test targets sit 20 mV outside the range that the model reports.
-     - Logic bench (open)
+     - logic_bench takes every expected flag from the model's reachable range at tt (0.109 to 1.390 V) and puts its outside cases 20 and 60 mV beyond it
 
 Review of the first cut
 -----------------------
@@ -160,13 +160,13 @@ The first cut was then read as netlists and waveforms and run in CI, and one mor
    * - R27
      - The model's reachable range left out the buffer's floor and the source's compliance, so the range rows and the logic bench's flags would overstate it.
      - medium
-     - The model's output is the buffer's DC transfer applied to the matrix voltage limited by the source. At the slow corner the comparator's floor (about 0.33 V) also bounds the range and must enter the model's range.
-     - Transistor calibration at the slow corner near the floor and above 1.1 V (range_contract_low and range_contract_high). The model and the logic bench are not built yet (open)
+     - The model's output is the buffer's DC transfer applied to the matrix voltage limited by the source. At the slow corner the comparator's floor (about 0.33 V) also bounds the range. The model of the matrix and buffer leaves it out, so the contract there rests on the transistor rows.
+     - Transistor calibration at the slow corner near the floor and above 1.1 V (range_contract_low and range_contract_high). The model's range comes from the buffer's transfer and the source (range_low_v 0.179 V and range_high_v 1.503 V at slow), and the logic bench's flags from the model at tt. The comparator's floor is not in the model: at slow, targets from 0.18 to about 0.33 V lie in the model's range but end flagged on transistors, which still holds the contract
    * - R28
      - The bank is drawn in two device types whose share moves over the corners, so the step at g = 31 moves by 1 to 2 mV.
      - low
      - Each device type sits in its own rows of the drawn bank, and the step across the boundary is read at every corner.
-     - The drawn bank keeps the nfet_01v8_lvt units in rows of their own and the nfet_01v8 diodes in one row (layout/nisref_matrix.tcl). matrix_step_max on the extracted matrix: largest medium step 6.77 mV at fast (matrix_dc). The model's sweep at 0 and 70 C is not built yet (open)
+     - The drawn bank keeps the nfet_01v8_lvt units in rows of their own and the nfet_01v8 diodes in one row (layout/nisref_matrix.tcl). matrix_step_max on the extracted matrix: largest medium step 6.77 mV at fast (matrix_dc). The model bench prints the steps at 0 and 70 C: the step across diodes 30 and 31 is 6.98 and 4.52 mV at tt, 5.46 and 3.70 mV at slow, and 8.86 and 5.51 mV at fast, whose 0 C value lies outside the corners that the specification judges
    * - R29
      - Edge dummies that share a diffusion with a bank unit leak from the bank, about 20 pA each at the fast corner and 70 C.
      - medium

@@ -181,14 +181,38 @@ def plot_codes(spec, output, run_name):
     plt.close(figure)
 
 
+def print_code_map(spec, output, run_name):
+    """Prints the datasheet's code map: each coarse window and the medium and fine steps, per corner."""
+    print(f"| Coarse code | {' | '.join(f'{corner} window (V)' for corner in CORNERS)} |")
+    print("|---|" + "---|" * len(CORNERS))
+    tables = {corner: read_codes(os.path.join(run_folder(spec, "model", corner), "model_codes.csv"))
+              for corner in CORNERS}
+    for coarse in range(8):
+        cells = []
+        for corner in CORNERS:
+            table = tables[corner]
+            cells.append(f"{table[coarse, 63, 0]:.3f} to {table[coarse, 0, 63]:.3f}")
+        print(f"| {coarse} | {' | '.join(cells)} |")
+    print()
+    for corner in CORNERS:
+        table = tables[corner]
+        inside = (lambda a, b: 0.50 <= min(a, b) and max(a, b) <= 1.05)
+        medium = [1e3 * (table[k, g, 32] - table[k, g + 1, 32]) for k in range(8) for g in range(63)
+                  if inside(table[k, g, 32], table[k, g + 1, 32])]
+        fine = [1e3 * (table[k, 32, f + 1] - table[k, 32, f]) for k in range(8) for f in range(63)
+                if inside(table[k, 32, f + 1], table[k, 32, f])]
+        print(f"{corner}: medium steps {min(medium):.2f} to {max(medium):.2f} mV at fine 32, "
+              f"fine steps {min(fine):.3f} to {max(fine):.3f} mV at medium 32, both inside 0.50 to 1.05 V")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=("calibration", "temperature", "codes"))
+    parser.add_argument("plot", choices=("calibration", "temperature", "codes", "codemap"))
     parser.add_argument("--spec", default=os.path.join(ROOT, "build", "signoff", "nisref", "spec"))
     parser.add_argument("--run", default="signoff run signoff/nisref.toml", help="the run named under the plot")
-    parser.add_argument("--output", required=True)
+    parser.add_argument("--output", default=None)
     arguments = parser.parse_args()
-    plot = {"calibration": plot_calibration, "temperature": plot_temperature, "codes": plot_codes}[arguments.plot]
+    plot = {"calibration": plot_calibration, "temperature": plot_temperature, "codes": plot_codes, "codemap": print_code_map}[arguments.plot]
     try:
         plot(arguments.spec, arguments.output, arguments.run)
     except (PlotError, OSError, ValueError) as failure:
