@@ -108,6 +108,24 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 - With the second bias the slope at the 0.80 V code spread over the corners (343 ppm/C at slow, 158 at tt and 30 at fast, statics). The third attempt in the bias brought the slow corner within the drift row (see Temperature slope at the 0.80 V code).
 - For the drawn bank every lvt diode is a whole, even number of 2 um units (see Layout), and the coarse diodes use 10 um fingers. The medium steps at tt are 3.9 to 6.6 mV (matrix_dc, schematic), the largest at diode 35, which grew by 22 %.
 
+## Model
+
+model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`make decks`). It holds 64 bank, 8 coarse and 64 fine entries, a compliance point and a 161-point buffer transfer, each with a quadratic in temperature through its values at 0, 27 and 70 C. benches/model.py makes those points on the extracted matrix at the corner, compiles the model with OpenVAF and runs it over all 32,768 codes at 0, 27 and 70 C in about 160 s of CPU time a corner.
+
+- A dc sweep of the whole stack on the extracted matrix fell back to gmin stepping at most codes above coarse 5 and cost seconds a point. Every table point is therefore the settled end of one code in a transient that starts with the supply ramp, so the bias starts as at power-up and no operating point is solved. Each entry must settle within 50 uV, every node must stay within 10 mV of the rails and the bias current within 20 % of its start, or the bench fails.
+- With 1 us edges on the code lines the fast corner at 0 C twice jumped to a false state (the buffer's zero node near 900 V). The table run switches its lines in 10 ns and splits large code moves into small steps, and this has not recurred.
+- Below its floor the buffer takes milliseconds to follow its input, so its transfer is taken from a dc sweep of the bias and buffer, steered into the running state with .nodeset.
+- The coarse ladder's drop is not exactly additive at slow. Near 0.85 V neither half of the bypass gates over segments 4 and 5 conducts well, so in window 3 at 0 C the ladder drops 5.9 mV more at medium 0 than at medium 63. Taken at medium 63 the agreement at slow was 2.2 mV; the coarse entries are now taken at medium 16, where it is 0.53 mV. Near the top of window 3 at slow the model can still be about 4 mV off. A coarse table indexed by the medium code as well would remove this.
+- The model's output has no derivative with respect to the code pins, and at the default reltol a dc point kept the previous code's output. The model sweeps run at reltol 1e-7.
+- Off branches let their legs float up slowly, so bank entries read up to about 14 uV under their operating point. This was not compared with operating points at every code.
+- At the fast corner and 0 C the step across diodes 30 and 31 is 8.86 mV in the model, above the 8 mV of the step rows. The fast corner is judged at 70 C, where it is 5.51 mV, so no row sees it.
+
+## Logic bench, reset test and flow
+
+- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 117 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V and 6 resets, one in each state. It takes about 3 min 20 s.
+- logic_reset runs the RTL in Icarus from an all-unknown start, with rst_n asserted in every state with cmp both ways, at both clock phases and at random times, and counts unknown outputs.
+- logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the 22 nW in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair adds 87 buffers, most of them on cmp, because the constraints let it change at the clock edge.
+
 ## Layout
 
 layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit's device generators, with straight wires and no router (`make layout`, about 15 s). The cell is 387 by 204 um. From left to right it holds the lvt bank array with the nfet_01v8 row below it, three columns of 21 bit cells (leg switch and inverter pair), and the stack: 13 driver cells for the coarse and fine bits, a column of vertical net lines, the fine and segment resistors, the two coarse diodes in their deep n-wells and the current source. vss runs in metal 3 along the bottom and vdd along the top. `make layout-png` draws doc/nisref_matrix_layout.png.
