@@ -124,7 +124,7 @@ model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`m
 
 - logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 117 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V and 6 resets, one in each state. It takes about 3 min 20 s.
 - logic_reset runs the RTL in Icarus from an all-unknown start, with rst_n asserted in every state with cmp both ways, at both clock phases and at random times, and counts unknown outputs.
-- logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the 22 nW in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair adds 87 buffers, most of them on cmp, because the constraints let it change at the clock edge.
+- logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the 22 nW in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair added 87 buffers, most of them on cmp, while cmp fed the search registers directly and the constraints let it change at the clock edge. With cmp taken into one flop on the falling edge it adds one.
 
 ## Layout
 
