@@ -89,10 +89,10 @@ def main():
         for row, temperature in enumerate(model.points.temperatures):
             point_rows += [(name, index, temperature, f"{value:.7f}") for index, value in enumerate(entries[row])]
     write_csv(os.path.join(directory, "model_points.csv"), ["table", "index", "temperature_c", "value_v"], point_rows)
-    sample_rows = [(temperature, *code, *(f"{point[key]:.7f}" for key in ("vmat", "vref", "bank", "fine_top")))
+    sample_rows = [(temperature, *code, *(f"{point[key]:.7f}" for key in ("vmat", "bank", "fine_top")))
                    for temperature, code, point in model.points.samples]
     write_csv(os.path.join(directory, "model_samples.csv"),
-              ["temperature_c", "coarse", "medium", "fine", "vmat_v", "vref_v", "bank_v", "fine_top_v"], sample_rows)
+              ["temperature_c", "coarse", "medium", "fine", "vmat_v", "bank_v", "fine_top_v"], sample_rows)
 
     # FIGURES
     print(f"step_max_mv = {step_max * 1e3:.4f}")

@@ -54,7 +54,7 @@ GLITCH_MARGIN = 1.0      # beyond the rails between samples; a junction clamps a
 BIAS_TOLERANCE = 0.20
 BIAS_RUNNING = 5e-9
 
-PROBES = {"vmat": "vmat", "vref": "vref", "bank": "xmatrix.bank", "fine_top": "xmatrix.fine6"}
+PROBES = {"vmat": "vmat", "bank": "xmatrix.bank", "fine_top": "xmatrix.fine6"}
 
 
 def environment(name):
@@ -166,7 +166,7 @@ def line_source(name, levels, starts, vdd):
     return f"v{name} line_{name} 0 pwl({pwl(points)})"
 
 
-def write_block_deck(path, header, netlist, vdd, codes, starts):
+def write_block_deck(path, header, netlist, vdd, codes, starts, buffer=True):
     lines = [
         "Nisref model points",
         f".include {header}",
@@ -188,12 +188,18 @@ def write_block_deck(path, header, netlist, vdd, codes, starts):
         "* BIAS, MATRIX AND BUFFER",
         "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
         "xmatrix vdd 0 vbp vbc vmat " + " ".join(PINS) + " nisref_matrix",
-        "xbuffer vdd 0 ibuf vmat vref vref nisref_buffer",
-        "cload vref 0 5p",
+    ]
+    if buffer:
+        lines += ["xbuffer vdd 0 ibuf vmat vref vref nisref_buffer", "cload vref 0 5p"]
+    else:
+        # The table run leaves the buffer out, because its zero node has blown up to megavolts in this long
+        # transient and voided the run. Its bias diode stays as the load of ibuf.
+        lines.append("xbuffer_bias ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58")
+    lines += [
         "* The comparator's bias diode loads the comparator leg, which cmp_en holds off",
         "xcomparator_bias icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "",
-        ".options klu method=gear",
+        ".options method=gear",
         ".end",
     ]
     with open(path, "w") as deck:
@@ -313,7 +319,7 @@ def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, ses
     starts = np.concatenate(([0.0], np.cumsum(dwells)))
     stop = float(starts[-1])
     deck = os.path.join(directory, "model_points.sp")
-    write_block_deck(deck, header, netlist, vdd, codes, starts)
+    write_block_deck(deck, header, netlist, vdd, codes, starts, buffer=False)
 
     session = session or open_session(os.path.join(directory, "model_points.log"))
     session.load(deck)
