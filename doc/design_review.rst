@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was drawn, by readers who had only the 
      - A model that fits the bank voltage smoothly over the medium code hides a misplaced diode, so the step rows stay green over a broken matrix.
      - high
      - The model holds tables of all 64 bank, 8 coarse and 64 fine DC points from the transistors at the corner, and fits only their temperature dependence.
-     - code_step_max and code_step_min from the table model. The planted fault that draws and netlists parallel diode 5 at 3.33 um instead of 1.33 um passes LVS and raises step_max_mv to 10.9 mV at slow (tests/faults/diode5_width_slip.patch)
+     - code_step_max and code_step_min from the table model. The planted fault that draws and netlists parallel diode 5 at 3.33 um instead of 1.33 um passes LVS and raises step_max_mv to 11.7 mV at tt and 10.9 mV at slow (tests/faults/diode5_width_slip.patch, caught by the faults check)
    * - R17
      - The plan named two stack orders. With the fine string on top, its switches at 1.03 V have no drive on the slow corner.
      - medium

@@ -162,7 +162,9 @@ def plot_codes(spec, output, run_name):
         table = read_codes(os.path.join(run_folder(spec, "model", corner), "model_codes.csv"))
         for coarse in range(8):
             levels = [table[coarse, medium, 32] for medium in range(64)]
-            steps = [1e3 * (levels[g] - levels[g + 1]) for g in range(63)]
+            # Steps outside 0.50 to 1.05 V are not bounded by the step rows, so they are left out
+            steps = [1e3 * (levels[g] - levels[g + 1]) if 0.50 <= levels[g + 1] and levels[g] <= 1.05
+                     else float("nan") for g in range(63)]
             label = corner if coarse == 0 else None
             upper.plot(range(64), levels, color=COLOURS[corner], linewidth=0.9, label=label)
             lower.plot(range(1, 64), steps, color=COLOURS[corner], linewidth=0.7, alpha=0.8, label=label)
@@ -172,7 +174,7 @@ def plot_codes(spec, output, run_name):
     upper.grid(alpha=0.3)
     lower.axhline(8.0, color="black", linewidth=0.8, linestyle="--")
     lower.axhline(0.0, color="black", linewidth=0.8, linestyle="--")
-    lower.set_ylabel("medium step (mV)")
+    lower.set_ylabel("medium step inside 0.50 to 1.05 V (mV)")
     lower.set_xlabel("medium code g")
     lower.grid(alpha=0.3)
     figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")

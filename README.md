@@ -2,7 +2,29 @@
 
 Nisref is a self-calibrating nanopower programmable voltage reference for SKY130. A beta-multiplier bias sets a current of about 40 nA through a programmable diode matrix, and a unity-gain Miller buffer drives the matrix voltage onto a 5 pF load. At power-up a search logic compares the buffered output with a target fed in through 10 kOhm, trims the matrix in coarse, medium and fine segments, and then powers the comparator down. The output stays within 10 mV of the target, and the IP draws at most 400 nA.
 
-The matrix is the heart of the design. Series diode-connected devices in weak inversion give the coarse steps, parallel diodes sized in an exponential sequence give medium steps of about 5 mV, and a res_xhigh_po string carrying the bias current gives 0.5 mV fine steps.
+## Results
+
+The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone, with the matrix extracted and the other blocks on schematic:
+
+| Parameter | Min | Typ (tt) | Max | Unit | Specification | Source |
+|---|---|---|---|---|---|---|
+| Calibrated error at 0.50, 0.80 and 1.05 V, with 5 mismatch samples | 0.042 | 0.42 | 1.34 | mV | at most 10 | transistors |
+| Start-up, supply at 1.62 V to done and settled | 1.777 | 1.777 | 1.797 | ms | at most 2 | transistors |
+| Supply current after calibration, tt | 358 | 366 | 372 | nA | at most 400 | transistors |
+| Drift at the 0.80 V code | 21 | 21 | 134 | ppm/C | at most 200 | transistors |
+| Drift with the resistor's temperature coefficient (own row) | 48 | 74 | 136 | ppm/C | at most 200 | transistors |
+| Line regulation | 1.5 | 1.9 | 5.7 | mV/V | at most 12 | transistors |
+| Adjacent-code step over 0.50 to 1.05 V | 0.44 | 0.48 to 6.62 | 6.73 | mV | 0 to 8 | model |
+| Range with every step in bounds | 0.179 to 1.249 | 0.109 to 1.390 | | V | 0.50 to 1.05 covered | model |
+| Model against transistors at the 0.80 V code | 0.0016 | 0.033 | 0.53 | mV | at most 3 | model |
+| Buffer phase margin | 68.5 | 70.7 | 75.2 | deg | at least 60 | transistors |
+| Bias start-up | 59.9 | 72.8 | 84.3 | us | at most 250 | transistors |
+| Search logic: bench failures, unknown outputs after reset, route violations | 0 | 0 | 0 | | 0 | model, Icarus, flow |
+| Search logic hold slack at slow and fast, 5 % derate | 0.20 | | 0.67 | ns | at least 0 | flow |
+| Search logic setup slack at slow and fast, 5 % derate | 5259 | | 5259 | ns | at least 0 | flow |
+| Search logic power in DONE | | 22.2 | | nW | | flow |
+
+Min and max are over tt, slow and fast, and over the mismatch samples where the specification asks for them. The drift stretch row (100 ppm/C) is missed at slow, which gates nothing. signoff/pending is empty.
 
 ## Blocks
 
@@ -14,53 +36,13 @@ The matrix is the heart of the design. Series diode-connected devices in weak in
 | nisref_comparator | spice/nisref_comparator.spice | Continuous-time comparator with power-down and a starved-tail detector |
 | nisref_core | spice/nisref_core.spice | The four blocks wired together, included by the benches |
 | nisref_search | rtl/nisref_search.sv | Search state machine with a settling state, thermometer decoders and clock gate |
+| nisref_matrix_buffer | model/nisref_matrix_buffer.va | Verilog-A table model of the matrix and buffer, written by its generator |
 
-The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads. The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan and of the first cut.
+The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads.
 
-## Results
+The Verilog-A model of the matrix and buffer (model/nisref_matrix_buffer.va, written by model/nisref_matrix_buffer_va.py) holds 64 bank, 8 coarse and 64 fine entries and the buffer's transfer, taken from transistor runs at the corner by the model bench. The search logic's own bench runs the co-simulated RTL around that model, its reset test runs in Icarus, and its flow takes it through the stock OpenROAD flow on sky130_fd_sc_hd. Four planted faults are caught by the rows they aim at: the Miller capacitor on the buffer's mirror node (buffer_stability), the gate of switch 17 left off its driver in the layout (LVS), a slipped width of parallel diode 5 (code_step_max) and a swapped comparator sense in the fine search (logic_bench).
 
-Every figure below comes from the run of `bash .ci/run` on a fresh clone (`signoff run` on both configurations), with the extracted matrix and the other blocks on schematic. The whole circuit runs on transistors with the search logic co-simulated through d_cosim and Verilator.
-
-Calibration bench, nominal runs:
-
-| Corner | Target (V) | Error (mV) | Error from done on (mV) | Start-up (ms) | Supply current (nA) |
-|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 0.50 | 0.066 | 0.066 | 1.777 | 358 |
-| tt, 1.8 V, 27 C | 0.80 | 0.42 | 0.42 | 1.777 | 366 |
-| tt, 1.8 V, 27 C | 1.05 | 0.36 | 0.36 | 1.777 | 372 |
-| slow, 1.62 V, 0 C | 0.50 | 0.16 | 0.16 | 1.797 | 304 |
-| slow, 1.62 V, 0 C | 0.80 | 0.30 | 0.30 | 1.797 | 312 |
-| slow, 1.62 V, 0 C | 1.05 | 0.059 | 0.061 | 1.797 | 318 |
-| fast, 1.98 V, 70 C | 0.50 | 0.24 | 0.24 | 1.785 | 451 |
-| fast, 1.98 V, 70 C | 0.80 | 0.12 | 0.12 | 1.785 | 459 |
-| fast, 1.98 V, 70 C | 1.05 | 0.042 | 0.048 | 1.785 | 466 |
-
-With five fixed-seed mismatch samples for each target, the largest calibrated error is 1.31 mV at tt, 1.33 mV at slow and 1.34 mV at fast, and the largest error from done onward is the same within 0.01 mV. The supply current row is judged at tt only, as the specification sets it.
-
-Outside the 0.50 to 1.05 V targets, the search raises range_error with done. At tt a target of 1.45 V ends flagged 60 mV away and 0.05 V ends flagged 59 mV away. At slow, 0.22 and 0.30 V are flagged, because the comparator's tail starves below about 0.33 V of common mode there, while 1.15 and 1.40 V calibrate to 0.23 and 0.057 mV.
-
-Statics benches (DC trim search on transistors, then sweeps of the trimmed codes):
-
-| Corner | Drift at the 0.80 V code (ppm/C) | With the kit's res_xhigh_po coefficient (ppm/C) | Line regulation (mV/V) |
-|---|---|---|---|
-| tt | 21 | 74 | 1.9 |
-| slow | 134 | 48 | 5.7 |
-| fast | 66 | 136 | 1.5 |
-
-The drift rows hold at every corner after the third attempt in the bias (design notes). The slow corner misses the 100 ppm/C stretch row, which gates nothing. The other blocks' figures are:
-
-| Figure | tt | slow | fast | Bench |
-|---|---|---|---|---|
-| Buffer phase margin at 0.50 and 1.05 V (deg) | 70.7, 71.4 | 74.5, 75.2 | 68.5, 68.7 | buffer_loop |
-| Bias start-up from the supply ramp (us) | 72.8 | 84.3 | 59.9 | bias_startup |
-| Comparator delay for a 1 mV step, rise and fall (us) | 0.88, 1.11 | 0.91, 1.14 | 0.83, 1.04 | comparator |
-| Comparator off current (nA) | 0.073 | 0.068 | 0.099 | comparator |
-| Time constant at vmat after a medium step (us, extracted) | 18.6 | 18.3 | 12.6 | matrix_step |
-| Medium steps at coarse code 3, fixed 40 nA (mV, extracted) | 3.9 to 6.6 | 2.8 to 6.6 | 3.2 to 6.8 | matrix_dc |
-
-The drawn matrix is 387 by 204 um (78,861 um²). Its own configuration, signoff/nisref_matrix.toml, signs off with DRC, LVS, extraction and the locked largest medium step (6.77 mV at most). The crossings of the supply, temperature and passive ranges are recorded in the design notes (`make crossings`, schematic).
-
-Still open, and listed in signoff/pending: the Verilog-A model of the matrix and buffer with its bench (code steps, range and agreement rows), the search logic's own bench, reset test and flow, the planted fault that moves a model figure, the planted logic fault, and the datasheet.
+The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan, of the first cut and of the model and logic.
 
 ## Commands
 
@@ -70,12 +52,8 @@ Still open, and listed in signoff/pending: the Verilog-A model of the matrix and
 | `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests, draws and extracts the matrix, and runs `signoff run` on signoff/nisref_matrix.toml and signoff/nisref.toml |
 | `make layout`, `make extract` | Draws the matrix into build/layout/nisref_matrix.gds, then extracts it and merges its parallel devices into build/extracted |
 | `make crossings` | Runs each block's bench and the calibration at 0.80 V at the crossing corners (outside CI) |
-| `make decks` | Rewrites benches/matrix_dc.sp from its generator |
+| `make decks` | Rewrites benches/matrix_dc.sp and model/nisref_matrix_buffer.va from their generators |
+| `make logic-reset`, `make logic-flow` | Runs the search logic's reset test in Icarus, or its OpenROAD flow (about 3 minutes) |
+| `make plots` | Redraws the datasheet's plots from the run folders of the last `signoff run signoff/nisref.toml` (outside CI, needs matplotlib) |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, and its tests need pytest. A whole run of `bash .ci/run` on a fresh clone took 26 min 31 s of wall time on an 8-core machine, against an aim of 30 minutes. Most of it goes to the 60 calibration transients of about 90 s each on the extracted matrix, and to matrix_dc, which both configurations run for about 5 minutes a corner. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. signoff/nisref_matrix.toml now ends with SIGNOFF PASS, and signoff/nisref.toml with SIGNOFF OPEN for the items on the pending list.
-
-The pending list, signoff/pending, holds in plain words:
-
-- the model's rows (code steps, code range and agreement with the transistors), since the Verilog-A model and its bench are not built;
-- the six rows of the search logic's bench, reset test and flow, which are not built;
-- the Verilog-A model itself, the planted circuit fault that moves a model figure, the planted logic fault and the datasheet.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, its tests need pytest, and the plots need matplotlib. A whole run of `bash .ci/run` on a fresh clone with an empty HOME took 40 min 16 s of wall time on an 8-core machine, over the aim of 30 minutes. The spec rows take 22 minutes, most of it the 60 calibration transients of about 90 s each on the extracted matrix, and the three planted faults 11 minutes, since the fault on parallel diode 5 redraws and extracts the matrix and reruns the model bench (about 5 minutes a corner) at each corner in turn. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off. Both configurations now end with SIGNOFF PASS, and signoff/pending is empty.

@@ -110,10 +110,11 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 
 ## Model
 
-model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`make decks`). It holds 64 bank, 8 coarse and 64 fine entries, a compliance point and a 161-point buffer transfer, each with a quadratic in temperature through its values at 0, 27 and 70 C. benches/model.py makes those points on the extracted matrix at the corner, compiles the model with OpenVAF and runs it over all 32,768 codes at 0, 27 and 70 C in about 160 s of CPU time a corner.
+model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`make decks`). It holds 64 bank, 8 coarse and 64 fine entries, a compliance point and a 161-point buffer transfer, each with a quadratic in temperature through its values at 0, 27 and 70 C. benches/model.py makes those points on the extracted matrix at the corner, compiles the model with OpenVAF and runs it over all 32,768 codes at 0, 27 and 70 C in about 330 s of CPU time a corner.
 
 - A dc sweep of the whole stack on the extracted matrix fell back to gmin stepping at most codes above coarse 5 and cost seconds a point. Every table point is therefore the settled end of one code in a transient that starts with the supply ramp, so the bias starts as at power-up and no operating point is solved. Each entry must settle within 50 uV, every node must stay within 10 mV of the rails and the bias current within 20 % of its start, or the bench fails.
 - With 1 us edges on the code lines the fast corner at 0 C twice jumped to a false state (the buffer's zero node near 900 V). The table run switches its lines in 10 ns and splits large code moves into small steps, and this has not recurred.
+- In CI the planted fault that widens parallel diode 5 voided the model bench at tt instead of failing its row: in the table run the buffer's zero node blew up to 37 MV, and on a second try the same happened in the agreement run. The table run now leaves the buffer out (its bias diode stays as the load of ibuf), which changed no table entry at any corner, and both runs solve without KLU. The patched matrix then gives a largest step of 11.7 mV at tt, and the clean design the same figures as before, at about twice the CPU time (model bench, extracted matrix).
 - Below its floor the buffer takes milliseconds to follow its input, so its transfer is taken from a dc sweep of the bias and buffer, steered into the running state with .nodeset.
 - The coarse ladder's drop is not exactly additive at slow. Near 0.85 V neither half of the bypass gates over segments 4 and 5 conducts well, so in window 3 at 0 C the ladder drops 5.9 mV more at medium 0 than at medium 63. Taken at medium 63 the agreement at slow was 2.2 mV; the coarse entries are now taken at medium 16, where it is 0.53 mV. Near the top of window 3 at slow the model can still be about 4 mV off. A coarse table indexed by the medium code as well would remove this.
 - The model's output has no derivative with respect to the code pins, and at the default reltol a dc point kept the previous code's output. The model sweeps run at reltol 1e-7.

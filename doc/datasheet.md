@@ -1,0 +1,141 @@
+# Nisref datasheet
+
+Nisref is a nanopower programmable voltage reference for SKY130 that trims itself at power-up. A beta-multiplier bias drives about 40 nA through a programmable diode matrix, and a unity-gain two-stage Miller buffer copies the matrix voltage onto vref, which is loaded with 5 pF. After reset the search logic compares vref with a target fed in through 10 kOhm and sets the matrix in three segments (coarse, medium and fine). It then powers the comparator down, holds the code, gates its own clock and raises done. The output stays within 10 mV of the target while the analog core draws under 400 nA at the typical corner.
+
+The analog blocks are hand-written SPICE on the kit's devices, the matrix is drawn in Magic, and the search logic is synthesisable SystemVerilog. Every figure below names the run that made it and says whether it comes from the schematic, the extracted matrix or the Verilog-A model. In every transistor run the matrix is the extraction of the drawn cell, and the bias, buffer and comparator are schematics with estimated wire loads.
+
+## Functions and modes
+
+| Mode | Entered by | Behaviour |
+|---|---|---|
+| Reset | rst_n low | The search logic is cleared, the code is coarse 0, medium 0, fine 32, and the comparator is enabled |
+| Calibration | rst_n released | WAIT, COARSE, MEDIUM, FINE and SETTLE run on clk (59 periods from the release to done) |
+| Hold | done high | The code is held, the comparator is off, and the logic's clock is gated |
+| Out of range | done and range_error high | The fine search ended on code 0 or 63, so the target lies outside the reachable range and vref rests at the nearest end |
+
+Releasing rst_n restarts the search from any state. The logic has no other input, and the code cannot be read or written from outside in this version.
+
+## Pins
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | Analog core and logic supply |
+| vss | ground | 0 V | |
+| clk | digital input | CMOS at vdd | 32.768 kHz, always running |
+| rst_n | digital input | CMOS at vdd, active low | Low holds the search in reset. Its release starts calibration |
+| vtarget | analog input | 0.50 to 1.05 V for a specified trim | Calibration target, from a source of 10 kOhm |
+| vref | analog output | 0.11 to 1.39 V reachable at tt | Reference output, 5 pF load |
+| done | digital output | CMOS at vdd | High once the code is held and the comparator is off |
+| range_error | digital output | CMOS at vdd | High with done when the target lies outside the reachable range |
+
+The benches switch the digital inputs between 0.3 and 0.7 of vdd and drive the logic's outputs to vdd.
+
+## Power-up sequence
+
+The supply ramps to its final value in 100 us, and the bias starts from the ramp. rst_n must be released once vdd has passed 1.62 V; the benches release it at that instant.
+
+| Step | Clock periods | Time (us) |
+|---|---|---|
+| Reset synchroniser | 2 | 61 |
+| WAIT, bias, matrix and buffer settle | 9 | 275 |
+| COARSE, 3 trials | 9 | 275 |
+| MEDIUM, 6 trials | 18 | 549 |
+| FINE, 6 trials | 18 | 549 |
+| SETTLE, comparator off, clock running | 3 | 92 |
+| Total, release to done | 59 | 1801 |
+
+Each trial sets its code on a rising clock edge, and the comparator output is taken into one flop on the falling edge in the last period of the trial, 76 us later. The bias starts within 60 to 85 us of the ramp (bias_startup), well inside WAIT.
+
+## Code map
+
+The matrix is a stack of the bank (cornerstone and 63 switched parallel diodes, medium code g), a 6-bit fine string of res_xhigh_po, two coarse diodes and five coarse resistor segments. Seven thermometer lines set the coarse code k, 63 thermometer lines the medium code and six binary lines the fine code. Each added parallel diode lowers vref by about 5 mV, each fine code raises it by about 0.5 mV, and each coarse code lifts the whole window.
+
+The windows below are the lowest and highest output of each coarse code (medium 63 with fine 0, and medium 0 with fine 63), from the table model at each corner (model bench, extracted matrix). The search picks the lowest window whose top clears the target, so 0.50, 0.80 and 1.05 V land on coarse codes 1, 3 and 5 at every corner.
+
+| Coarse code | tt window (V) | slow window (V) | fast window (V) |
+|---|---|---|---|
+| 0 | 0.109 to 0.469 | 0.179 to 0.508 | 0.003 to 0.418 |
+| 1 | 0.245 to 0.599 | 0.304 to 0.629 | 0.178 to 0.563 |
+| 2 | 0.376 to 0.729 | 0.425 to 0.751 | 0.326 to 0.709 |
+| 3 | 0.506 to 0.859 | 0.548 to 0.873 | 0.471 to 0.854 |
+| 4 | 0.636 to 0.989 | 0.669 to 0.994 | 0.616 to 0.999 |
+| 5 | 0.766 to 1.119 | 0.788 to 1.113 | 0.762 to 1.144 |
+| 6 | 0.901 to 1.255 | 0.987 to 1.312 | 0.814 to 1.196 |
+| 7 | 1.037 to 1.390 | 1.186 to 1.503 | 0.866 to 1.249 |
+
+Inside 0.50 to 1.05 V the steps are:
+
+| Corner | Medium step (mV) | Fine step (mV) | Range with every step in bounds (V) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 3.87 to 6.62 | 0.478 to 0.575 | 0.109 to 1.390 |
+| slow, 1.62 V, 0 C | 2.99 to 6.27 | 0.439 to 0.554 | 0.179 to 1.503 |
+| fast, 1.98 V, 70 C | 3.76 to 6.73 | 0.534 to 0.641 | 0.129 to 1.249 |
+
+The medium steps are taken at fine code 32 and the fine steps at medium code 32, for every coarse code (`python3 doc/plots.py codemap` on the same runs). The largest medium step sits at diode 35, where the lvt half of the bank starts to carry its share. The step across diodes 30 and 31, where the bank changes from nfet_01v8 to nfet_01v8_lvt, is 7.0, 5.8 and 4.5 mV at tt for 0, 27 and 70 C, and 5.5, 4.6 and 3.7 mV at slow. At the fast corner it reaches 8.86 mV at 0 C, a temperature that the fast corner is not judged at (see Known limits).
+
+![Model code sweep](nisref_codes.png)
+
+## Electrical characteristics
+
+Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors), with 5 pF on vref and the target through 10 kOhm. Min and max are over the three corners and, where a sample count is given, over five fixed-seed mismatch samples as well. Every figure is from `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic, unless the source says model. The calibration and drift plots come from the same run of the commit before it, 27c8d72, which gave the same transistor figures.
+
+| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Bench, source |
+|---|---|---|---|---|---|---|---|
+| Calibrated error | 0.50, 0.80 and 1.05 V, nominal | 0.042 | 0.42 | 0.42 | mV | at most 10 | calibration, transistors |
+| Calibrated error | the same, 5 mismatch samples each | 0.23 | 1.31 at most | 1.34 | mV | at most 10 | calibration, transistors |
+| Error from done onward | the same, with mismatch | 0.047 | 0.42 | 1.34 | mV | own row, at most 10 | calibration, transistors |
+| Start-up, supply at 1.62 V to done and settled | every target | 1.777 | 1.777 | 1.797 | ms | at most 2 | calibration, transistors |
+| Supply current after calibration, comparator off | tt, 0.50 to 1.05 V | 358 | 366 | 372 | nA | at most 400 at tt | calibration, transistors |
+| Drift at the 0.80 V code | box method, 0 to 70 C | 21 | 21 | 134 | ppm/C | at most 200 | statics, transistors |
+| Drift with the resistor's temperature coefficient | the same, kit's res_xhigh_po | 48 | 74 | 136 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
+| Line regulation | 1.62 to 1.98 V, at 0.50, 0.80 and 1.05 V | 1.5 | 1.9 | 5.7 | mV/V | at most 12 | statics, transistors |
+| Adjacent-code step | 0.50 to 1.05 V | 0.44 | 0.48 to 6.62 | 6.73 | mV | 0 to 8 | model |
+| Lowest output with steps in bounds | | 0.109 | 0.109 | 0.179 | V | at most 0.50 | model |
+| Highest output with steps in bounds | | 1.249 | 1.390 | 1.503 | V | at least 1.05 | model |
+| Model against transistors | 0.80 V code | 0.0016 | 0.033 | 0.53 | mV | at most 3 | model |
+| Buffer phase margin | unity gain, 5 pF, vcm 0.50 and 1.05 V | 68.5 | 70.7 | 75.2 | deg | at least 60 | buffer_loop, transistors |
+| Bias start-up | current within 5 % of final | 59.9 | 72.8 | 84.3 | us | at most 250 | bias_startup, transistors |
+| Comparator delay, 1 mV overdrive | rising, falling | 0.83, 1.04 | 0.88, 1.11 | 0.91, 1.14 | us | own rows, at most 10 | comparator, transistors |
+| Comparator off current | cmp_en low | 0.068 | 0.073 | 0.099 | nA | own row, at most 1 | comparator, transistors |
+| Time constant at vmat | one medium step from coarse 7, g = 63 | 12.6 | 18.6 | 18.6 | us | own row, at most 20 | matrix_step, extracted |
+| Medium step on transistors | coarse 3, fixed 40 nA | 2.85 | 3.88 to 6.63 | 6.77 | mV | own row, 0 to 8 | matrix_dc, extracted |
+| Fine step on transistors | coarse 3, g = 32, fixed 40 nA | 0.40 | 0.47 to 0.57 | 0.72 | mV | own row, 0 to 8 | matrix_dc, extracted |
+
+At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0.50, 0.80 and 1.05 V, with 358, 366 and 372 nA. The slow corner gives 0.16, 0.30 and 0.059 mV with 304 to 318 nA, and the fast corner 0.24, 0.12 and 0.042 mV with 451 to 466 nA; the supply current is judged at tt only. Outside the 0.50 to 1.05 V targets the range_error contract holds: 1.45 V and 0.05 V at tt end flagged, 0.22 and 0.30 V at slow end flagged, and 1.15 and 1.40 V at slow calibrate to 0.23 and 0.057 mV (calibration, transistors).
+
+The search logic meets its own rows: logic_bench finds no failure in 117 cases around the model at tt, Icarus leaves no output unknown after reset, and the routed logic has no violation, a setup slack of 5.26 us at both corners and a hold slack of 0.67 ns at slow and 0.20 ns at fast with a 5 % derate (logic_flow, sky130_fd_sc_hd at ss 100 C 1.60 V and ff −40 C 1.95 V).
+
+![Calibration transient](nisref_calibration.png)
+
+![Drift at the 0.80 V code](nisref_drift.png)
+
+## Supply current
+
+| Part | Current at tt, 1.8 V, 27 C | Source |
+|---|---|---|
+| Analog core after calibration, 0.50 to 1.05 V | 358 to 372 nA | calibration, transistors |
+| Search logic in DONE, clock gated | 22.2 nW in all, 2.0 nW of it leakage, about 12 nA at 1.8 V | logic_flow, typical Liberty |
+| Total | 370 to 384 nA | sum of the two |
+
+The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.64 uA for 1.8 ms.
+
+## Layout
+
+The matrix is drawn from the kit's device generators by one Magic script and is 387 by 204 um (78,861 um²). The lvt half of the bank is a point-symmetric common-centroid array of 1508 units of 2 by 0.5 um inside a ring of dummies, with the cornerstone and diodes 1 to 30 in one row below it. It is clean in DRC under KLayout and Magic and matches its schematic in LVS (signoff run signoff/nisref_matrix.toml). The search logic, placed and routed with sky130_fd_sc_hd, occupies 4,586 um² of standard cells (logic_flow).
+
+![Drawn matrix](nisref_matrix_layout.png)
+
+## Known limits
+
+- The drift stretch row (100 ppm/C) is missed at the slow corner, at 134 ppm/C. The binding row (200 ppm/C) holds at every corner with and without the resistor's temperature coefficient.
+- With every parallel branch off, the drawn bank leaks 786 pA at the fast corner and 70 C, against the 200 pA that the drift budget carried. The switches leak 22 pA and the dummies nothing. The rest is junction leakage of the bank's drains and legs, which the budget left out. The drift row at fast holds with it.
+- The time constant at vmat is 18.6 us at tt on the extraction, against 20 us. Magic extracts the deep n-well p-wells at about a third of the kit's zero-bias capacitance, so silicon can be about 1 us slower.
+- At the slow corner the comparator's input pair starves below about 0.33 V of common mode. Targets from 0.18 to about 0.33 V lie in the model's output range at slow but end flagged on transistors.
+- The table model adds its coarse entries taken at medium code 16. The coarse ladder's drop changes with the medium code by up to 5.9 mV at slow and 0 C, so the model can be about 4 mV off near the top of coarse window 3 at slow, while it agrees within 0.53 mV at the 0.80 V code.
+- At fast transistors and 0 C the step across diodes 30 and 31 is 8.86 mV in the model, above the 8 mV of the step rows. The specification judges the fast corner at 70 C, where it is 5.51 mV.
+- The bias starts from the supply ramp. A supply that rises much slower than 100 us has not been simulated, and a bias held at zero with the supply already up is not restarted.
+- The flow times the logic at the kit's nearest Liberty corners (ss 100 C 1.60 V and ff −40 C 1.95 V), not at the analog corners.
+
+## Open items
+
+Every row and part of the specification is built, and signoff/pending is empty. The only figure not met is the drift stretch row at slow, which gates nothing.
