@@ -32,7 +32,7 @@ The benches switch the digital inputs between 0.3 and 0.7 of vdd and drive the l
 
 ## Power-up sequence
 
-The supply ramps to its final value in 100 us, and the bias starts from the ramp. rst_n must be released once vdd has passed 1.62 V; the benches release it at that instant.
+The supply ramps to its final value in 100 us, and the bias starts from the ramp. rst_n must be released once vdd has passed 1.62 V, and the benches release it at that instant.
 
 | Step | Clock periods | Time (us) |
 |---|---|---|
