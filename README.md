@@ -4,7 +4,7 @@ Nisref is a self-calibrating nanopower programmable voltage reference for SKY130
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone, with the matrix extracted and the other blocks on schematic:
+The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic:
 
 | Parameter | Min | Typ (tt) | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|---|
