@@ -53,9 +53,11 @@ extract: layout
 	signoff extract signoff/nisref_matrix.toml -D extracted= nisref_matrix
 	python3 layout/merge_parallel.py build/extracted/nisref_matrix.spice build/extracted/nisref_matrix_merged.spice
 
+# Every configuration in signoff/, the whole-IP one last
+CONFIGS := $(filter-out signoff/nisref.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/nisref.toml
+
 signoff:
-	signoff run signoff/nisref_matrix.toml
-	signoff run signoff/nisref.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pytest:
 	python3 -m pytest -q tests
