@@ -1,13 +1,14 @@
 Nisref bias start-up from a supply ramp
 
 * SUPPLY AND ENABLE
-* After the start-up window, cmp_en falls at 1.0 ms and the supply steps to 1.62 V and then 1.98 V.
-Vsupply supply 0 PWL(0 0 100u {vdd} 1.5m {vdd} 1.51m 1.62 2.0m 1.62 2.01m 1.98 2.5m 1.98)
+* After the start-up window, cmp_en falls at 1.0 ms, wakes from 1.5 to 2.0 ms with the 10 ns edges of
+* the logic, and the supply then steps to 1.62 V and 1.98 V with the comparator off.
+Vsupply supply 0 PWL(0 0 100u {vdd} 2.5m {vdd} 2.51m 1.62 3.0m 1.62 3.01m 1.98 3.5m 1.98)
 Rsupply supply vdd_bus 10
 Vbias_meter vdd_bus vdd_bias 0
 Vmatrix_meter vdd_bus vdd_matrix 0
 Vheadroom_meter vdd_bus vdd_headroom 0
-Venable enable_source 0 PWL(0 0 100u {vdd} 1.0m {vdd} 1.001m 0)
+Venable enable_source 0 PWL(0 0 100u {vdd} 1.0m {vdd} 1.001m 0 1.5m 0 1.50001m {vdd} 2.0m {vdd} 2.00001m 0)
 Renable enable_source cmp_en 1k
 
 * DEVICE UNDER TEST
@@ -16,7 +17,8 @@ Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias
 * MATRIX SOURCE PAIR INTO A 0.8 V LOAD
 Xmatrix_mirror matrix_mid vbp vdd_matrix vdd_matrix sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmatrix_cascode matrix_top vbc matrix_mid vdd_matrix sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xmatrix_load matrix_top 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2712
+Vload_meter matrix_top matrix_load 0
+Xmatrix_load matrix_load 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2712
 
 * SECOND PAIR INTO A 1.10 V LOAD
 Xheadroom_mirror headroom_mid vbp vdd_headroom vdd_headroom sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,8 +33,11 @@ Xicmp_load icmp_load icmp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.
 
 .control
 save all @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xst.msky130_fd_pr__nfet_01v8[id]
-tran 0.5u 2.5m
+save @m.xdut.xst.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrs.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xrh.msky130_fd_pr__pfet_01v8[id]
+* Trapezoidal integration rang on the meter currents for microseconds after the fast edges.
+option method=gear
+tran 0.5u 3.5m
 
 * SETTLING
 meas tran vdd_set find v(supply) at=500u
@@ -62,10 +67,31 @@ let cmp_step_pct = (im_off - im_end)/im_end*100
 let icmp_off_na = icmp_off*1e9
 let idd_off_na = (idd_off - ibuf_off - icmp_off)*1e9
 
+* COMPARATOR WAKE-UP
+* The excursion is read where the current enters the load, since the supply meter also carries the
+* gate currents of the copy while vbp moves.
+meas tran il_off avg i(vload_meter) from=1400u to=1500u
+meas tran vbp_off avg v(vbp) from=1400u to=1500u
+let excursion = abs(i(vload_meter) - il_off)/il_off*100
+let wake = (time gt 1500e-6)*(time lt 2000e-6)
+let cmp_rise_peak_pct = vecmax(excursion*wake)
+let cmp_rise_vbp_mv = vecmax(abs(v(vbp) - vbp_off)*wake)*1e3
+meas tran cmp_rise_area integ excursion from=1500u to=2000u
+let cmp_rise_area_pct_us = cmp_rise_area*1e6
+let disturbed = (excursion gt 0.1)*wake
+let cmp_rise_settle_us = 0
+if vecmax(disturbed) > 0
+  let cmp_rise_settle_us = (vecmax(disturbed*time) - 1500e-6)*1e6
+end
+let asleep = (time gt 2000e-6)*(time lt 2500e-6)
+let cmp_fall_peak_pct = vecmax(excursion*asleep)
+meas tran cmp_fall_area integ excursion from=2000u to=2500u
+let cmp_fall_area_pct_us = cmp_fall_area*1e6
+
 * LINE
-meas tran im_low avg i(vmatrix_meter) from=1950u to=2000u
-meas tran im_high avg i(vmatrix_meter) from=2450u to=2500u
-meas tran ih_low avg i(vheadroom_meter) from=1950u to=2000u
+meas tran im_low avg i(vmatrix_meter) from=2950u to=3000u
+meas tran im_high avg i(vmatrix_meter) from=3450u to=3500u
+meas tran ih_low avg i(vheadroom_meter) from=2950u to=3000u
 let im_line_pct_per_v = (im_high - im_low)/im_off/0.36*100
 let headroom_pct = (ih_low - im_low)/im_low*100
 
@@ -77,13 +103,15 @@ meas tran v_ndrain find v(xdut.ndrain) at=990u
 meas tran v_vbp find v(vbp) at=990u
 meas tran v_vbc find v(vbc) at=990u
 meas tran v_pdrain_a find v(xdut.pdrain_a) at=990u
-meas tran v_vbc_low find v(vbc) at=1990u
-meas tran v_ngate_low find v(xdut.ngate) at=1990u
-meas tran v_pdrain_low find v(xdut.pdrain_a) at=1990u
+meas tran v_vbc_low find v(vbc) at=2990u
+meas tran v_ngate_low find v(xdut.ngate) at=2990u
+meas tran v_pdrain_low find v(xdut.pdrain_a) at=2990u
 meas tran v_matrix_mid find v(matrix_mid) at=990u
 meas tran v_sense find v(xdut.sense) at=990u
-meas tran v_headroom_mid find v(headroom_mid) at=1990u
-meas tran v_headroom_top find v(headroom_top) at=1990u
+meas tran v_restart find v(xdut.restart) at=1490u
+meas tran v_running find v(xdut.running) at=1490u
+meas tran v_headroom_mid find v(headroom_mid) at=2990u
+meas tran v_headroom_top find v(headroom_top) at=2990u
 
 echo start_us = $&start_us
 echo im_na = $&im_na
@@ -95,19 +123,28 @@ echo icmp_off_na = $&icmp_off_na
 echo idd_off_na = $&idd_off_na
 echo im_line_pct_per_v = $&im_line_pct_per_v
 echo headroom_pct = $&headroom_pct
+echo cmp_rise_peak_pct = $&cmp_rise_peak_pct
+echo cmp_rise_vbp_mv = $&cmp_rise_vbp_mv
+echo cmp_rise_settle_us = $&cmp_rise_settle_us
+echo cmp_rise_area_pct_us = $&cmp_rise_area_pct_us
+echo cmp_fall_peak_pct = $&cmp_fall_peak_pct
+echo cmp_fall_area_pct_us = $&cmp_fall_area_pct_us
 
 * INNER CURRENTS
+* The start-up's own draw is read at its devices, taken with the comparator off.
 let leg_b = @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let ptat = @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-let startup = @m.xdut.xst.msky130_fd_pr__nfet_01v8[id]
+let startup = abs(@m.xdut.xst.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xrs.msky130_fd_pr__nfet_01v8[id])
+let startup = startup + abs(@m.xdut.xrp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xrh.msky130_fd_pr__pfet_01v8[id])
 let window = (time gt 950e-6)*(time lt 1000e-6)
 let share = mean(window)
 let ip_na = mean(ptat*window)/share*1e9
 let leg_b_na = mean(leg_b*window)/share*1e9
-let startup_pa = mean(startup*window)/share*1e12
+let quiet = (time gt 1400e-6)*(time lt 1500e-6)
+let startup_na = mean(startup*quiet)/mean(quiet)*1e9
 echo ip_na = $&ip_na
 echo leg_b_na = $&leg_b_na
-echo startup_pa = $&startup_pa
+echo startup_na = $&startup_na
 .endc
 
 .end

@@ -28,22 +28,35 @@ XCS vdd sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, several times the s
 XNS sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28 ; four times XN1
 XST vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls several pF of gate load down within microseconds
 
+* STATIC RESTART
+* With no loop current, XRL holds running low and XRP lifts restart, so XRS pulls vbp down from any
+* supply value. The first current through XRH lifts running and cuts XRP off, and restart is left
+* floating high until leg B turns XRN on. In operation only leakage flows in this path.
+XRP restart running vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off with running at vdd
+XRN restart ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a third of XN1, empties restart once leg B flows
+XRS vbp restart vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XST
+XRH running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.5 nA when saturated, then only XRL's leakage
+XRL running vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaks far more than XRH at zero current
+XRC running vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 35 fF, against XRH's well junction that lifted running with the supply ramp
+
 * BUFFER OUTPUT
 XPF1 pdrain_f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a quarter of the matrix current, long-L bin runs weak
 XPF2 ibuf vbc pdrain_f vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix cascode size
 
 * COMPARATOR OUTPUT
-* The leg is gated at its own mirror gate, not in its current path. A device on vbp or vbc whose source
-* or drain swings as its current stops couples tens of femtocoulombs into the loop, which moved vbp by 10 mV.
-* The pass device opens while cmp_en is still above vbp + Vth, before the pull-up turns on. When cmp_en
-* rises again, the leg's gate charge is shared onto vbp, so the leg is kept small (170 mV on vbp at 100 nA).
-XPK1 icmp vbp_k vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; W/L 1.25 against 2 in the matrix, about 30 nA at its larger Vds
-XPK2 vbp_k cmp_en vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum size, least charge into vbp
-XPK3 vbp_k cmp_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the leg off while cmp_en is low
+* The leg's gate stays on vbp and the leg is opened in its drain, because switching the gate shared its
+* charge onto vbp and lifted it by 41 mV at each wake-up. When XPK2 closes, XPK1's channel and drain
+* overlap still pull vbp down by about 0.3 mV. XPKD, with its source and drain on cmp_en, gains channel
+* charge at the same gate drive and returns most of it.
+XPK1 pdrain_k vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow bin, about 30 nA into the comparator
+XPK2 icmp cmp_en pdrain_k vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long enough to leak picoamperes while open
+XPKD cmp_en vbp cmp_en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sized on the wake-up kick at tt
 
 * WIRING
 Cvbp vbp vss 5f ; estimated wire load
 Cvbc vbc vss 5f ; estimated wire load
+Crestart restart vss 2f ; estimated wire load
+Crunning running vss 2f ; estimated wire load
 Cibuf ibuf vss 5f ; estimated wire load
 Cicmp icmp vss 5f ; estimated wire load
 .ends nisref_bias
