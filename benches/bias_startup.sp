@@ -1,8 +1,8 @@
 Nisref bias start-up from a supply ramp
 
 * SUPPLY AND ENABLE
-* After the start-up window, cmp_en falls at 1.0 ms, wakes from 1.5 to 2.0 ms with the 10 ns edges of
-* the logic, and the supply then steps to 1.62 V and 1.98 V with the comparator off.
+* After the start-up window, cmp_en falls at 1.0 ms, rises again at 1.5 ms and falls at 2.0 ms, the last
+* two with 10 ns edges as from a logic gate. The supply then steps to 1.62 V and 1.98 V.
 Vsupply supply 0 PWL(0 0 100u {vdd} 2.5m {vdd} 2.51m 1.62 3.0m 1.62 3.01m 1.98 3.5m 1.98)
 Rsupply supply vdd_bus 10
 Vbias_meter vdd_bus vdd_bias 0

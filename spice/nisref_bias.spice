@@ -35,9 +35,9 @@ XST vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 XRP restart running vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off with running at vdd
 XRN restart ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a third of XN1, empties restart once leg B flows
 XRS vbp restart vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XST
-XRH running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.5 nA when saturated, then only XRL's leakage
+XRH running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; over 10 nA when saturated, then only XRL's leakage
 XRL running vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaks far more than XRH at zero current
-XRC running vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; 35 fF, against XRH's well junction that lifted running with the supply ramp
+XRC running vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, against XRH's well junction that lifted running with the supply ramp
 
 * BUFFER OUTPUT
 XPF1 pdrain_f vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a quarter of the matrix current, long-L bin runs weak
@@ -48,7 +48,7 @@ XPF2 ibuf vbc pdrain_f vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 * charge onto vbp and lifted it by 41 mV at each wake-up. When XPK2 closes, XPK1's channel and drain
 * overlap still pull vbp down by about 0.3 mV. XPKD, with its source and drain on cmp_en, gains channel
 * charge at the same gate drive and returns most of it.
-XPK1 pdrain_k vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow bin, about 30 nA into the comparator
+XPK1 pdrain_k vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow bin, about 33 nA into the comparator
 XPK2 icmp cmp_en pdrain_k vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long enough to leak picoamperes while open
 XPKD cmp_en vbp cmp_en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sized on the wake-up kick at tt
 

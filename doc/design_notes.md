@@ -25,6 +25,19 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 - With a fixed second-stage sink the trip point sat 1.6 mV below the target, since the first stage has a gain of only about 100, so a step to 1 mV below never switched the output. The sink now copies a replica branch whose gate is on the mirror node, so the second stage trips when the first stage is balanced. The systematic offset is 0.01 mV.
 - The comparator's leg in the bias first switched its current below a cascode on vbc. When cmp_en fell, the cascode's source and drain rose to vdd and its channel charge moved vbc, and through R_X vbp, up by 10.6 mV, which cut the matrix current by about a quarter for tens of microseconds. In one-off bias runs (not kept) a device on vbp whose source drops by 0.3 V moved vbp by 15 mV, while a drain step of 0.5 V moved it by only 0.5 mV. The leg now has no cascode and is gated at its own mirror gate. A minimum nMOS pass connects that gate to vbp, and a pMOS pulls it to vdd while cmp_en is low. The kick on vbp is now 0.2 mV at tt, slow and fast (same runs).
 - When cmp_en rises again, the leg's gate charge is shared onto vbp. With the 100 nA leg this lifted vbp by 170 mV, close to the bias's zero-current state, although it recovered at every corner. The leg is now a single W=5 um, L=4 um device of about 30 nA (26 to 38 nA over the corners), which lifts vbp by 41 mV, and the comparator's tail mirror is 16 units of its reference to keep the tail near 480 nA at tt (comparator bench, schematic).
+- That 41 mV kick returned at every wake-up, which a periodic recalibration cannot accept. The leg's gate now stays on vbp, and an nMOS switch opens it in its drain. XPK1's channel and drain overlap still pull vbp down when the switch closes, and the kick grows with XPK1's gate area. It was 0.27 mV for W=1.25 um, L=1 um (111 nA), 0.10 mV for W=0.42 um, L=1 um (94 nA) and 0.28 mV for W=0.42 um, L=3 um (33 nA), all with 1 us edges on cmp_en (bias_startup at tt, schematic). The short devices carry too much current, so XPK1 is W=0.42 um, L=3 um and a dummy pMOS XPKD with its source and drain on cmp_en returns the charge. XPKD inverts at the same gate drive as XPK1, so the two track over the corners. With L=1 um it overcompensated and left vbp 0.13 mV high after the edge, and with L=0.5 um 0.03 mV (same bench).
+- The supply-side meter of the matrix copy also carries the gate current of the copy while vbp moves, and with 10 ns edges it read a 72 % peak. The excursion is now read at the load. Even there a spike of 2 to 3 % lasting about 10 ns remains at each edge, which carries almost no charge. The peak is therefore printed only, and the row is on the area of the excursion.
+- The area limit follows from the matrix. A current excursion of area A moves vmat by about S·A/τ, where S is the change of vmat per unit of ln(I) and τ is the time constant at vmat. At the 1.05 V code S is under 0.7 V (about 0.65 V of resistor segments and one diode's n·Vt), and we take τ as 9.4 us, the shortest in the crossings table. A limit of 0.5 %·us then moves vref by at most 0.37 mV, under the 0.5 mV fine step. The transistor recalibration run named in the review remains the check on vref itself.
+
+| Figure (bias_startup, schematic) | tt | slow | fast |
+|---|---|---|---|
+| Area after cmp_en rises (%·us) | 0.20 | 0.36 | 0.088 |
+| Area after cmp_en falls (%·us) | 0.30 | 0.44 | 0.18 |
+| Peak after cmp_en rises (%) | 2.62 | 2.59 | 1.89 |
+| vbp kick after cmp_en rises (mV) | 0.29 | 0.22 | 0.29 |
+| Comparator leg current (nA) | 33.1 | 33.3 | 33.6 |
+
+- The comparator's own bench on the new leg gives delays of 0.83 and 1.03 us and an off current of 0.073 nA at tt, and buffer_loop gives 70.7 to 71.3 degrees at tt (schematic).
 - At a low common mode the tail sink leaves saturation and the comparator slows down before it stops. At slow it drew 28 nA at 0.3 V (531 nA at 0.8 V) with a delay of 11 us, and at 0.2 V it drew 0.4 nA and its output stayed high (comparator, slow, schematic). Targets in between could be decided wrongly (see Search logic). A pair of W/L 20 on a quarter of the tail current was tried first: at 0.25 V it still drew only 13 nA with a delay of 20 us, so the floor cannot be moved far with this input pair. A starved-tail detector now compares half the current of XM2 with one reference unit and pulls stage2 high when XM2 carries less than two units. That reading is correct whenever vref is well above the target, and it sends a starved search to fine code 0. At slow the output now stays high at 0.3 V and below, and at 0.35, 0.4 and 0.5 V the delays are 3.3, 1.5 and 1.0 us with offsets under 0.5 mV (comparator, slow, schematic).
 - The comparator's power-down still moves vref by about 3.5 mV for a few microseconds, because the input pair's tail node rises when its current stops. It is gone long before SETTLE ends.
 
@@ -35,7 +48,17 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 - With regular-threshold diodes in the PTAT pair the NMOS cascodes had only 0.16 V at 1.62 V. The pair is now nfet_01v8_lvt, which leaves 0.29 V at tt and 0.17 V at the slow corner.
 - A static pull-up on the start-up sense node fell in another model bin, kept the start-up device on in operation and cost 3 %/V of line sensitivity. The start-up is now a 200 fF MIM capacitor that lifts the sense node with the supply ramp and is released by the loop's own current. It leaks 0.03 pA at tt and 0.8 pA at the fast corner (bias_startup, schematic).
 - The PTAT pair is wide so that it stays deep in weak inversion (see the temperature slope). XN2 now has 2,304 um² of gate, and the start-up must charge it, so the bias starts in 74 us at tt, 86 us at slow and 61 us at fast (bias_startup, schematic), against 22 to 27 us before. The row allows 250 us, and WAIT lasts 275 us. The bias core draws 45 nA at tt, with 5.3 nA in leg B.
-- The start-up acts on the supply ramp alone. A loop held at zero with the supply already up is not restarted, and ramps much slower than 100 us have not been simulated. Benches that take an operating point check the bias current first for this reason.
+- The capacitive start-up acts on the supply ramp alone, so a loop held at zero current with the supply already up was never restarted. A static pull-up on the 200 fF sense node cannot fix this, because it would need about 0.8 nA at slow to start within 250 us and would then draw several nA at fast. The static path therefore has nodes of its own. With no loop current, XRL's leakage holds running low, so XRP lifts restart (a few fF) within nanoseconds and XRS pulls vbp down. The first loop current through XRH lifts running to vdd and turns XRP off, and restart stays high until leg B turns XRN on. In operation restart sits at ground and running at vdd, so only leakage flows. The capacitive start-up is kept for fast ramps.
+- In the first version running rose with the supply ramp through the well junction of XRH's drain, to 0.19 V at 30 us and 0.38 V at 40 us of the 100 us ramp, which held XRP off during the ramp (a one-off bias_startup run at tt, schematic, not kept). A 35 fF MIM capacitor on running now keeps it under 0.05 V until the loop runs.
+- The restart bench holds the supply at its value from t = 0 and starts every bias node at its zero-current level with .ic and uic. The old bias stayed dead in this bench, with 0.13 pA of matrix current at 1 ms (bias_restart at tt, schematic, run once with the old netlist). The new bias restarts as follows (bias_restart, schematic):
+
+| Corner | restart_us at the corner's supply | at 1.62 V | at 1.98 V |
+|---|---|---|---|
+| tt | 84.7 | 86.1 | 84.2 |
+| slow | 95.1 | 95.1 | 91.8 |
+| fast | 75.9 | 76.7 | 75.9 |
+
+- The restart time is set by the slow decay of the loop's overshoot on ngate, not by the restart path, which pulls vbp down within a microsecond. With the new path the start-up from a supply ramp is unchanged (72.75 us at tt, 84.25 us at slow and 59.93 us at fast), and the start-up draws 9e-5 nA at tt, 6e-6 nA at slow and 0.0026 nA at fast in operation. The matrix current's line sensitivity is 0.090, 0.094 and 0.104 %/V (bias_startup, schematic). At tt, statics still gives 21.2 ppm/C of drift and 1.89 mV/V of line regulation (statics, tt, extracted matrix). Ramps much slower than 100 us have not been simulated.
 
 ## Temperature slope at the 0.80 V code
 
@@ -160,9 +183,10 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 
 - A slow-corner mismatch sample of the calibration deck stopped with a timestep too small at a coarse-code edge, where 200 ps bridge edges drive the matrix's local inverters. Both Gear integration and 1 ns edges cleared it. The deck uses Gear and keeps the cells' real edges.
 - The first buffer_loop deck checked the bias current after the AC analysis, where the vector from the operating point is no longer in the current plot, so the check could not run. The check now sets a flag before the AC analysis, and the loop figures are printed only when it holds.
-- bias_startup reads inner device currents (@m...[id]) for I_P, leg B and the start-up leakage. These names hold only on the schematic and will need labelled nets once the bias is drawn.
+- bias_startup reads inner device currents (@m...[id]) for I_P, leg B and the start-up's draw (XST, XRS, XRP and XRH). These names hold only on the schematic and will need labelled nets once the bias is drawn.
 - A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
 - The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
+- Both bias benches use Gear integration. Under the trapezoidal rule the meter currents alternated by tens of percent from one time point to the next after a fast edge, and bias_restart read 1000 us at 1.62 and 1.98 V on a bias that had restarted (tt, schematic). The first restart deck also left the supply nets out of its .ic list. Under uic they started at 0 V, so the supply stepped within nanoseconds at t = 0 and the bench did not start from the zero-current state. The supply nets are now set too.
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
 - matrix_dc on the extracted matrix at the slow corner landed in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. The deck now checks every sample against the supply, and solves a false one again with a sweep in steps of 0.05 from the code before it at a reltol of 1e-4. At slow the one false sample came back at 0.809 V with the bank at 0.339 V, and the fine steps read 0.557 to 0.715 mV (`signoff sim signoff/nisref_matrix.toml matrix_dc --corner slow`, extracted matrix, 6 min 38 s). A sample that is still false after this stays in, so its figures fail.
 
