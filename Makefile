@@ -4,7 +4,7 @@ RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
 COSIM_DIR := build/cosim
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lint cosim calibration decks crossings pytest test signoff layout layout-png extract plots logic-reset logic-flow
+.PHONY: all lint cosim calibration calibration-ramp decks crossings pytest test signoff layout layout-png extract plots logic-reset logic-flow
 
 all: calibration
 
@@ -25,6 +25,14 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 # One calibration at the typical corner for each target, no mismatch
 calibration: cosim
 	signoff sim signoff/nisref.toml calibration --corner tt --samples 0
+
+# Calibration to 0.80 V after a 100 ms supply ramp at tt, slow and fast, outside CI
+RAMP_CORNERS := tt slow fast
+
+calibration-ramp: cosim
+	mkdir -p build/ramp
+	for corner in $(RAMP_CORNERS); do echo $$corner; done | xargs -P 3 -I{} sh -c 'signoff sim signoff/nisref.toml calibration --corner {} --samples 0 --at target=0.8 --at ramp=100m --out build/ramp/{} > build/ramp/{}.txt 2>&1; echo "{} exit $$?"'
+	grep -h "^calibration " build/ramp/*.txt
 
 # The search logic's reset test in Icarus, and its OpenROAD flow (about 3 minutes on two threads)
 logic-reset:

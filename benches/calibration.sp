@@ -1,14 +1,18 @@
 Nisref calibration at power-up
 
 .param target=0.8
-.param t0={100u*1.62/vdd}
+.param ramp=100u
+.param t0={ramp*1.62/vdd}
 .param tstop={t0+2.2m}
 .param period={1/32768}
 
 * SUPPLY, CLOCK AND RESET
 * Clock and reset come from logic drivers with about 1 kOhm of output resistance and 5 ns edges.
-vsupply vdd 0 pwl(0 0 100u {vdd})
-vclock clock_source 0 pulse(0 {vdd} 5u 5n 5n {period/2-5n} {period})
+* On a slow ramp the clock starts 1 ms before reset is released, because the logic is held in reset
+* until then and earlier edges would only cost time steps.
+.param clock_delay={max(5u, t0-1m)}
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vclock clock_source 0 pulse(0 {vdd} {clock_delay} 5n 5n {period/2-5n} {period})
 rclock clock_source clk 1k
 vreset reset_source 0 pwl(0 0 {t0} 0 {t0+5n} {vdd})
 rreset reset_source rst_n 1k
