@@ -4,6 +4,7 @@ Nisref calibration at power-up
 .param ramp=100u
 .param t0={ramp*1.62/vdd}
 .param tstop={t0+2.2m}
+.param tend={tstop-2u}
 .param period={1/32768}
 
 * SUPPLY, CLOCK AND RESET
@@ -75,6 +76,7 @@ berror error 0 v=abs(v(vref)-v(target))
 .tran 1u {tstop}
 
 * Every measure below is a min, max, average or value at a time, so each finds a value for any target.
+* Values at the end are read 2 us before tstop, which rounds past the last point on a 100 ms ramp.
 * done_time reads 1 s until done is high, and outside_time is the time of the last point more than
 * 10 mV off (0 if there is none).
 bdone_time done_time 0 v='v(done) > vdd/2 ? time : 1'
@@ -83,12 +85,12 @@ berror_after_done error_after_done 0 v='v(done) > vdd/2 ? v(error) : 0'
 berror_settling error_settling 0 v='v(cmp_en) < vdd/2 && v(done) < vdd/2 && time > t0 ? v(error) : 0'
 .meas tran t_done MIN v(done_time)
 .meas tran t_outside MAX v(outside_time)
-.meas tran error_end FIND v(error) AT={tstop}
+.meas tran error_end FIND v(error) AT={tend}
 .meas tran error_mean AVG v(error) FROM={tstop-200u} TO={tstop}
 .meas tran error_after_done_max MAX v(error_after_done)
 .meas tran error_settling_max MAX v(error_settling)
 .meas tran supply_mean AVG i(vsupply) FROM={tstop-200u} TO={tstop}
-.meas tran range_flag FIND v(range_error) AT={tstop}
+.meas tran range_flag FIND v(range_error) AT={tend}
 
 * FINAL CODES
 bcoarse_code coarse_code 0 v='(v(c1) > vdd/2) + (v(c2) > vdd/2) + (v(c3) > vdd/2) + (v(c4) > vdd/2) + (v(c5) > vdd/2) + (v(c6) > vdd/2) + (v(c7) > vdd/2)'
@@ -102,9 +104,9 @@ bmedium_code medium_code 0 v='(v(m1) > vdd/2) + (v(m2) > vdd/2) + (v(m3) > vdd/2
 + + (v(m50) > vdd/2) + (v(m51) > vdd/2) + (v(m52) > vdd/2) + (v(m53) > vdd/2) + (v(m54) > vdd/2) + (v(m55) > vdd/2) + (v(m56) > vdd/2)
 + + (v(m57) > vdd/2) + (v(m58) > vdd/2) + (v(m59) > vdd/2) + (v(m60) > vdd/2) + (v(m61) > vdd/2) + (v(m62) > vdd/2) + (v(m63) > vdd/2)'
 bfine_code fine_code 0 v='1*(v(f0) > vdd/2) + 2*(v(f1) > vdd/2) + 4*(v(f2) > vdd/2) + 8*(v(f3) > vdd/2) + 16*(v(f4) > vdd/2) + 32*(v(f5) > vdd/2)'
-.meas tran coarse FIND v(coarse_code) AT={tstop}
-.meas tran medium FIND v(medium_code) AT={tstop}
-.meas tran fine FIND v(fine_code) AT={tstop}
+.meas tran coarse FIND v(coarse_code) AT={tend}
+.meas tran medium FIND v(medium_code) AT={tend}
+.meas tran fine FIND v(fine_code) AT={tend}
 
 * FIGURES
 * A figure that needs done reads 1e4 when done has not risen 200 us before the end. For a flagged target

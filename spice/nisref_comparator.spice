@@ -4,6 +4,13 @@
 XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 nA reference, long L for matching
 XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 fingers of the reference, 400 nA tail
 
+* SLOW START
+* The bias leg charges the mirror gate through about 6 pF, so the tail comes on over tens of microseconds
+* and the buffer can supply the charge that the input pair draws from vref. Started at once, the pair
+* pulled about 35 fC out of the 5 pF load and dipped vref by 6.8 mV at each wake-up.
+XCS1 ibias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; with XCS2 about 6 pF
+XCS2 ibias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; with XCS1 about 6 pF
+
 * INPUT PAIR
 XM1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 80 um2 per side for a 3.8 mV 3 sigma offset
 XM2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; matches XM1
