@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 
-RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv
+RTL := rtl/nisref_search_cosim.sv rtl/nisref_search.sv rtl/nisref_clock_gate.sv rtl/nisref_ripple_divider.sv
 COSIM_DIR := build/cosim
 PDK_ROOT ?= /opt/pdk
 
@@ -19,7 +19,7 @@ $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module nisref_search_cosim $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	printf 'VL_DATA(,outputs_low,30,0)\nVL_DATA(,outputs_mid,30,0)\nVL_DATA(,outputs_high,16,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
-	printf 'VL_DATA(8,inputs,2,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
+	printf 'VL_DATA(8,inputs,5,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
 	mv $(COSIM_DIR)/.so $@
 
 # One calibration at the typical corner for each target, no mismatch

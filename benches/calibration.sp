@@ -35,10 +35,17 @@ cpin_cmp cmp 0 2f
 * SEARCH LOGIC
 * The bridges switch at 30 and 70 percent of the supply, because the comparator's high level
 * sits a leakage drop below vdd and the default thresholds of 2 V are above every supply.
-asample [cmp rst_n clk] [d_cmp d_rst_n d_clk] to_digital
+asample [recal_sel1 recal_sel0 recal_en cmp rst_n clk] [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]
++ to_digital
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p
 
-alogic [d_cmp d_rst_n d_clk]
+* Recalibration is off, so that the power-up calibration alone is judged. A deck that tracks drives these
+* nodes instead (recal_sel 3 is the shortest interval).
+vrecal_en recal_en 0 0
+vrecal_sel1 recal_sel1 0 0
+vrecal_sel0 recal_sel0 0 0
+
+alogic [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]
 + [ d_m21 d_m20 d_m19 d_m18 d_m17 d_m16 d_m15 d_m14 d_m13 d_m12 d_m11 d_m10 d_m9 d_m8 d_m7
 + d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_range_error d_done
 + d_cmp_en d_m52 d_m51 d_m50 d_m49 d_m48 d_m47 d_m46 d_m45 d_m44 d_m43 d_m42 d_m41 d_m40 d_m39

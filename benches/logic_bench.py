@@ -5,13 +5,16 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from nisref.model import make_model  # noqa: E402
 from nisref.ngspice import SimulationError  # noqa: E402
 from nisref.search_check import (  # noqa: E402
-    CaseError, Schedule, Timing, Waves, build_cases, checked_table, code_pins, judge, logic_outputs, stimulus,
+    CaseError, Schedule, Timing, Waves, build_cases, build_recal_cases, carry_moves, checked_table, code_pins, judge,
+    judge_recal, logic_outputs, recal_stimulus, stimulus,
 )
 
 CASES = os.path.join(ROOT, "tests", "cases", "logic_bench.toml")
@@ -20,6 +23,8 @@ PERIOD = 1 / 32768
 CLOCK_DELAY = 5e-6
 START = 10e-6
 RUN_SECONDS = 120
+RUN_SECONDS_PER_MS = 2
+CARRY_TEMPERATURES = (0.0, 27.0, 70.0)
 FAILED_RUN = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation interrupted|could not|cannot|"
                         r"unknown (subckt|model|device)|no such vector", re.IGNORECASE | re.MULTILINE)
 
@@ -45,15 +50,21 @@ def continued(prefix, words, width=16):
     return [prefix + rows[0]] + ["+ " + row for row in rows[1:]]
 
 
-def deck(case, run, model, vdd, waves_file):
+def deck(case, run, model, vdd, waves_file, select=None):
+    """Deck of one case. With select given the case tracks, at that recal_sel and the case's recal_en."""
     pins = code_pins()
     outputs = logic_outputs()
     reset = f"pwl(0 0 {run.start} 0 {run.start + 5e-9} {{vdd}})"
     target = f"dc {case.target}"
-    if case.state is not None:
+    if run.reset is not None:
         reset = (f"pwl(0 0 {run.start} 0 {run.start + 5e-9} {{vdd}} {run.reset} {{vdd}} {run.reset + 5e-9} 0 "
                  f"{run.release} 0 {run.release + 5e-9} {{vdd}})")
+    if select is not None:
+        target = "pwl(" + " ".join(f"{time:.9g} {volts:.9g}" for time, volts in run.target) + ")"
+    elif case.state is not None:
         target = f"pwl(0 {case.first_target} {run.switch} {case.first_target} {run.switch + 1e-6} {case.target})"
+    enable = case.enable if select is not None else 0
+    select = select or 0
     coarse, medium, fine = pins[:7], pins[7:70], pins[70:]
     lines = [
         f"Nisref search logic around the model, case {case.name}",
@@ -70,6 +81,11 @@ def deck(case, run, model, vdd, waves_file):
         "rreset reset_source rst_n 1k",
         "cpin_clk clk 0 2f",
         "cpin_reset rst_n 0 2f",
+        "",
+        "* RECALIBRATION PINS",
+        f"vrecal_en recal_en 0 {vdd * enable}",
+        f"vrecal_sel1 recal_sel1 0 {vdd * (select >> 1)}",
+        f"vrecal_sel0 recal_sel0 0 {vdd * (select & 1)}",
         "",
         "* TARGET AND LOAD",
         f"vtarget target 0 {target}",
@@ -88,9 +104,10 @@ def deck(case, run, model, vdd, waves_file):
         "",
         "* SEARCH LOGIC",
         "* Bridges switch at 30 and 70 percent of the supply and drive the supply, as in the calibration bench",
-        "asample [cmp rst_n clk] [d_cmp d_rst_n d_clk] to_digital",
+        "asample [recal_sel1 recal_sel0 recal_en cmp rst_n clk] [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]",
+        "+ to_digital",
         ".model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p",
-        "alogic [d_cmp d_rst_n d_clk]",
+        "alogic [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]",
         *continued("+ [ ", [f"d_{name}" for name in outputs] + ["]"]),
         "+ search",
         f'.model search d_cosim simulation="{COSIM}"',
@@ -123,17 +140,18 @@ def deck(case, run, model, vdd, waves_file):
     return "\n".join(lines) + "\n"
 
 
-def simulate(case, run, model, vdd, directory):
+def simulate(case, run, model, vdd, directory, select=None):
     """One transient of a case, returning its waveforms. Raises CaseError when the run fails."""
     folder = os.path.join(directory, case.name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "deck.sp"), "w") as target:
-        target.write(deck(case, run, model, vdd, "waves.txt"))
+        target.write(deck(case, run, model, vdd, "waves.txt", select))
+    limit = max(RUN_SECONDS, RUN_SECONDS_PER_MS * run.stop * 1e3)
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=RUN_SECONDS)
+                                timeout=limit)
     except subprocess.TimeoutExpired:
-        raise CaseError(f"ngspice ran past {RUN_SECONDS} s") from None
+        raise CaseError(f"ngspice ran past {limit:.0f} s") from None
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as target:
         target.write(log)
@@ -190,8 +208,44 @@ def main():
             # Waveforms are kept for missed cases only, since the whole set takes over 100 MB
             os.remove(waves_file)
 
+    # CARRY MOVES
+    # The carry trades one medium step for a fixed count of fine steps, so vref jumps by their difference
+    recal, recal_cases = build_recal_cases(definition["recal"], table, reachable,
+                                           float(definition["range_margin_mv"]) * 1e-3,
+                                           float(definition["trial_margin_uv"]) * 1e-6)
+    worst = {}
+    for corner_temperature in sorted(set(CARRY_TEMPERATURES) | {temperature}):
+        outputs = table if corner_temperature == temperature else checked_table(model.sweep(corner_temperature))
+        worst[corner_temperature] = max(float(np.abs(moves).max()) for moves in carry_moves(outputs, recal.carry_steps))
+    print(f"carry_step_max_mv = {worst[temperature] * 1e3:.3f}")
+    print(f"carry_step_max_0_70c_mv = {max(worst.values()) * 1e3:.3f}")
+
+    # TRACKING CASES
+    for case in recal_cases:
+        run = recal_stimulus(case, timing, schedule, recal, START)
+        try:
+            waves, waves_file = simulate(case, run, model, vdd, directory, recal.select)
+            reasons, result = judge_recal(case, waves, timing, schedule, recal, table, vdd, run)
+        except CaseError as failure:
+            misses[case.name] = [f"not judged: {failure}"]
+            unjudged.append(case.name)
+            print(f"case {case.name}: target {case.first_target:.5f} to {case.target:.5f} V, not judged ({failure})")
+            continue
+        if case.kind == "reset":
+            detail = f"code {'/'.join(map(str, result['code']))} (expected {'/'.join(map(str, case.code))})"
+        else:
+            carries = ", ".join(f"{move * 1e3:+.3f}" for move in result["carries"]) or "none"
+            detail = (f"search {'/'.join(map(str, result['power_up_code']))}, {result['trials']} trials, "
+                      f"carries {carries} mV, ends {'/'.join(map(str, result['code']))}")
+        print(f"case {case.name}: target {case.first_target:.5f} to {case.target:.5f} V, {detail}, "
+              f"error {result['error'] * 1e3:.3f} mV, {'miss' if reasons else 'pass'}")
+        if reasons:
+            misses[case.name] = reasons
+        else:
+            os.remove(waves_file)
+
     # SUMMARY
-    print(f"cases = {len(cases)}")
+    print(f"cases = {len(cases) + len(recal_cases)}")
     print(f"failures = {len(misses)}")
     for name, reasons in misses.items():
         print(f"miss {name}: " + "; ".join(reasons))

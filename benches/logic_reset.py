@@ -11,7 +11,7 @@ from nisref.logic import parse_reset_log, reset_unknown_outputs  # noqa: E402
 
 # The testbench comes first so that its timescale reaches the RTL
 SOURCES = [os.path.join(ROOT, path) for path in (
-    "benches/logic_reset.sv", "rtl/nisref_search.sv", "rtl/nisref_clock_gate.sv")]
+    "benches/logic_reset.sv", "rtl/nisref_search.sv", "rtl/nisref_clock_gate.sv", "rtl/nisref_ripple_divider.sv")]
 POWER_UPS = ("stopped", "running")  # clock stopped with rst_n unknown, or running with rst_n high
 TIME_LIMIT_S = 600
 

@@ -5,16 +5,20 @@ module logic_reset;
 
     localparam real PERIOD      = 30517.578;  // 32.768 kHz
     localparam int  OUTPUTS     = 79;
-    localparam int  STATE_LIMIT = 80;         // periods allowed to reach a state
+    localparam int  STATE_LIMIT = 160;        // periods allowed to reach a state
     localparam int  RANDOM_RESETS = 16;
 
-    localparam logic [2:0] WAIT = 3'd0, COARSE = 3'd1, MEDIUM = 3'd2, FINE = 3'd3, SETTLE = 3'd4, DONE = 3'd5;
+    localparam logic [2:0] WAIT = 3'd0, COARSE = 3'd1, MEDIUM = 3'd2, FINE = 3'd3, SETTLE = 3'd4, DONE = 3'd5,
+                           TRACK = 3'd6, TRACK_SETTLE = 3'd7;
+    localparam int         TRACK_INTERVALS = 3;
 
     // DUT
     logic        clk = 1'b0;
     logic        clock_running = 1'b0;
     logic        rst_n;
     logic        cmp;
+    logic        recal_en;
+    logic [1:0]  recal_sel;
     logic        cmp_en, done, range_error;
     logic [6:0]  coarse_therm;
     logic [62:0] medium_therm;
@@ -24,6 +28,8 @@ module logic_reset;
         .clk          (clk),
         .rst_n        (rst_n),
         .cmp          (cmp),
+        .recal_en     (recal_en),
+        .recal_sel    (recal_sel),
         .cmp_en       (cmp_en),
         .done         (done),
         .range_error  (range_error),
@@ -121,8 +127,10 @@ module logic_reset;
         if (!$value$plusargs("power_up=%s", power_up))
             $fatal(1, "no +power_up given");
 
-        // Power-up with every register unknown and the comparator not yet biased
+        // Power-up with every register unknown, the comparator not yet biased and the recalibration pins undriven
         cmp = 1'bx;
+        recal_en  = 1'bx;
+        recal_sel = 2'bxx;
         if (power_up == "stopped") begin
             rst_n = 1'bx;
             #100 assert_reset(2 * PERIOD);
@@ -136,11 +144,13 @@ module logic_reset;
             $fatal(1, "unknown power-up %s", power_up);
         end
 
-        // A reset in every state, with the comparator low and then high
+        // A reset in every state, with the comparator low and then high, and tracking on the shortest interval
+        recal_en  = 1'b1;
+        recal_sel = 2'd3;
         for (int level = 0; level < 2; level++) begin
             cmp = level[0];
-            for (int s = WAIT; s <= DONE; s++)
-                reset_in(3'(s), 6 * level + s);
+            for (int s = WAIT; s <= TRACK_SETTLE; s++)
+                reset_in(3'(s), 8 * level + s);
         end
 
         // Resets at random instants while the comparator toggles
@@ -151,10 +161,17 @@ module logic_reset;
             #($unsigned($random(seed)) % 30000) assert_reset(($unsigned($random(seed)) % 3) * PERIOD + 500);
         end
 
-        // A full search, left in DONE with its clock gated
+        // A full search, left in DONE with its clock gated, and then tracking with the comparator toggling
         cmp = 1'b0;
+        recal_en = 1'b0;
         reach(DONE);
         #(8 * PERIOD);
+        recal_en = 1'b1;
+        for (int i = 0; i < TRACK_INTERVALS; i++) begin
+            reach(TRACK);
+            @(negedge clk) cmp = $random(seed);
+            reach(DONE);
+        end
         report();
     end
 

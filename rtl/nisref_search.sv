@@ -4,11 +4,15 @@ module nisref_search #(
     parameter int COARSE_PERIODS = 3,
     parameter int MEDIUM_PERIODS = 3,
     parameter int FINE_PERIODS   = 3,
-    parameter int SETTLE_PERIODS = 3
+    parameter int SETTLE_PERIODS = 3,
+    parameter int TRACK_PERIODS  = 6,
+    parameter int CARRY_STEPS    = 10  // fine steps in one medium step
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cmp,           // high while vref is above vtarget
+    input  logic        recal_en,
+    input  logic [1:0]  recal_sel,     // interval of 2^15, 2^12, 2^9 or 2^6 periods in DONE
     output logic        cmp_en,
     output logic        done,
     output logic        range_error,
@@ -23,7 +27,9 @@ module nisref_search #(
         MEDIUM = 3'd2,
         FINE   = 3'd3,
         SETTLE = 3'd4,
-        DONE   = 3'd5
+        DONE   = 3'd5,
+        TRACK  = 3'd6,
+        TRACK_SETTLE = 3'd7
     } state_t;
 
     // RESET SYNCHRONISER
@@ -36,15 +42,39 @@ module nisref_search #(
 
     assign rst_sync_n = reset_sync[1];
 
-    // CLOCK GATE
+    // CLOCK GATES
     state_t state;
     logic   gated_clk;
+    logic   divider_clk;
+    logic   wake;
 
     nisref_clock_gate clock_gate (
         .clk       (clk),
-        .enable    (state != DONE),
+        .enable    (state != DONE || wake),
         .gated_clk (gated_clk)
     );
+
+    nisref_clock_gate divider_gate (
+        .clk       (clk),
+        .enable    (state == DONE && recal_en),
+        .gated_clk (divider_clk)
+    );
+
+    // RECALIBRATION INTERVAL
+    // The divider counts only in DONE and keeps its count through a trial. A wake-up is due whenever the
+    // selected stage has toggled since the last one, so no register needs the clock while the divider runs.
+    // rst_n clears the divider directly, since its clock is gated until long after the release.
+    logic tick;
+    logic tick_seen;
+
+    nisref_ripple_divider #(.STAGES(16)) divider (
+        .clk    (divider_clk),
+        .rst_n  (rst_n),
+        .select (recal_sel),
+        .tick   (tick)
+    );
+
+    assign wake = (tick != tick_seen);
 
     // COMPARATOR SAMPLE
     // cmp is asynchronous, so one flop takes it half a period before the decision edge and every register
@@ -76,6 +106,8 @@ module nisref_search #(
             COARSE:  trial_periods = 4'(COARSE_PERIODS);
             MEDIUM:  trial_periods = 4'(MEDIUM_PERIODS);
             SETTLE:  trial_periods = 4'(SETTLE_PERIODS);
+            TRACK:   trial_periods = 4'(TRACK_PERIODS);
+            TRACK_SETTLE: trial_periods = 4'(SETTLE_PERIODS);
             default: trial_periods = 4'(FINE_PERIODS);
         endcase
 
@@ -107,6 +139,8 @@ module nisref_search #(
         else if (last_period) cmp_sample <= cmp;
 
     // STATE MACHINE
+    // cmp_en, done and range_error are registers rather than decodes of the state, so that none of them glitches
+    // on a state change in tracking, while done must stay high.
     always_ff @(posedge gated_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             state  <= WAIT;
@@ -116,7 +150,18 @@ module nisref_search #(
             coarse_code <= '0;
             medium_code <= '0;
             fine   <= 6'd32;
-        end else if (state != DONE) begin
+            tick_seen <= 1'b0;
+            cmp_en <= 1'b1;
+            done   <= 1'b0;
+            range_error <= 1'b0;
+        end else if (state == DONE) begin
+            // Only a wake-up lets a clock edge through in DONE
+            if (wake) begin
+                state     <= TRACK;
+                tick_seen <= tick;
+                cmp_en    <= 1'b1;
+            end
+        end else begin
             period <= last_period ? '0 : period + 4'd1;
 
             if (last_period) begin
@@ -155,14 +200,44 @@ module nisref_search #(
 
                     FINE:
                         if (search_over) begin
-                            state <= SETTLE;
-                            fine  <= next_low;
+                            state  <= SETTLE;
+                            fine   <= next_low;
+                            cmp_en <= 1'b0;
                         end else begin
                             fine  <= midpoint(next_low, next_high, 1'b1);
                         end
 
-                    // The comparator is already off here, and done waits until its power-down kick has died away
-                    SETTLE:
+                    // The comparator is already off here, and done waits until its power-down kick has died away.
+                    // The flag is judged on the power-up result alone, since tracking may take fine to an end later.
+                    SETTLE: begin
+                        state <= DONE;
+                        done  <= 1'b1;
+                        range_error <= (fine == 6'd0 || fine == 6'd63);
+                    end
+
+                    // One fine step toward the target. Past an end of the fine string, medium and fine move on
+                    // the same edge by about one medium step each way, and at an end of medium nothing moves.
+                    TRACK: begin
+                        state  <= TRACK_SETTLE;
+                        cmp_en <= 1'b0;
+                        if (!cmp_sample) begin
+                            if (fine != 6'd63) begin
+                                fine <= fine + 6'd1;
+                            end else if (medium_code != 6'd0) begin
+                                medium_code <= medium_code - 6'd1;
+                                fine        <= 6'(63 - CARRY_STEPS);
+                            end
+                        end else begin
+                            if (fine != 6'd0) begin
+                                fine <= fine - 6'd1;
+                            end else if (medium_code != 6'd63) begin
+                                medium_code <= medium_code + 6'd1;
+                                fine        <= 6'(CARRY_STEPS);
+                            end
+                        end
+                    end
+
+                    TRACK_SETTLE:
                         state <= DONE;
 
                     default: ;
@@ -176,11 +251,5 @@ module nisref_search #(
         for (int i = 0; i < 7; i++)  coarse_therm[i] = (3'(i) < coarse_code);
         for (int i = 0; i < 63; i++) medium_therm[i] = (6'(i) < medium_code);
     end
-
-    assign cmp_en = (state != SETTLE && state != DONE);
-    assign done   = (state == DONE);
-
-    // Fine at either end means the target lies beyond the reachable range
-    assign range_error = done && (fine == 6'd0 || fine == 6'd63);
 
 endmodule

@@ -1,6 +1,6 @@
 // Co-simulation wrapper of the search logic with one input vector and fixed 31-bit output words.
 module nisref_search_cosim (
-    input  logic [2:0]  inputs,        // {cmp, rst_n, clk}
+    input  logic [5:0]  inputs,        // {recal_sel, recal_en, cmp, rst_n, clk}
     output logic [30:0] outputs_low,   // {medium_therm[20:0], coarse_therm, range_error, done, cmp_en}
     output logic [30:0] outputs_mid,   // medium_therm[51:21]
     output logic [16:0] outputs_high   // {fine, medium_therm[62:52]}
@@ -12,6 +12,8 @@ module nisref_search_cosim (
         .clk          (inputs[0]),
         .rst_n        (inputs[1]),
         .cmp          (inputs[2]),
+        .recal_en     (inputs[3]),
+        .recal_sel    (inputs[5:4]),
         .cmp_en       (outputs[0]),
         .done         (outputs[1]),
         .range_error  (outputs[2]),

@@ -387,3 +387,341 @@ def build_cases(definition, table, reachable):
         after = snapped(low + range_margin + span * float(reset["after"]))
         add(f"reset_{state.lower()}", after, first_target=before, state=state)
     return cases
+
+
+# RECALIBRATION
+
+TRACK_STATES = ("TRACK", "TRACK_SETTLE")
+FINE_TOP = 63
+MEDIUM_TOP = 63
+
+
+def track_step(code, up, carry_steps):
+    """Code after one tracking trial: a fine step, a carry into medium past a fine end, or no move at a medium end."""
+    coarse, medium, fine = code
+    if up:
+        if fine < FINE_TOP:
+            return coarse, medium, fine + 1
+        if medium > 0:
+            return coarse, medium - 1, FINE_TOP - carry_steps
+    else:
+        if fine > 0:
+            return coarse, medium, fine - 1
+        if medium < MEDIUM_TOP:
+            return coarse, medium + 1, carry_steps
+    return tuple(code)
+
+
+def carry_moves(table, carry_steps):
+    """vref after a carry less vref before it, upward from (c, m, 63) and downward from (c, m, 0), over the table."""
+    table = checked_table(table)
+    if not 0 < carry_steps < FINE_TOP:
+        raise ValueError(f"a carry of {carry_steps} fine steps does not fit the fine string")
+    up = table[:, :-1, FINE_TOP - carry_steps] - table[:, 1:, FINE_TOP]
+    down = table[:, 1:, carry_steps] - table[:, :-1, 0]
+    return up, down
+
+
+def fine_step(table, code):
+    """Largest output step between a code and its fine neighbours."""
+    coarse, medium, fine = code
+    row = checked_table(table)[coarse, medium]
+    neighbours = [index for index in (fine - 1, fine + 1) if 0 <= index <= FINE_TOP]
+    return max(abs(float(row[index] - row[fine])) for index in neighbours)
+
+
+def window_target(table, coarse, medium, highest, min_margin):
+    """An off-grid target on which the power-up search ends at coarse and medium with fine as high, or as low, as it can."""
+    table = checked_table(table)
+    row = table[coarse, medium]
+    fines = range(FINE_TOP - 1, -1, -1) if highest else range(FINE_TOP)
+    for fine in fines:
+        target = float(row[fine] + row[fine + 1]) / 2
+        if expected_code(table, target) == (coarse, medium, fine) and trial_margin(table, target) >= min_margin:
+            return target, fine
+    raise CaseError(f"no target ends the search at coarse {coarse} and medium {medium}")
+
+
+class Recal:
+    """Tracking timing at one interval setting, in clock periods."""
+
+    def __init__(self, definition):
+        self.select = int(definition["select"])
+        self.interval = int(definition["interval_periods"])
+        self.track = int(definition["track_periods"])
+        self.settle = int(definition["settle_periods"])
+        self.carry_steps = int(definition["carry_steps"])
+        self.decision_margin = float(definition["decision_margin_uv"]) * 1e-6
+        if not 0 <= self.select <= 3 or self.interval != 2 ** (15 - 3 * self.select):
+            raise ValueError(f"recal_sel {self.select} does not give an interval of {self.interval} periods")
+        if self.track < 2 or self.settle < 1:
+            raise ValueError("a trial needs at least two periods and its settling one")
+
+    @property
+    def cycle(self):
+        return self.interval + self.track + self.settle
+
+    def wake_edges(self, done_edge, count):
+        """Edges at which cmp_en rises. The divider counts the wake edge itself, so only the first interval
+        after done is one period longer than the steady cycle."""
+        first = done_edge + self.interval + 1
+        return [first + index * self.cycle for index in range(count)]
+
+
+@dataclass
+class RecalCase:
+    name: str
+    kind: str                   # track, carry, end, off or reset
+    first_target: float         # target of the power-up search
+    target: float               # target once it has moved, or after the reset
+    code: tuple                 # expected code of the power-up search, or of the search after the reset
+    flag: int
+    intervals: int = 0          # tracking trials that the run covers
+    ramp_intervals: int = 0     # the target moves as a ramp over these intervals, or as a step at zero
+    enable: int = 1
+    final_code: tuple = None    # code on which a walk must end
+    state: str = None           # state in which rst_n is asserted
+
+
+@dataclass
+class RecalStimulus:
+    start: float
+    release: float
+    stop: float
+    target: list                # (time, volts) points
+    wakes: list                 # times at which cmp_en must rise
+    reset: float = None
+
+
+def recal_stimulus(case, timing, schedule, recal, start, end_periods=2):
+    period = timing.period
+    if case.state is not None:
+        if case.state not in TRACK_STATES:
+            raise ValueError(f"unknown tracking state {case.state}")
+        wake = recal.wake_edges(schedule.done_edge, 1)[0]
+        middle = wake + recal.track // 2 if case.state == "TRACK" else wake + recal.track + recal.settle // 2
+        reset = timing.edge(start, middle) + period / 4
+        release = reset + 2 * period
+        switch = reset + period / 2
+        stop = timing.edge(release, schedule.done_edge + 3)
+        target = [(0.0, case.first_target), (switch, case.first_target), (switch + 1e-6, case.target)]
+        return RecalStimulus(start, release, stop, target, [timing.edge(start, wake)], reset)
+
+    edges = recal.wake_edges(schedule.done_edge, case.intervals)
+    stop = timing.edge(start, edges[-1] + recal.track + recal.settle + end_periods)
+    move = timing.edge(start, schedule.done_edge) + period / 2
+    ramp = max(case.ramp_intervals * recal.cycle * period, 1e-6)
+    target = [(0.0, case.first_target), (move, case.first_target), (move + ramp, case.target)]
+    wakes = [timing.edge(start, edge) for edge in edges] if case.enable else []
+    return RecalStimulus(start, start, stop, target, wakes)
+
+
+def pulses(waves, name, level, after):
+    """(rise, fall) times of every high pulse of name that rises after the given time; fall is None if it stays high."""
+    found, time = [], after
+    while True:
+        rise = waves.first_rise(name, level, time)
+        if rise is None:
+            return found
+        values = waves.vector(name)
+        low = np.flatnonzero((waves.time > rise) & (values < level))
+        fall = None
+        if low.size:
+            index = low[0]
+            before, now = values[index - 1], values[index]
+            step = waves.time[index] - waves.time[index - 1]
+            fall = float(waves.time[index - 1] + (before - level) / (before - now) * step)
+        found.append((rise, fall))
+        if fall is None:
+            return found
+        time = fall
+
+
+def trial_misses(trials, recal, table, period):
+    """Misses of tracking trials, each given as (sample time, code before, code after, vref - vtarget at the sample)."""
+    misses, carries = [], []
+    for index, (sample, before, after, difference) in enumerate(trials):
+        allowed = set()
+        if difference < recal.decision_margin:
+            allowed.add(track_step(before, True, recal.carry_steps))
+        if difference > -recal.decision_margin:
+            allowed.add(track_step(before, False, recal.carry_steps))
+        if tuple(after) not in allowed:
+            misses.append(f"trial {index + 1} at {sample * 1e3:.3f} ms moves {_show(before)} to {_show(after)} "
+                          f"with vref {difference * 1e3:+.3f} mV from the target")
+        if after[1] != before[1]:
+            carries.append(float(table[tuple(after)] - table[tuple(before)]))
+    return misses, carries
+
+
+def _reset_in_tracking(case, waves, run, level, period):
+    misses = []
+    asserted = run.reset - EDGE_TOLERANCE
+    cmp_en, done = _logic(waves, "cmp_en", asserted, level), _logic(waves, "done", asserted, level)
+    woken = _logic(waves, "cmp_en", asserted - 2 * period, level)
+    seen = done and (cmp_en if case.state == "TRACK" else not cmp_en and woken)
+    if not seen:
+        misses.append(f"cmp_en {cmp_en}, done {done} do not show {case.state} when rst_n falls")
+    held = run.release - EDGE_TOLERANCE
+    outputs = (_code(waves, held), _logic(waves, "cmp_en", held, level), _logic(waves, "done", held, level),
+               _logic(waves, "range_error", held, level))
+    if outputs != (RESET_CODE, 1, 0, 0):
+        misses.append(f"in reset: code {_show(outputs[0])}, cmp_en {outputs[1]}, done {outputs[2]}, "
+                      f"range_error {outputs[3]}")
+    return misses
+
+
+def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
+    """Reasons why a tracking case fails, empty when it passes. Raises CaseError when it cannot be judged."""
+    level = vdd / 2
+    period = timing.period
+    for name in VECTORS:
+        waves.vector(name)
+    if waves.time[-1] < run.stop * (1 - 1e-6):
+        raise CaseError(f"simulation ends at {waves.time[-1] * 1e3:.3f} ms, before {run.stop * 1e3:.3f} ms")
+
+    # RESET IN A TRACKING STATE, THEN A WHOLE SEARCH
+    if case.state is not None:
+        misses = _reset_in_tracking(case, waves, run, level, period)
+        if not any(abs(rise - run.wakes[0]) <= EDGE_TOLERANCE for rise, _ in pulses(waves, "cmp_en", level, 0)):
+            misses.append("no wake-up before the reset")
+        after = Case(case.name, case.target, case.code, case.flag)
+        search = Stimulus(run.start, run.release, run.stop)
+        more, result = judge(after, waves, timing, schedule, vdd, search)
+        return misses + more, result
+
+    # POWER-UP SEARCH
+    misses = []
+    done_at = waves.first_rise("done", level, run.release)
+    if done_at is None:
+        raise CaseError("done never rises")
+    due = timing.edge(run.release, schedule.done_edge)
+    if abs(done_at - due) > EDGE_TOLERANCE:
+        misses.append(f"done at {(done_at - run.release) / period:.2f} periods after release, "
+                      f"due at {(due - run.release) / period:.2f}")
+    after = waves.time >= done_at + EDGE_TOLERANCE
+    if np.any(waves.vector("done")[after] < level):
+        misses.append("done falls")
+    code = _code(waves, done_at + EDGE_TOLERANCE)
+    if code != tuple(case.code):
+        misses.append(f"search ends on {_show(code)}, expected {_show(case.code)}")
+    flags = waves.vector("range_error")[after] > level
+    if np.any(flags != bool(case.flag)):
+        misses.append(f"range_error leaves {case.flag} after done")
+
+    # TRIAL TIMING
+    found = pulses(waves, "cmp_en", level, done_at)
+    if len(found) != len(run.wakes):
+        misses.append(f"{len(found)} wake-ups after done, expected {len(run.wakes)}")
+    trials = []
+    for (rise, fall), wake in zip(found, run.wakes):
+        if abs(rise - wake) > EDGE_TOLERANCE:
+            misses.append(f"cmp_en rises at {rise * 1e3:.4f} ms, due at {wake * 1e3:.4f} ms")
+        if fall is None or abs(fall - rise - recal.track * period) > EDGE_TOLERANCE:
+            misses.append(f"cmp_en rising at {rise * 1e3:.4f} ms is not high for {recal.track} periods")
+            continue
+        sample = rise + (recal.track - 0.5) * period
+        trials.append((sample, _code(waves, rise + EDGE_TOLERANCE), _code(waves, fall + EDGE_TOLERANCE),
+                       waves.at("vref", sample) - waves.at("vtarget", sample)))
+
+    # STEPS
+    more, carries = trial_misses(trials, recal, table, period)
+    misses += more
+    held = code
+    for sample, before, after_trial, _ in trials:
+        if before != held:
+            misses.append(f"code moves from {_show(held)} to {_show(before)} between trials")
+        held = after_trial
+    end = waves.time[-1]
+    final = _code(waves, end)
+    if final != held:
+        misses.append(f"code moves from {_show(held)} to {_show(final)} after the last trial")
+    error = abs(waves.at("vref", end) - waves.at("vtarget", end))
+
+    # RESULT OF EACH KIND
+    if case.kind in ("track", "carry"):
+        step = fine_step(table, final)
+        if error > step + recal.decision_margin:
+            misses.append(f"error {error * 1e3:.3f} mV at the end, over the fine step of {step * 1e3:.3f} mV")
+    if case.kind == "carry":
+        wanted = np.sign(case.target - case.first_target)
+        if not any(np.sign(after[1] - before[1]) == -wanted for _, before, after, _ in trials):
+            misses.append("no carry")
+    if case.final_code is not None and final != tuple(case.final_code):
+        misses.append(f"ends on {_show(final)}, expected {_show(case.final_code)}")
+    if case.kind == "off" and final != code:
+        misses.append(f"code moves from {_show(code)} to {_show(final)} with recal_en low")
+    return misses, {"code": final, "flag": int(flags[-1]) if flags.size else None, "error": error,
+                    "trials": len(trials), "carries": carries, "power_up_code": code}
+
+
+# TRACKING CASES FROM THEIR DEFINITION
+
+def build_recal_cases(definition, table, reachable, range_margin, min_margin):
+    """Tracking cases with their targets, intervals and expected results, from the model's outputs and range."""
+    table = checked_table(table)
+    recal = Recal(definition)
+    low, high = (float(value) for value in reachable)
+    span = high - low - 2 * range_margin
+    spare = int(definition["spare_intervals"])
+    beyond = int(definition["carry"]["steps_beyond"])
+    if not 0 < beyond < recal.carry_steps:
+        raise ValueError("a walk must end between the carry and the fine end")
+    cases = []
+
+    def at(fraction):
+        return off_grid_target(table, low + range_margin + span * float(fraction), min_margin)
+
+    def flag(target):
+        return _expected(table, reachable, target, range_margin)[1]
+
+    def row_target(coarse, medium, fine):
+        return float(table[coarse, medium, fine] + table[coarse, medium, fine + 1]) / 2
+
+    # TARGET MOVING BY A FEW MILLIVOLTS
+    track = definition["track"]
+    for start, move in zip(track["starts"], track["move_mv"]):
+        first = at(start)
+        name = f"recal_track_{'up' if move > 0 else 'down'}"
+        cases.append(RecalCase(name, "track", first, first + move * 1e-3, expected_code(table, first), flag(first),
+                               int(track["intervals"]), int(track["ramp_intervals"])))
+
+    # CARRY EACH WAY
+    coarse, medium, _ = expected_code(table, at(definition["carry"]["start"]))
+    first, fine = window_target(table, coarse, medium, True, min_margin)
+    target = row_target(coarse, medium - 1, FINE_TOP - recal.carry_steps + beyond)
+    cases.append(RecalCase("recal_carry_up", "carry", first, target, (coarse, medium, fine), flag(first),
+                           FINE_TOP - fine + beyond + 2 + spare))
+    first, fine = window_target(table, coarse, medium, False, min_margin)
+    target = row_target(coarse, medium + 1, recal.carry_steps - beyond - 1)
+    cases.append(RecalCase("recal_carry_down", "carry", first, target, (coarse, medium, fine), flag(first),
+                           fine + beyond + 2 + spare))
+
+    # MEDIUM AT AN END
+    end = definition["end"]
+    trials = int(end["trials"])
+    first, fine = window_target(table, coarse, 1, True, min_margin)
+    target = float(table[coarse, 0, FINE_TOP]) + float(end["above_mv"]) * 1e-3
+    cases.append(RecalCase("recal_end_top", "end", first, target, (coarse, 1, fine), flag(first),
+                           FINE_TOP - fine + 1 + recal.carry_steps + trials + spare,
+                           final_code=(coarse, 0, FINE_TOP)))
+    first = low - float(end["below_mv"]) * 1e-3
+    code = expected_code(table, first)
+    cases.append(RecalCase("recal_end_below", "end", first, first, code, flag(first), trials, final_code=code))
+
+    # RECALIBRATION OFF
+    off = definition["off"]
+    first = at(off["start"])
+    cases.append(RecalCase("recal_off", "off", first, first + float(off["move_mv"]) * 1e-3,
+                           expected_code(table, first), flag(first), int(off["intervals"]), enable=0))
+
+    # RESET IN EACH TRACKING STATE
+    for reset in definition["reset"]:
+        state = reset["state"]
+        if state not in TRACK_STATES:
+            raise ValueError(f"unknown tracking state {state}")
+        before, after = at(reset["before"]), at(reset["after"])
+        code, expected_flag = _expected(table, reachable, after, range_margin)
+        cases.append(RecalCase(f"recal_reset_{state.lower()}", "reset", before, after, code, expected_flag,
+                               1, state=state))
+    return recal, cases

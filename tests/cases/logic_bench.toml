@@ -58,3 +58,49 @@ after = 0.60
 state = "DONE"
 before = 0.60
 after = 0.20
+
+# TRACKING
+# On the shortest interval. Starting targets are fractions of the reachable range less the margins, as above.
+[recal]
+select = 3
+interval_periods = 64
+track_periods = 6
+settle_periods = 3
+carry_steps = 10            # fine steps that a carry trades for one medium step, as the RTL's CARRY_STEPS
+decision_margin_uv = 20     # a trial this close to the target may step either way
+spare_intervals = 4         # beyond the trials that a walk needs
+
+# The target ramps by move_mv over ramp_intervals and then holds
+[recal.track]
+starts = [0.40, 0.60]
+move_mv = [5, -5]
+ramp_intervals = 12
+intervals = 18
+
+# From the highest and the lowest fine code on which the search ends in one window, through a carry
+# and steps_beyond fine steps past it
+[recal.carry]
+start = 0.50
+steps_beyond = 5
+
+# Past the top of the same window, and below the reachable range, where medium can go no further
+[recal.end]
+above_mv = 2
+below_mv = 60
+trials = 3
+
+# The target steps after done, and no wake-up may follow
+[recal.off]
+start = 0.55
+move_mv = 5
+intervals = 3
+
+[[recal.reset]]
+state = "TRACK"
+before = 0.35
+after = 0.80
+
+[[recal.reset]]
+state = "TRACK_SETTLE"
+before = 0.80
+after = 0.25
