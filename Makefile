@@ -91,3 +91,4 @@ plots:
 	python3 doc/plots.py calibration --run "$(RUN_NAME)" --output doc/nisref_calibration.png
 	python3 doc/plots.py temperature --run "$(RUN_NAME)" --output doc/nisref_drift.png
 	python3 doc/plots.py codes --run "$(RUN_NAME)" --output doc/nisref_codes.png
+	python3 doc/plots.py drift --run "$(RUN_NAME)" --output doc/nisref_drift_codes.png

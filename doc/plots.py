@@ -207,14 +207,78 @@ def print_code_map(spec, output, run_name):
               f"fine steps {min(fine):.3f} to {max(fine):.3f} mV at medium 32, both inside 0.50 to 1.05 V")
 
 
+# DRIFT AGAINST THE OUTPUT VOLTAGE
+
+def read_drift(path):
+    if not os.path.isfile(path):
+        raise PlotError(f"no drift table {path}")
+    rows = []
+    with open(path) as table:
+        header = table.readline().strip().split(",")
+        expected = ["point", "coarse", "medium", "fine", "vref_v", "drift_ppm_per_c", "drift_mv_per_k", "source"]
+        if header != expected:
+            raise PlotError(f"unexpected header in {path}: {header}")
+        for line in table:
+            point, _, _, _, vref, ppm, mv_per_k, _ = line.strip().split(",")
+            rows.append((point, float(vref), float(ppm), float(mv_per_k)))
+    if len(rows) < 8:
+        raise PlotError(f"{path} holds {len(rows)} codes")
+    return rows
+
+
+def plot_drift_codes(spec, output, run_name):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.5, 5.6), sharex=True)
+    for corner in CORNERS:
+        rows = read_drift(os.path.join(run_folder(spec, "model", corner), "model_drift.csv"))
+        centres = sorted((vref, ppm, mv_per_k) for point, vref, ppm, mv_per_k in rows if point.startswith("coarse"))
+        trimmed = [(vref, ppm, mv_per_k) for point, vref, ppm, mv_per_k in rows if not point.startswith("coarse")]
+        for axis, column in ((upper, 1), (lower, 2)):
+            axis.plot([row[0] for row in centres], [row[column] for row in centres], "o-", color=COLOURS[corner],
+                      label=f"{corner}, window centres" if column == 1 else None)
+            axis.plot([row[0] for row in trimmed], [row[column] for row in trimmed], "s", color=COLOURS[corner],
+                      markerfacecolor="none", markersize=8,
+                      label=f"{corner}, 0.50, 0.80 and 1.05 V codes" if column == 1 else None)
+    upper.axhline(200.0, color="black", linewidth=0.8, linestyle="--")
+    upper.set_yscale("log")
+    upper.set_ylabel("box drift, 0 to 70 C (ppm/C)")
+    upper.set_title("Drift of a fixed code against its output, transistors at each corner", fontsize=10)
+    upper.legend(fontsize=7, ncol=2)
+    upper.grid(alpha=0.3, which="both")
+    lower.axhline(0.0, color="black", linewidth=0.8)
+    lower.set_ylabel("slope (mV/K)")
+    lower.set_xlabel("vref at the corner's temperature (V)")
+    lower.grid(alpha=0.3)
+    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
+def print_drift_table(spec, output, run_name):
+    """Prints the datasheet's drift table: each code's output and drift, per corner."""
+    tables = {corner: read_drift(os.path.join(run_folder(spec, "model", corner), "model_drift.csv"))
+              for corner in CORNERS}
+    print(f"| Code | {' | '.join(f'{corner} vref (V), drift (ppm/C), slope (mV/K)' for corner in CORNERS)} |")
+    print("|---|" + "---|" * len(CORNERS))
+    for index, (point, *_) in enumerate(tables[CORNERS[0]]):
+        cells = []
+        for corner in CORNERS:
+            name, vref, ppm, mv_per_k = tables[corner][index]
+            if name != point:
+                raise PlotError(f"{corner} lists {name} where {CORNERS[0]} lists {point}")
+            cells.append(f"{vref:.3f}, {ppm:.0f}, {mv_per_k:+.2f}")
+        print(f"| {point} | {' | '.join(cells)} |")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("plot", choices=("calibration", "temperature", "codes", "codemap"))
+    parser.add_argument("plot", choices=("calibration", "temperature", "codes", "codemap", "drift", "drifttable"))
     parser.add_argument("--spec", default=os.path.join(ROOT, "build", "signoff", "nisref", "spec"))
     parser.add_argument("--run", default="signoff run signoff/nisref.toml", help="the run named under the plot")
     parser.add_argument("--output", default=None)
     arguments = parser.parse_args()
-    plot = {"calibration": plot_calibration, "temperature": plot_temperature, "codes": plot_codes, "codemap": print_code_map}[arguments.plot]
+    plot = {"calibration": plot_calibration, "temperature": plot_temperature, "codes": plot_codes, "codemap": print_code_map,
+            "drift": plot_drift_codes, "drifttable": print_drift_table}[arguments.plot]
     try:
         plot(arguments.spec, arguments.output, arguments.run)
     except (PlotError, OSError, ValueError) as failure:
