@@ -38,6 +38,22 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 | Comparator leg current (nA) | 33.1 | 33.3 | 33.6 |
 
 - The comparator's own bench on the new leg gives delays of 0.83 and 1.03 us and an off current of 0.073 nA at tt, and buffer_loop gives 70.7 to 71.3 degrees at tt (schematic).
+- The first recalibration run on the whole circuit showed that the bias was no longer the problem. vref dipped by 7.0 mV for about 3 us at every wake-up and rose by 3.6 mV when cmp_en fell (recalibration at tt, extracted matrix, other blocks schematic). The comparator's tail fell by 0.43 V and n1 by 0.6 V within 2 us of the wake-up, and the input pair's gates pulled about 35 fC out of the 5 pF load, far faster than the 70 kHz buffer could return it. A one-off deck of the core with a fixed code and cmp_en pulsed (not kept, same models) gave these figures.
+
+| Comparator change (one-off wake deck, tt) | Dip at wake-up (mV) | Overshoot after it (mV) | Rise when cmp_en falls (mV) |
+|---|---|---|---|
+| As landed | 6.83 | 2.27 | 3.60 |
+| 3 pF on the tail mirror's gate | 0.62 | 1.44 | 3.57 |
+| 3 pF, the loads' pull-ups removed | 0.61 | 1.32 | 3.52 |
+| 3 pF, the gate's pull-down removed | 0.65 | 1.42 | 0.62 |
+| 6 pF on the tail mirror's gate | 0.35 | 0.69 | 3.51 |
+| 6 pF, the gate's pull-down removed | 0.36 | 0.68 | 0.58 |
+| 6 pF, the gate's pull-down at W=0.42 um, L=20 um | 0.35 | 0.69 | 2.73 |
+| 6 pF as two kit MIM capacitors | 0.35 | 0.70 | 3.53 |
+
+The capacitors were ideal except in the last line.
+
+- The comparator now has 6 pF of MIM on its tail mirror's gate, so the tail comes on over tens of microseconds and the buffer supplies the charge as it is drawn. The delays stay at 0.82 and 1.03 us and the off current at 0.072 nA (comparator at tt, schematic). The kick when cmp_en falls is not mended. Without the hard pull-down the mirror gate decays through its own diode as C·n·Vt/t, which leaves tens of nanoamperes in the tail 50 us after cmp_en falls and breaks the off-current row, and no sink of about 100 nA exists in the comparator to empty 6 pF over 30 us. A second enable that removes the leg current before the gate is pulled down would need another pin from the logic.
 - At a low common mode the tail sink leaves saturation and the comparator slows down before it stops. At slow it drew 28 nA at 0.3 V (531 nA at 0.8 V) with a delay of 11 us, and at 0.2 V it drew 0.4 nA and its output stayed high (comparator, slow, schematic). Targets in between could be decided wrongly (see Search logic). A pair of W/L 20 on a quarter of the tail current was tried first: at 0.25 V it still drew only 13 nA with a delay of 20 us, so the floor cannot be moved far with this input pair. A starved-tail detector now compares half the current of XM2 with one reference unit and pulls stage2 high when XM2 carries less than two units. That reading is correct whenever vref is well above the target, and it sends a starved search to fine code 0. At slow the output now stays high at 0.3 V and below, and at 0.35, 0.4 and 0.5 V the delays are 3.3, 1.5 and 1.0 us with offsets under 0.5 mV (comparator, slow, schematic).
 - The comparator's power-down still moves vref by about 3.5 mV for a few microseconds, because the input pair's tail node rises when its current stops. It is gone long before SETTLE ends.
 
