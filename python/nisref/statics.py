@@ -11,6 +11,8 @@ TEMPERATURES = (0.0, 10.0, 20.0, 27.0, 35.0, 45.0, 55.0, 70.0)
 NOMINAL_TEMPERATURE = 27.0
 START_US = 400
 BIAS_TOLERANCE = 0.20
+RAIL_MARGIN = 0.05
+RAMPS = (f"tran 1u {START_US}u uic", f"tran 0.1u {START_US}u 0 0.1u uic")
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
 # Nodes and devices of the breakdown, as named in the schematic
@@ -18,6 +20,7 @@ PROBES = {
     "vref": "v(vref)",
     "vmat": "v(xcore.vmat)",
 }
+RAIL_PROBES = dict(PROBES, vbp="v(xcore.vbp)")
 MATRIX_PROBES = {
     "fine_top": "v(xcore.xmatrix.fine6)",
     "bank": "v(xcore.xmatrix.bank)",
@@ -33,6 +36,19 @@ def environment(name):
     if not value:
         raise SimulationError(f"{name} is not set")
     return value
+
+
+def false_state(voltages, vdd, current, reference=None):
+    """Why a solution is no state of the running circuit, or None if it may be one."""
+    reasons = []
+    if not current > 0:
+        reasons.append(f"the supply current is {current * 1e9:.1f} nA")
+    elif reference is not None and abs(current / reference - 1) > BIAS_TOLERANCE:
+        reasons.append(f"it draws {current * 1e9:.1f} nA against {reference * 1e9:.1f} nA after a ramp")
+    for name, voltage in voltages.items():
+        if not -RAIL_MARGIN <= voltage <= vdd + RAIL_MARGIN:
+            reasons.append(f"{name} is at {voltage:.3f} V")
+    return ", ".join(reasons) or None
 
 
 def write_deck(path, title, header, vdd):
@@ -63,6 +79,8 @@ class Statics:
         self.vdd = vdd
         self.levels = {}
         self.reference_current = None
+        self.temperature = None
+        self.code = None
 
     def set_supply(self, vdd):
         self.session.command(f"alter vsupply dc={vdd}")
@@ -70,28 +88,61 @@ class Statics:
         self.levels = {}
 
     def set_code(self, coarse, medium, fine):
+        self.code = (coarse, medium, fine)
         for pin, level in control_levels(coarse, medium, fine, self.vdd).items():
             if self.levels.get(pin) != level:
                 self.session.command(f"alter v{pin} dc={level}")
                 self.levels[pin] = level
 
+    def rail_voltages(self):
+        voltages = {}
+        for name, vector in list(RAIL_PROBES.items()) + list(MATRIX_PROBES.items()):
+            try:
+                voltages[name] = self.session.value(vector)
+            except SimulationError:
+                if name not in MATRIX_PROBES:
+                    raise
+        return voltages
+
+    def where(self):
+        return f"code {self.code}, {self.vdd:g} V and {self.temperature:g} C"
+
     def started_current(self):
         """Supply current after a ramp from zero, as the bias reaches it at power-up."""
         # The ramp starts from all nodes at zero. An operating point at t = 0 with the supply at
         # zero leaves the stack's nodes floating, and once handed the transient a bank at 7 V.
-        self.session.command(f"tran 1u {START_US}u uic")
-        return -self.session.value("i(vsupply)")
+        for command in RAMPS:
+            self.session.command(command)
+            current = -self.session.value("i(vsupply)")
+            problem = false_state(self.rail_voltages(), self.vdd, current)
+            if problem is None:
+                return current
+            print(f"ramp at {self.where()}: {problem}, repeated with a shorter step", file=sys.stderr)
+        raise SimulationError(f"the ramp at {self.where()} ended in no state of the circuit: {problem}")
+
+    def false_point(self):
+        current = -self.session.value("i(vsupply)")
+        return false_state(self.rail_voltages(), self.vdd, current, self.reference_current)
 
     def operating_point(self):
         self.session.command("op")
-        current = -self.session.value("i(vsupply)")
-        if self.reference_current is not None:
-            error = abs(current / self.reference_current - 1)
-            if error > BIAS_TOLERANCE:
+        problem = self.false_point()
+        if problem is not None:
+            # The direct solution can land on a false point of the stack (vmat near -0.7 V). Gmin
+            # stepping from scratch found the running state there, so the point is solved once more
+            # that way and refused if it is still false.
+            self.session.command("option noopiter=1")
+            try:
+                self.session.command("op")
+            finally:
+                self.session.command("option noopiter=0")
+            retried = self.false_point()
+            if retried is not None:
                 raise SimulationError(
-                    f"operating point draws {current * 1e9:.1f} nA against {self.reference_current * 1e9:.1f} nA "
-                    "after a ramp, so the bias is not in its running state"
+                    f"operating point at {self.where()} is no state of the running circuit: {problem}; "
+                    f"with gmin stepping {retried}"
                 )
+            print(f"operating point at {self.where()}: {problem}, solved again with gmin stepping", file=sys.stderr)
         return self.session.value("v(vref)")
 
     def evaluate(self, coarse, medium, fine):
@@ -100,6 +151,7 @@ class Statics:
 
     def at_temperature(self, temperature):
         self.session.command(f"option temp={temperature}")
+        self.temperature = temperature
         self.reference_current = self.started_current()
 
     def probe(self):
@@ -126,6 +178,9 @@ def open_statics(name, title, header):
     for setting in SETTINGS:
         session.command(setting)
     session.load(deck)
+    # Gear integration for the ramps, because a trapezoidal ramp at slow once ended with vref at
+    # -0.84 V and the supply sinking 0.95 mA
+    session.command("option method=gear")
     return Statics(session, vdd)
 
 
