@@ -1,11 +1,13 @@
 import ctypes
+import math
 import os
 import shutil
 import subprocess
 
 import numpy as np
 
-from nisref.code_map import COARSE_CODES, FINE_CODES, FINE_MID, MEDIUM_CODES, fit_temperature
+from nisref.code_map import CENTRE, COARSE_CODES, FINE_CODES, FINE_MID, MEDIUM_CODES, fit_temperature
+from nisref.measure import box_drift_ppm, trim_search
 from nisref.ngspice import Session, SimulationError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
@@ -55,6 +57,26 @@ BIAS_TOLERANCE = 0.20
 BIAS_RUNNING = 5e-9
 
 PROBES = {"vmat": "vmat", "bank": "xmatrix.bank", "fine_top": "xmatrix.fine6"}
+AVERAGE = 50e-6          # supply currents and outputs are averaged over this stretch
+
+# SETTLING RUN
+# The start covers the bias and lets the off legs float most of the way up. What is left of their drift
+# is linear over the supply steps, and the line figure takes the mean of the output before and after.
+RAMP = 100e-6
+SETTLE_START = 3e-3
+SETTLE_HOLD = 400e-6
+SUPPLY_HOLD = 600e-6
+SUPPLY_EDGE = 1e-6
+SUPPLY_RANGE = (1.62, 1.98)
+SETTLE_MAX_STEP = 5e-6
+TARGET_OFFSET = 20e-3
+LINE_POINTS = 3
+LINE_TARGETS = (0.50, CENTRE, 1.05)
+CENTRE_NAME = "0p80"
+# The matrix's slowest medium step, the one that its settling row judges
+SLOW_STEP = ((COARSE_CODES - 1, MEDIUM_CODES - 1, FINE_MID), (COARSE_CODES - 1, MEDIUM_CODES - 2, FINE_MID))
+MODEL_STEP = 100e-6
+MODEL_MAX_STEP = 1e-6
 
 
 def environment(name):
@@ -232,18 +254,21 @@ def _node_names(session):
 class Run:
     """One transient over a code schedule at one temperature, sampled at the end of every code."""
 
-    def __init__(self, session, vdd, temperature, stop):
+    def __init__(self, session, vdd, temperature, stop, max_step=MAX_STEP):
         self.vdd = vdd
         self.temperature = temperature
         session.command("destroy all")
         session.command(f"option temp={temperature}")
-        session.command(f"tran 1u {stop:.9g} 0 {MAX_STEP:.9g} uic")
+        session.command(f"tran 1u {stop:.9g} 0 {max_step:.9g} uic")
         self.session = session
         self.time = _array(session, "time")
         self.names = _node_names(session)
 
     def values(self, name, times):
         return np.interp(times, self.time, _array(self.session, name))
+
+    def average(self, name, start, end):
+        return float(np.mean(self.values(name, np.linspace(start, end, 51))))
 
     def probes(self, times):
         return {key: self.values(name, times) for key, name in PROBES.items()}
@@ -295,6 +320,7 @@ class Points:
     def __init__(self, vdd, temperatures):
         self.vdd = vdd
         self.temperatures = tuple(temperatures)
+        self.medium_tau = {}  # vmat time constant after the step into each medium code, at the corner
         self.buffer_step = vdd / (BUFFER_POINTS - 1)
         count = len(self.temperatures)
         self.tables = {
@@ -312,7 +338,14 @@ class Points:
                 raise SimulationError(f"the {name} table has missing points")
 
 
-def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, session=None):
+def medium_steps(codes):
+    """Indices of the visits that add or remove one parallel diode and change nothing else."""
+    return [index for index in range(1, len(codes))
+            if codes[index][0] == codes[index - 1][0] and codes[index][2] == codes[index - 1][2]
+            and abs(codes[index][1] - codes[index - 1][1]) == 1]
+
+
+def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, session=None, corner=None):
     visits = table_schedule()
     codes = [code for code, _ in visits]
     dwells = dwell_times(codes)
@@ -345,6 +378,11 @@ def block_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, ses
                 tolerances.append(TOP_TOLERANCE if table == "top" else SETTLE_TOLERANCE)
                 names.append(f"{table} entry {entry}")
         run.check_settled(values, previous, np.array(tolerances), "table run", names)
+        if temperature == corner:
+            vmat = _array(session, "vmat")
+            for index in medium_steps(codes):
+                if codes[index][0] == TABLE_COARSE:
+                    points.medium_tau[codes[index][1]] = time_constant(run.time, vmat, starts[index], samples[index])
     session.command("destroy all")
     return points
 
@@ -431,9 +469,12 @@ def buffer_points(directory, header, netlist, vdd, temperatures=TEMPERATURES, se
 
 
 def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, session=None):
-    """vref of bias, matrix and buffer at each code, settled in one transient per temperature."""
+    """vref and supply current of bias, matrix and buffer at each code, settled in one transient per temperature.
+
+    Returns two arrays [temperature, code], in V and A.
+    """
     # Rising medium codes only switch branches on, so no leg is left floating up
-    order = sorted(range(len(codes)), key=lambda index: codes[index][1])
+    order = sorted(range(len(codes)), key=lambda index: (codes[index][1], codes[index][0]))
     visits = expand([(codes[index], [index]) for index in order], (TABLE_COARSE, 0, FINE_MID))
     schedule = [code for code, _ in visits]
     dwells = [START] + [DWELL_LONG] * (len(schedule) - 1)
@@ -448,6 +489,7 @@ def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, ses
     session.load(deck)
     samples = starts[1:] - SAMPLE_GUARD
     outputs = np.empty((len(temperatures), len(codes)))
+    currents = np.empty((len(temperatures), len(codes)))
     for row, temperature in enumerate(temperatures):
         run = Run(session, vdd, temperature, stop)
         run.check_rails(samples[sampled], "agreement run")
@@ -456,14 +498,336 @@ def transistor_outputs(directory, header, netlist, vdd, codes, temperatures, ses
         now, before = run.values("vref", times), run.values("vref", times - DWELL_LONG / 3)
         run.check_settled(now, before, SETTLE_TOLERANCE, "agreement run", [f"vref at {codes[t]}" for t in targets])
         outputs[row, targets] = now
+        currents[row, targets] = [-run.average("i(vsupply)", time - AVERAGE, time) for time in times]
     session.command("destroy all")
-    return outputs
+    return outputs, currents
 
 
-# FIT AND CARD
+# SETTLING, SUPPLY CURRENT AND LINE
 
-def fit_parameters(points, nominal=NOMINAL):
-    parameters = {"tnom": nominal, "buffer_step": points.buffer_step}
+def time_constant(time, values, start, end):
+    """Time from start until values have covered 1 - 1/e of their step, the final value taken at end.
+
+    The remaining step is interpolated on a log scale between samples, which is exact for one pole
+    whatever the time step.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise ValueError("a time constant needs matching time and value arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) < 0):
+        raise ValueError("a time constant needs finite values on a rising time axis")
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"window {start:.6g} to {end:.6g} s lies outside the waveform")
+    initial, final = np.interp([start, end], time, values)
+    if not abs(final - initial) > 0:
+        raise ValueError("no step in the window")
+    window = (time > start) & (time <= end)
+    moments = np.concatenate(([start], time[window]))
+    remaining = (final - np.concatenate(([initial], values[window]))) / (final - initial)
+    crossed = np.flatnonzero(remaining <= math.exp(-1))
+    if crossed.size == 0:
+        raise ValueError("the step never covers 63 % of itself")
+    index = crossed[0]
+    before, after = remaining[index - 1], remaining[index]
+    if before > 0 and after > 0:
+        share = (math.log(before) + 1) / (math.log(before) - math.log(after))
+    else:
+        share = (before - math.exp(-1)) / (before - after)
+    return float(moments[index - 1] + share * (moments[index] - moments[index - 1]) - start)
+
+
+def code_drift(temperatures, voltages):
+    """Box drift in ppm/C about the mean output, and the same spread in mV/K."""
+    voltages = np.asarray(voltages, dtype=float)
+    temperatures = np.asarray(temperatures, dtype=float)
+    ppm = box_drift_ppm(temperatures, voltages, float(np.mean(voltages)))
+    span = temperatures.max() - temperatures.min()
+    return ppm, float(voltages.max() - voltages.min()) / span * 1e3
+
+
+def step_codes(code):
+    """A medium step into code: one parallel diode switched on, or off where the code has none."""
+    coarse, medium, fine = code
+    line_levels(code)
+    if medium > 0:
+        return (coarse, medium - 1, fine), code
+    return (coarse, 1, fine), code
+
+
+def supply_ends(vdd):
+    """Ends of the supply range that differ from the corner's supply."""
+    return [end for end in SUPPLY_RANGE if abs(end - vdd) > 1e-6]
+
+
+def other_supply(vdd):
+    """The end of the supply range farther from the corner's supply, the low end at mid-range."""
+    low, high = SUPPLY_RANGE
+    return low if vdd - low > high - vdd - 1e-6 else high
+
+
+class Excursion:
+    """One supply step to an end of the range and back, at one code."""
+
+    def __init__(self, name, end, leave):
+        self.name = name
+        self.end = end
+        self.leave = leave
+        self.back = leave + SUPPLY_HOLD
+        self.home = self.back + SUPPLY_HOLD
+
+
+class Timeline:
+    """Codes, supply steps and moments of the settling run, the same on transistors and on the model.
+
+    The codes rise in medium code, so that no parallel branch is switched off until the last step.
+    At the 0.80 V code a medium step into it is followed by the comparator on with vref above and then
+    below its target. Every line code gets a supply step to each end of the range, and the run ends with
+    a step to the other end and the slow step (SLOW_STEP).
+    """
+
+    def __init__(self, start, vdd, centre, line_codes):
+        self.vdd = vdd
+        self.excursions = []
+        before, after = step_codes(centre)
+        visits = sorted(set(line_codes.values()) | {centre}, key=lambda code: (code[1], code[0]))
+        names = {code: name for name, code in line_codes.items()}
+        first = before if visits[0] == centre else visits[0]
+        self.codes = [(0.0, first)]
+        self._moment, self._code = start, first
+        for code in visits:
+            if code == centre:
+                self._move(before)
+                self.step = self._moment
+                self._code = after
+                self.codes.append((self.step, after))
+                self.enable = self.step + SETTLE_HOLD
+                self.swap = self.enable + SETTLE_HOLD
+                self.disable = self.swap + SETTLE_HOLD
+                self._moment = self.disable + SETTLE_HOLD
+            else:
+                self._move(code)
+            if code in names:
+                for end in supply_ends(vdd):
+                    self._excursion(names[code], end)
+        self._move(SLOW_STEP[0])
+        self._excursion("slow", other_supply(vdd))
+        self.slow_step = self._moment
+        self.codes.append((self.slow_step, SLOW_STEP[1]))
+        self.stop = self.slow_step + SETTLE_HOLD
+
+    def _move(self, target):
+        for waypoint in walk(self._code, target):
+            self.codes.append((self._moment, waypoint))
+            self._moment += DWELL_LONG
+        self._code = target
+
+    def _excursion(self, name, end):
+        excursion = Excursion(name, end, self._moment)
+        self.excursions.append(excursion)
+        self._moment = excursion.home
+
+    def quiet(self):
+        """Ends of the stretches with the comparator off, where the output must have settled."""
+        moments = [moment for moment, _ in self.codes[1:]] + [self.enable, self.stop]
+        for excursion in self.excursions:
+            moments += [excursion.leave, excursion.back, excursion.home]
+        return sorted(set(moments))
+
+    def supply_points(self):
+        points = [(0.0, self.vdd)]
+        for excursion in self.excursions:
+            points += [(excursion.leave, self.vdd), (excursion.leave + SUPPLY_EDGE, excursion.end),
+                       (excursion.back, excursion.end), (excursion.back + SUPPLY_EDGE, self.vdd)]
+        return points
+
+    def line_shapes(self):
+        """Static level or PWL of a 0 to 1 shape for every code pin."""
+        levels = [(moment, line_levels(code)) for moment, code in self.codes]
+        shapes = {}
+        for pin in PINS:
+            changes = [(moment, level[pin]) for moment, level in levels]
+            if len({level for _, level in changes}) == 1:
+                shapes[pin] = changes[0][1]
+            else:
+                shapes[pin] = shape(changes)
+        return shapes
+
+    def enable_shape(self):
+        return shape([(0.0, 0), (self.enable, 1), (self.disable, 0)])
+
+
+def shape(points):
+    """PWL of a 0 to 1 control shape from (time, level) pairs, switching in EDGE."""
+    values = [(0.0, points[0][1])]
+    for time, level in points[1:]:
+        if level != values[-1][1]:
+            values += [(time, values[-1][1]), (time + EDGE, level)]
+    return f"pwl({pwl(values)})"
+
+
+def line_elements(timeline):
+    """Code lines that follow the supply, so that they stay at its level through the supply steps."""
+    lines = []
+    for pin, level in timeline.line_shapes().items():
+        if isinstance(level, int):
+            lines.append(f"r{pin} {'vdd' if level else '0'} {pin} 1k")
+        else:
+            lines += [f"v{pin}_shape {pin}_shape 0 {level}", f"b{pin} line_{pin} 0 v = v(vdd)*v({pin}_shape)",
+                      f"r{pin} line_{pin} {pin} 1k"]
+    return lines
+
+
+def write_settling_deck(path, header, netlist, vref, timeline):
+    supply = [(0.0, 0.0), (RAMP, timeline.vdd)] + [point for point in timeline.supply_points() if point[0] > RAMP]
+    target = [(0.0, vref - TARGET_OFFSET), (timeline.swap, vref - TARGET_OFFSET),
+              (timeline.swap + SUPPLY_EDGE, vref + TARGET_OFFSET)]
+    lines = [
+        "Nisref model settling, supply current and line",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLY AND TARGET",
+        f"vsupply vdd 0 pwl({pwl(supply)})",
+        "vbias_meter vdd vdd_bias 0",
+        f"vtarget target 0 pwl({pwl(target)})",
+        "rtarget target vtarget 10k",
+        "",
+        "* CODE AND ENABLE LINES",
+        f"venable enable 0 {timeline.enable_shape()}",
+        "bcmp_en line_cmp_en 0 v = v(vdd)*v(enable)",
+        "rcmp_en line_cmp_en cmp_en 1k",
+        *line_elements(timeline),
+        "",
+        "* BIAS, MATRIX, BUFFER AND COMPARATOR",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xmatrix vdd 0 vbp vbc vmat " + " ".join(PINS) + " nisref_matrix",
+        "xbuffer vdd 0 ibuf vmat vref vref nisref_buffer",
+        "cload vref 0 5p",
+        "xcomparator vdd 0 icmp vref vtarget cmp_en cmp nisref_comparator",
+        "ccmp cmp 0 2f",
+        "",
+        ".options method=gear",
+        ".end",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines) + "\n")
+
+
+class Behaviour(dict):
+    """Settling, supply current and line of one settling run, on transistors or on the model."""
+
+
+def measure_behaviour(time, vmat, vref, current, timeline):
+    """Figures of a settling run from its waveforms; current is the supply current drawn (A).
+
+    Each excursion's slope takes the mean of the level before and after it, which cancels a slow
+    linear drift.
+    """
+    def mean(values, end):
+        window = np.linspace(end - AVERAGE, end - SAMPLE_GUARD, 51)
+        return float(np.mean(np.interp(window, time, values)))
+
+    def slope(values, excursion):
+        home = (mean(values, excursion.leave) + mean(values, excursion.home)) / 2
+        return (mean(values, excursion.back) - home) / (excursion.end - timeline.vdd)
+
+    figures = Behaviour()
+    steps = {"": (timeline.step, timeline.enable), "_slow": (timeline.slow_step, timeline.stop)}
+    for suffix, (start, end) in steps.items():
+        figures[f"tau_vref{suffix}"] = time_constant(time, vref, start, end - SAMPLE_GUARD)
+        if vmat is not None:
+            figures[f"tau_vmat{suffix}"] = time_constant(time, vmat, start, end - SAMPLE_GUARD)
+    after = [excursion.leave for excursion in timeline.excursions if excursion.leave > timeline.disable][0]
+    figures["idd_off"] = (mean(current, timeline.enable) + mean(current, after)) / 2
+    figures["idd_on_above"] = mean(current, timeline.swap)
+    figures["idd_on_below"] = mean(current, timeline.disable)
+    figures["idd_on"] = (figures["idd_on_above"] + figures["idd_on_below"]) / 2
+    figures["line"] = {(excursion.name, excursion.end): slope(vref, excursion) for excursion in timeline.excursions}
+    figures["level"] = {excursion.name: mean(vref, excursion.leave) for excursion in timeline.excursions}
+    centre = [excursion for excursion in timeline.excursions if excursion.name == CENTRE_NAME]
+    figures["idd_line"] = float(np.mean([slope(current, excursion) for excursion in centre]))
+    return figures
+
+
+def settling_run(directory, header, netlist, vdd, codes, vref, temperature, session=None):
+    """Settling, supply current and line of bias, matrix, buffer and comparator at the corner.
+
+    codes holds the trimmed code of each line point by name, the 0.80 V code as CENTRE_NAME. vref is
+    the output expected at that code; the comparator's target sits TARGET_OFFSET above and below it,
+    so that it is read in both of its states.
+    """
+    timeline = Timeline(SETTLE_START, vdd, codes[CENTRE_NAME], codes)
+    deck = os.path.join(directory, "model_settling.sp")
+    write_settling_deck(deck, header, netlist, vref, timeline)
+
+    session = session or open_session(os.path.join(directory, "model_settling.log"))
+    session.load(deck)
+    # The rails checked are those of the higher supply
+    run = Run(session, max(SUPPLY_RANGE + (vdd,)), temperature, timeline.stop, SETTLE_MAX_STEP)
+    label = "settling run"
+    quiet = np.array(timeline.quiet()) - SAMPLE_GUARD
+    run.check_rails(quiet, label)
+    run.check_bias("vbias_meter", quiet, label)
+    now, earlier = run.values("vref", quiet), run.values("vref", quiet - SETTLE_HOLD / 3)
+    run.check_settled(now, earlier, SETTLE_TOLERANCE, label, [f"vref at {time * 1e3:.2f} ms" for time in quiet])
+    decisions = run.values("cmp", [timeline.swap - SAMPLE_GUARD, timeline.disable - SAMPLE_GUARD])
+    if not (decisions[0] > 0.7 * vdd and decisions[1] < 0.3 * vdd):
+        raise SimulationError(f"{label}: the comparator reads {decisions[0]:.3f} and {decisions[1]:.3f} V "
+                              "with vref above and below its target")
+    figures = measure_behaviour(run.time, _array(session, "vmat"), _array(session, "vref"),
+                                -_array(session, "i(vsupply)"), timeline)
+    session.command("destroy all")
+    return figures
+
+
+# Parameters of a model that settles at once and draws nothing, for the first sweep of a new model
+STILL = {"tau": 1e-9, "tau_buffer": 0.0, "idd_off": 0.0, "idd_comparator": 0.0, "idd_line": 0.0}
+STILL.update({f"line_{kind}_{point}": 0.0 for kind in ("low", "high") for point in range(1, LINE_POINTS + 1)})
+STILL.update({f"line_level_{point}": 0.5 * point for point in range(1, LINE_POINTS + 1)})
+
+
+def line_parameters(figures, vdd):
+    """Line slopes below and above the corner's supply at each line point, in the order of their outputs.
+
+    A corner at an end of the range has a slope on one side only, which then serves for both.
+    """
+    names = sorted((name for name in figures["level"] if name != "slow"), key=figures["level"].get)
+    if len(names) != LINE_POINTS:
+        raise SimulationError(f"the settling run has {len(names)} line points, not {LINE_POINTS}")
+    low, high = SUPPLY_RANGE
+    parameters = {}
+    for point, name in enumerate(names, start=1):
+        slopes = {end: value for (owner, end), value in figures["line"].items() if owner == name}
+        below = slopes.get(low, slopes.get(high))
+        above = slopes.get(high, slopes.get(low))
+        if below is None:
+            raise SimulationError(f"the settling run has no supply step at the {name} code")
+        parameters[f"line_level_{point}"] = figures["level"][name]
+        parameters[f"line_low_{point}"] = below
+        parameters[f"line_high_{point}"] = above
+    return parameters
+
+
+def behaviour_parameters(figures, vdd):
+    """Settling, line and supply current of the model, from the settling run at the corner.
+
+    The matrix pole is the slowest medium step's, and the buffer adds what it adds at the 0.80 V code.
+    """
+    parameters = {
+        "tau": figures["tau_vmat_slow"],
+        "tau_buffer": max(figures["tau_vref"] - figures["tau_vmat"], 0.0),
+        "idd_off": figures["idd_off"],
+        "idd_comparator": figures["idd_on"] - figures["idd_off"],
+        "idd_line": figures["idd_line"],
+    }
+    parameters.update(line_parameters(figures, vdd))
+    return parameters
+
+
+def fit_parameters(points, behaviour=None, nominal=NOMINAL):
+    parameters = {"tnom": nominal, "buffer_step": points.buffer_step, "vdd_nominal": points.vdd}
+    parameters.update(STILL if behaviour is None else behaviour)
     for name, table in points.tables.items():
         for index in range(table.shape[1]):
             entry = "top" if name == "top" else f"{name}_{index}"
@@ -518,8 +882,11 @@ class Model:
         self.points = points
         self.parameters = parameters
         self.session = session
+        self.codes = None         # trimmed codes of the settling run, by label
+        self.transistors = None   # settling run figures on transistors
+        self._sweeps = {}
 
-    def instance(self, name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=None):
+    def instance(self, name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=None, cmp_en="cmp_en", tau=None):
         if pins is None:
             nodes = list(PINS)
         elif isinstance(pins, dict):
@@ -531,7 +898,12 @@ class Model:
             nodes = list(pins)
             if len(nodes) != len(PINS):
                 raise ValueError(f"{len(PINS)} pin nodes are needed, got {len(nodes)}")
-        return " ".join([name, vdd, vss, vref] + nodes + [MODEL])
+        words = [name, vdd, vss, vref, cmp_en] + nodes + [MODEL]
+        if tau is not None:
+            if not (math.isfinite(tau) and tau > 0):
+                raise ValueError(f"tau must be a positive time, got {tau}")
+            words.append(f"tau={tau:.6g}")
+        return " ".join(words)
 
     def _batch(self, tag, lines, analysis, vectors):
         """Runs the compiled model in batch ngspice and returns the written columns."""
@@ -541,7 +913,7 @@ class Model:
             os.remove(data)
         # The output has no derivative with respect to the code pins, so at the default reltol a dc point
         # whose code step moves vref by less than reltol times vref keeps the previous code's output.
-        text = [f"Nisref model {tag}", f".include {self.card}", f"vsupply vdd 0 {self.vdd}"] + lines
+        text = [f"Nisref model {tag}", f".include {self.card}"] + lines
         text.append(".options gmin=1e-15 abstol=1e-15 reltol=1e-7 vntol=1e-9")
         text += [self.instance(), ".control", f"pre_osdi {self.osdi}", analysis,
                  "set wr_singlescale", f"wrdata {data} " + " ".join(vectors), "quit", ".endc", ".end"]
@@ -555,15 +927,22 @@ class Model:
         os.remove(data)
         return columns
 
+    def _still_supply(self):
+        return [f"vsupply vdd 0 {self.vdd}", "vcmp_en cmp_en 0 0"]
+
     def sweep(self, temperature_c):
         """vref at every code as an array [coarse, medium, fine], swept in the order that the search moves."""
+        if temperature_c in self._sweeps:
+            return self._sweeps[temperature_c].copy()
         count = COARSE_CODES * MEDIUM_CODES * FINE_CODES
-        lines = [f".temp {temperature_c}", "vcode code 0 0"]
+        lines = self._still_supply() + [f".temp {temperature_c}", "vcode code 0 0"]
         lines += [f"b{pin} {pin} 0 v = {self.vdd}*{_decode(pin)}" for pin in PINS]
         columns = self._batch(f"model_sweep_{temperature_c:g}c", lines, f"dc vcode 0 {count - 1} 1", ["v(vref)"])
         if columns.shape != (count, 2) or not np.array_equal(columns[:, 0], np.arange(count)):
             raise SimulationError("the model sweep did not return every code")
-        return columns[:, 1].reshape(COARSE_CODES, MEDIUM_CODES, FINE_CODES)
+        table = columns[:, 1].reshape(COARSE_CODES, MEDIUM_CODES, FINE_CODES)
+        self._sweeps[temperature_c] = table
+        return table.copy()
 
     def temperature_curve(self, code, temperatures):
         """vref at one code over a list of evenly spaced temperatures (C)."""
@@ -573,7 +952,7 @@ class Model:
         step = temperatures[1] - temperatures[0]
         if step <= 0 or not np.allclose(np.diff(temperatures), step):
             raise ValueError("temperatures must be evenly spaced and rising")
-        lines = [f"v{pin} {pin} 0 {self.vdd * level}" for pin, level in line_levels(code).items()]
+        lines = self._still_supply() + [f"v{pin} {pin} 0 {self.vdd * level}" for pin, level in line_levels(code).items()]
         columns = self._batch("model_temperature", lines,
                               f"dc temp {temperatures[0]:g} {temperatures[-1]:g} {step:g}", ["v(vref)"])
         if columns.shape[0] != temperatures.size or not np.allclose(columns[:, 0], temperatures):
@@ -584,18 +963,52 @@ class Model:
         table = self.sweep(temperature_c)
         return float(table.min()), float(table.max())
 
+    def behaviour(self, codes, temperature_c):
+        """The settling run of the transistors repeated on the compiled model."""
+        timeline = Timeline(MODEL_STEP, self.vdd, codes[CENTRE_NAME], codes)
+        lines = [f".temp {temperature_c}", f"vsupply vdd 0 pwl({pwl(timeline.supply_points())})",
+                 f"venable enable 0 {timeline.enable_shape()}", "bcmp_en cmp_en 0 v = v(vdd)*v(enable)",
+                 *line_elements(timeline)]
+        columns = self._batch("model_behaviour", lines, f"tran 0.1u {timeline.stop:.9g} 0 {MODEL_MAX_STEP:.9g}",
+                              ["v(vref)", "i(vsupply)"])
+        if columns.shape[1] != 3 or columns[-1, 0] < timeline.stop * (1 - 1e-9):
+            raise SimulationError("the model's settling run did not reach its end")
+        return measure_behaviour(columns[:, 0], None, columns[:, 1], -columns[:, 2], timeline)
+
+
+def label(target):
+    return f"{target:.2f}".replace(".", "p")
+
+
+def trimmed_codes(table, targets=LINE_TARGETS):
+    """The codes that the search trims to each target in a model sweep, by label."""
+    return {label(target): trim_search(lambda coarse, medium, fine: table[coarse, medium, fine], target)[:3]
+            for target in targets}
+
 
 def make_model(directory, temperatures=TEMPERATURES):
-    """Block simulations at the corner of the SIGNOFF_* environment, fit, card and compiled model."""
+    """Block simulations at the corner of the SIGNOFF_* environment, fit, card and compiled model.
+
+    The tables come first. A sweep of that model gives the 0.80 V code, where the settling run takes
+    the settling, supply current and line, and the card is then written again with them.
+    """
     os.makedirs(directory, exist_ok=True)
     vdd = float(environment("SIGNOFF_VDD"))
+    corner = float(environment("SIGNOFF_TEMP"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     session = open_session(os.path.join(directory, "model.log"))
-    points = block_points(directory, header, netlist, vdd, temperatures, session)
+    points = block_points(directory, header, netlist, vdd, temperatures, session, corner)
     points.tables["buffer"][:] = buffer_points(directory, header, netlist, vdd, temperatures, session)
     points.complete()
-    parameters = fit_parameters(points)
     card = os.path.join(directory, f"{MODEL}.model")
-    write_card(card, parameters)
+    write_card(card, fit_parameters(points))
     osdi = compile_model(directory)
-    return Model(directory, osdi, card, vdd, points, parameters, session)
+    model = Model(directory, osdi, card, vdd, points, None, session)
+
+    table = model.sweep(corner)
+    model.codes = trimmed_codes(table)
+    model.transistors = settling_run(directory, header, netlist, vdd, model.codes,
+                                     float(table[model.codes[CENTRE_NAME]]), corner, session)
+    model.parameters = fit_parameters(points, behaviour_parameters(model.transistors, vdd))
+    write_card(card, model.parameters)
+    return model
