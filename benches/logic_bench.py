@@ -5,13 +5,16 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from nisref.model import make_model  # noqa: E402
 from nisref.ngspice import SimulationError  # noqa: E402
 from nisref.search_check import (  # noqa: E402
-    CaseError, Schedule, Timing, Waves, build_cases, checked_table, code_pins, judge, logic_outputs, stimulus,
+    CaseError, Schedule, Settling, SettlingCase, Timing, Waves, build_cases, build_settling_cases, checked_table,
+    code_pins, expect_settling, expected_code, halfway_targets, judge, logic_outputs, settling_loss, stimulus,
 )
 
 CASES = os.path.join(ROOT, "tests", "cases", "logic_bench.toml")
@@ -20,6 +23,10 @@ PERIOD = 1 / 32768
 CLOCK_DELAY = 5e-6
 START = 10e-6
 RUN_SECONDS = 120
+TRIAL_PERIODS = 3
+SAMPLE_PERIODS = 2.5     # cmp is taken on the falling edge in the last period of a trial
+COMPARATOR_DELAY = 1.2e-6  # the bench comparator's 1 us output RC to 30 or 70 % of the supply
+SETTLING_LIMIT = 20e-6     # matrix_settling row
 FAILED_RUN = re.compile(r"^\s*error\b|\berror:|timestep too small|simulation interrupted|could not|cannot|"
                         r"unknown (subckt|model|device)|no such vector", re.IGNORECASE | re.MULTILINE)
 
@@ -78,7 +85,7 @@ def deck(case, run, model, vdd, waves_file):
         "",
         "* MATRIX AND BUFFER MODEL",
         f".include {model.card}",
-        model.instance(name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=pins),
+        model.instance(name="Nmodel", vdd="vdd", vss="0", vref="vref", pins=pins, tau=getattr(case, "tau", None)),
         "",
         "* COMPARATOR",
         "* Resolves a few microvolts with a 1 us output edge, so that every trial's decision is the model's",
@@ -164,10 +171,34 @@ def main():
     print(f"reachable_low_v = {reachable[0]:.5f}")
     print(f"reachable_high_v = {reachable[1]:.5f}")
 
+    settling = Settling(model.parameters["tau"], model.parameters["tau_buffer"], TRIAL_PERIODS * PERIOD,
+                        SAMPLE_PERIODS * PERIOD - COMPARATOR_DELAY)
+    print(f"tau_us = {settling.tau * 1e6:.3f}")
+    print(f"tau_buffer_us = {settling.tau_buffer * 1e6:.3f}")
+
     # CASES
+    # Every expected code is that of a search around the model as it settles, so a case at the corner's
+    # time constant may end on another code than around outputs that settle at once.
     schedule = Schedule(definition["schedule"])
     timing = Timing(PERIOD, CLOCK_DELAY)
-    cases = build_cases(definition, table, reachable)
+    cases = build_cases(definition, table, reachable) + build_settling_cases(definition, table, reachable, settling)
+    margin = float(definition["settling"]["margin_uv"]) * 1e-6
+    cases = expect_settling(cases, table, settling, margin)
+    print(f"cases_on_contract_only = {sum(case.code is None for case in cases)}")
+
+    # PREDICTED SETTLING LOSS
+    # Every target halfway between fine outputs, searched in Python around the model's two poles
+    halfway = halfway_targets(table, reachable, float(definition["range_margin_mv"]) * 1e-3,
+                              float(definition["trial_margin_uv"]) * 1e-6)
+    step = float(np.median(np.diff(table, axis=2)))
+    for tau in [settling.tau] + [float(value) * 1e-6 for value in definition["settling"]["tau_us"]]:
+        lost = [settling_loss(table, target, settling.search(table, target, tau)[0], expected_code(table, target))
+                for target in halfway]
+        name = "corner" if tau == settling.tau else f"{tau * 1e6:g}us"
+        print(f"predicted_misses_{name} = {sum(loss > step / 2 for loss in lost)}")
+        print(f"predicted_loss_{name}_mv = {max(lost) * 1e3:.3f}")
+    print(f"predicted_targets = {len(halfway)}")
+    losses = {}
     misses, unjudged = {}, []
     for case in cases:
         run = stimulus(case, timing, schedule, START)
@@ -184,6 +215,8 @@ def main():
               f"(expected {expected}), range_error {result['flag']} (expected "
               f"{'-' if case.flag is None else case.flag}), error {result['error'] * 1e3:.3f} mV, "
               f"done after {result['done_periods']:.2f} periods, {'miss' if reasons else 'pass'}")
+        if isinstance(case, SettlingCase):
+            losses[case.name] = (case.tau, settling_loss(table, case.target, result["code"], case.settled))
         if reasons:
             misses[case.name] = reasons
         else:
@@ -191,10 +224,26 @@ def main():
             os.remove(waves_file)
 
     # SUMMARY
+    # A settling case misses when it ends at least half a fine step further from its target than a search
+    # around outputs that settle at once. Time constants above the matrix_settling limit are not counted
+    # as failures and are listed on their own.
+    late = {name: loss for name, (tau, loss) in losses.items() if loss > step / 2}
+    for name in late:
+        if losses[name][0] <= SETTLING_LIMIT * (1 + 1e-9):
+            misses.setdefault(name, []).append(f"ends {late[name] * 1e3:.3f} mV further from the target than settled")
+    beyond = sorted(name for name in late if losses[name][0] > SETTLING_LIMIT * (1 + 1e-9))
     print(f"cases = {len(cases)}")
     print(f"failures = {len(misses)}")
     for name, reasons in misses.items():
         print(f"miss {name}: " + "; ".join(reasons))
+    for tau in sorted({tau for tau, _ in losses.values()}):
+        worst = max(loss for value, loss in losses.values() if value == tau)
+        count = sum(1 for name in late if losses[name][0] == tau)
+        print(f"settling_misses_{tau * 1e6:g}us = {count}")
+        print(f"settling_loss_{tau * 1e6:g}us_mv = {worst * 1e3:.3f}")
+    print(f"settling_misses_beyond_limit = {len(beyond)}")
+    for name in beyond:
+        print(f"settling miss {name}: ends {late[name] * 1e3:.3f} mV further from the target than settled")
     if unjudged:
         print(f"logic_bench: {len(unjudged)} cases could not be judged", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -386,4 +386,150 @@ def build_cases(definition, table, reachable):
         before = snapped(low + range_margin + span * float(reset["before"]))
         after = snapped(low + range_margin + span * float(reset["after"]))
         add(f"reset_{state.lower()}", after, first_target=before, state=state)
+    return cases
+
+
+# SETTLING CASES
+
+def _approach(state, output, tau, tau_buffer, elapsed):
+    """Matrix node and vref after elapsed seconds of a step towards output, from state (matrix, vref)."""
+    matrix, vref = state
+    decay = math.exp(-elapsed / tau)
+    moved = output + (matrix - output) * decay
+    if tau_buffer <= 0:
+        return moved, moved
+    follow = math.exp(-elapsed / tau_buffer)
+    if abs(tau - tau_buffer) < 1e-12 * tau:
+        return moved, output + (vref - output + (matrix - output) * elapsed / tau) * decay
+    share = (matrix - output) * tau / (tau - tau_buffer)
+    return moved, output + share * decay + (vref - output - share) * follow
+
+
+def settled_search(table, target, tau, tau_buffer, trial, sample):
+    """Final code of a search whose vref follows two poles, with its least and its closest settling margin (V).
+
+    Each trial applies its code for trial seconds and the comparator decides sample seconds into it.
+    The margin of a trial is the distance of the sampled vref from the target, negative where it lies
+    on the other side from the settled output, so that the decision differs from a settled search.
+    """
+    table = checked_table(table)
+    if not (tau > 0 and tau_buffer >= 0 and 0 < sample <= trial):
+        raise ValueError("settling needs tau > 0, tau_buffer >= 0 and 0 < sample <= trial")
+    start = float(table[RESET_CODE])
+    state = [(start, start)]
+    margins = []
+
+    def evaluate(coarse, medium, fine):
+        output = float(table[coarse, medium, fine])
+        sampled = _approach(state[0], output, tau, tau_buffer, sample)[1]
+        state[0] = _approach(state[0], output, tau, tau_buffer, trial)
+        margins.append((sampled - target) * (1 if output > target else -1))
+        return sampled
+
+    coarse, medium, fine, _, _ = trim_search(evaluate, target)
+    return (coarse, medium, fine), min(margins), min(abs(margin) for margin in margins)
+
+
+def halfway_targets(table, reachable, range_margin, min_margin):
+    """Every target halfway between two fine outputs that the search must end on, inside the range."""
+    table = checked_table(table)
+    low, high = (float(value) for value in reachable)
+    targets = []
+    for coarse in range(table.shape[0]):
+        for medium in range(table.shape[1]):
+            row = table[coarse, medium]
+            for fine in range(table.shape[2] - 1):
+                target = float(row[fine] + row[fine + 1]) / 2
+                if not low + range_margin <= target <= high - range_margin:
+                    continue
+                if expected_code(table, target) != (coarse, medium, fine):
+                    continue
+                if trial_margin(table, target) >= min_margin:
+                    targets.append(target)
+    return targets
+
+
+@dataclass
+class SettlingCase(Case):
+    tau: float = None           # matrix pole of the model (s), the corner's where None
+    settled: tuple = None       # code of a search around outputs that settle at once
+
+
+@dataclass
+class Settling:
+    """The model's poles and the moments of a trial at which its code is applied and decided."""
+    tau: float
+    tau_buffer: float
+    trial: float
+    sample: float
+
+    def search(self, table, target, tau=None):
+        return settled_search(table, target, tau or self.tau, self.tau_buffer, self.trial, self.sample)
+
+
+def expect_settling(cases, table, settling, margin):
+    """Cases with the code that the search reaches around outputs that settle, at each case's tau.
+
+    A case whose sampled trials come within margin of the target keeps no expected code and is
+    judged on its contract alone, since a comparator delay off by a little would decide it otherwise.
+    A settling case expects the flag of its predicted code.
+    """
+    updated = []
+    for case in cases:
+        if case.code is None:
+            updated.append(case)
+            continue
+        code, _, closest = settling.search(table, case.target, getattr(case, "tau", None))
+        code = code if closest >= margin else None
+        if isinstance(case, SettlingCase):
+            # A settling case may end on a fine extreme and raise range_error, which its loss then shows
+            updated.append(replace(case, code=code, flag=None if code is None else code_flag(code)))
+        else:
+            updated.append(replace(case, code=code))
+    return updated
+
+
+def settling_loss(table, target, code, settled):
+    """How much further from the target the code's output lies than the settled search's (V)."""
+    table = checked_table(table)
+    return abs(float(table[tuple(code)]) - target) - abs(float(table[tuple(settled)]) - target)
+
+
+def build_settling_cases(definition, table, reachable, settling):
+    """Targets halfway between fine outputs, each with the model's matrix pole at every time constant.
+
+    The hardest targets are those whose predicted search at the longest time constant ends furthest
+    from the target, one in each coarse window; the others lie at fractions of the range as the sweep's.
+    """
+    table = checked_table(table)
+    section = definition["settling"]
+    taus = [float(value) * 1e-6 for value in section["tau_us"]]
+    if not taus or min(taus) <= 0:
+        raise ValueError("settling cases need positive time constants")
+    range_margin = float(definition["range_margin_mv"]) * 1e-3
+    min_margin = float(definition["trial_margin_uv"]) * 1e-6
+    low, high = (float(value) for value in reachable)
+
+    candidates = []
+    for target in halfway_targets(table, reachable, range_margin, min_margin):
+        settled = expected_code(table, target)
+        code, _, _ = settling.search(table, target, max(taus))
+        candidates.append((settling_loss(table, target, code, settled), target, settled))
+    chosen, windows = [], set()
+    for loss, target, settled in sorted(candidates, reverse=True):
+        if len(chosen) == int(section["hardest"]):
+            break
+        if settled[0] not in windows:
+            windows.add(settled[0])
+            chosen.append(target)
+    span = high - low - 2 * range_margin
+    chosen += [off_grid_target(table, low + range_margin + span * float(fraction), min_margin)
+               for fraction in section["fractions"]]
+
+    cases = []
+    for target in chosen:
+        settled = expected_code(table, target)
+        for tau in taus:
+            name = f"settling_{_label(target)}_{tau * 1e6:g}us"
+            cases.append(SettlingCase(name, target, settled, code_flag(settled), tau=tau, settled=settled))
     return cases

@@ -58,3 +58,11 @@ after = 0.60
 state = "DONE"
 before = 0.60
 after = 0.20
+
+# Targets halfway between fine outputs, each run with the model's matrix pole at every time constant.
+# The hardest are those that a search around the settling model misses by most at the longest one.
+[settling]
+tau_us = [10, 20, 25, 30]
+hardest = 4
+fractions = [0.3, 0.7]
+margin_uv = 20          # a code is expected only where every sampled trial clears the target by this much
