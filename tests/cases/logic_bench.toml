@@ -104,3 +104,11 @@ after = 0.80
 state = "TRACK_SETTLE"
 before = 0.80
 after = 0.25
+
+# Targets halfway between fine outputs, each run with the model's matrix pole at every time constant.
+# The hardest are those that a search around the settling model misses by most at the longest one.
+[settling]
+tau_us = [10, 20, 25, 30]
+hardest = 4
+fractions = [0.3, 0.7]
+margin_uv = 20          # a code is expected only where every sampled trial clears the target by this much
