@@ -12,13 +12,17 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 from nisref.logic import parse_flow_report, route_violations, timing_derates  # noqa: E402
 
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
-INPUTS = [CONFIG] + [os.path.join(ROOT, "flow", name) for name in ("nisref_search.sdc", "final_reports.tcl")] + [
-    os.path.join(ROOT, "rtl", name) for name in ("nisref_search.sv", "nisref_clock_gate.sv")]
+INPUTS = [CONFIG] + [os.path.join(ROOT, "flow", name) for name in (
+    "nisref_search.sdc", "nisref_pre_cts.tcl", "final_reports.tcl")] + [
+    os.path.join(ROOT, "rtl", name) for name in ("nisref_search.sv", "nisref_clock_gate.sv", "nisref_ripple_divider.sv")]
 TOOLS = ("make", "yosys", "openroad")
 STAGE = "sky130hd/nisref_search/base"
 THREADS = 2
 TIME_LIMIT_S = 3600
 DERATE = (0.95, 1.05)
+CLOCK_GATES = 2             # the search's and the divider's
+INTERVAL_PERIODS = 2 ** 15  # recal_sel 0, about 1 s
+TRIAL_PERIODS = 6 + 3       # wake-up and trial, then settling, with the search clock running
 
 
 class FlowError(RuntimeError):
@@ -71,14 +75,20 @@ def main():
     if not (math.isclose(early, DERATE[0]) and math.isclose(late, DERATE[1])):
         raise FlowError(f"the closing constraints derate by {early} and {late}")
     report = parse_flow_report(read(os.path.join(work, "reports", STAGE, "6_nisref.rpt")))
-    if report["clock_gates"] != 1:
-        raise FlowError(f"the netlist holds {report['clock_gates']} dlclkp cells instead of one")
+    if report["clock_gates"] != CLOCK_GATES:
+        raise FlowError(f"the netlist holds {report['clock_gates']} dlclkp cells instead of {CLOCK_GATES}")
+
+    # The divider stops during a trial, so an interval is its time in DONE plus one trial
+    tracking = (INTERVAL_PERIODS * report["recal_power_w"] + TRIAL_PERIODS * report["search_power_w"]) / (
+        INTERVAL_PERIODS + TRIAL_PERIODS)
 
     print(f"route_violations = {violations}")
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {report['slack'][corner, 'max']:.4f}")
         print(f"hold_slack_{corner}_ns = {report['slack'][corner, 'min']:.4f}")
     print(f"logic_power_nw = {report['power_w'] * 1e9:.3f}")
+    print(f"logic_recal_power_nw = {tracking * 1e9:.3f}")
+    print(f"logic_search_power_nw = {report['search_power_w'] * 1e9:.3f}")
     print(f"logic_leakage_nw = {report['leakage_w'] * 1e9:.4f}")
     print(f"flow_wall_s = {elapsed:.0f}")
 

@@ -2,7 +2,8 @@ export DESIGN_NAME = nisref_search
 export DESIGN_NICKNAME = nisref_search
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/nisref_search.sv $(DESIGN_DIR)/../rtl/nisref_clock_gate.sv
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/nisref_search.sv $(DESIGN_DIR)/../rtl/nisref_clock_gate.sv \
+                      $(DESIGN_DIR)/../rtl/nisref_ripple_divider.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(DESIGN_DIR)/nisref_search.sdc
 
@@ -22,7 +23,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55
 
 # CLOCK TREE
-# The ungated branch keeps toggling after calibration, so it is built from small buffers.
+# The ungated branch keeps toggling after calibration, so it is built from small buffers. With the divider's gate
+# beside the search's, latency balancing put eight delay buffers on that branch (14 nW in DONE), so the tree is
+# built without insertion delay and hold repair mends the static reset and tap paths instead.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -buf_list {$(CTS_BUF_LIST)}
+export PRE_CTS_TCL = $(DESIGN_DIR)/nisref_pre_cts.tcl
 
 export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_reports.tcl

@@ -8,7 +8,7 @@ proc report_heading { path heading } {
 
 close [open $report_path w]
 
-# CLOCK GATE
+# CLOCK GATES
 set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp*" *]
 report_heading $report_path "clock gates [llength $gates]"
 
@@ -23,12 +23,45 @@ foreach corner {slow fast} {
 }
 
 # POWER IN DONE
-# After calibration the comparator is off and rst_n is high, so every input but the clock is static. The gate's
-# output carries no edge, so the gated registers and their tree hold still, while clk keeps toggling at 32.768 kHz
-# into the gate, the synchroniser and their buffers.
-set_power_activity -input -activity 0
-foreach gate $gates {
-  set_power_activity -pins [get_pins -of_objects $gate -filter "direction == output"] -activity 0 -duty 0
+# After calibration the comparator is off and rst_n is high, so every input but the clock is static. The gates'
+# outputs carry no edge, so the gated registers, the divider and their trees hold still, while clk keeps toggling
+# at 32.768 kHz into the gates, the synchroniser and their buffers. Activities are given as densities per clk
+# period, since the divider's clocks are constrained faster than they run.
+set divider_gate [get_cells divider_gate.gate]
+set main_gate [get_cells clock_gate.gate]
+set stages [llength [get_cells divider.stage*]]
+set period [get_property [get_clocks clk] period]
+
+proc gate_output { gate } {
+  return [get_pins -of_objects $gate -filter "direction == output"]
 }
+
+proc set_divider_activity { stages period running } {
+  for {set k 0} {$k < $stages} {incr k} {
+    set density [expr {$running ? pow(2.0, -$k) / $period : 0.0}]
+    set_power_activity -pins [get_pins "divider.stage\[$k\].toggle*/Q"] -density $density -duty 0.5
+  }
+}
+
+set_power_activity -input -density 0
+foreach gate $gates {
+  set_power_activity -pins [gate_output $gate] -density 0 -duty 0
+}
+set_divider_activity $stages $period 0
 report_heading $report_path "power typical"
+report_power -scene typical -digits 4 >> $report_path
+
+# POWER WHILE TRACKING
+# In DONE with recal_en high the divider's gate passes every clock edge, and stage k toggles once in 2^k periods.
+set_power_activity -pins [gate_output $divider_gate] -density [expr {2.0 / $period}] -duty 0.5
+set_divider_activity $stages $period 1
+report_heading $report_path "power typical recal"
+report_power -scene typical -digits 4 >> $report_path
+
+# POWER WITH THE SEARCH CLOCK RUNNING
+# A tracking trial clocks the search registers as the power-up search does, with the divider stopped.
+set_power_activity -pins [gate_output $divider_gate] -density 0 -duty 0
+set_divider_activity $stages $period 0
+set_power_activity -pins [gate_output $main_gate] -density [expr {2.0 / $period}] -duty 0.5
+report_heading $report_path "power typical search"
 report_power -scene typical -digits 4 >> $report_path

@@ -108,35 +108,39 @@ def test_derates_reject_missing_or_garbled_lines(sdc):
 
 def test_flow_report_of_a_known_run():
     report = parse_flow_report(case("logic_flow.rpt"))
-    assert report["clock_gates"] == 1
-    assert report["slack"] == {("slow", "max"): 20510.1328, ("slow", "min"): 0.3387,
-                               ("fast", "max"): 20515.4902, ("fast", "min"): 0.1096}
-    assert report["power_w"] == pytest.approx(2.1828e-08)
-    assert report["leakage_w"] == pytest.approx(1.8912e-09)
+    assert report["clock_gates"] == 2
+    assert report["slack"] == {("slow", "max"): 5258.501, ("slow", "min"): 0.4585,
+                               ("fast", "max"): 5258.7905, ("fast", "min"): 0.1783}
+    assert report["power_w"] == pytest.approx(1.5958e-08)
+    assert report["leakage_w"] == pytest.approx(2.4224e-09)
+    assert report["recal_power_w"] == pytest.approx(2.2435e-08)
+    assert report["search_power_w"] == pytest.approx(1.0666e-07)
 
 
 def test_flow_report_takes_the_worst_group_in_either_order():
     text = case("logic_flow.rpt")
-    lower = text.replace("asynchronous                            0.1767", "asynchronous   -0.0500")
+    lower = text.replace("asynchronous                            0.2094", "asynchronous   -0.0500")
     assert parse_flow_report(lower)["slack"]["fast", "min"] == -0.05
-    higher = text.replace("clk                                     0.1096", "clk   0.9000")
-    assert parse_flow_report(higher)["slack"]["fast", "min"] == 0.1767
+    higher = text.replace("divider_1                               0.1783\n", "divider_1   0.9000\n")
+    assert parse_flow_report(higher)["slack"]["fast", "min"] == 0.1783
 
 
-TOTAL = "Total                1.6456e-08 3.4814e-09 1.8912e-09 2.1828e-08 100.0%"
+TOTAL = "Total                9.3475e-09 4.1879e-09 2.4224e-09 1.5958e-08 100.0%"
 
 
 @pytest.mark.parametrize("old, new", [
     ("== slack fast min\n", "== slack fast mine\n"),
     ("== power typical\n", "== power slow\n"),
     ("== time unit ns\n", "== time unit ps\n"),
-    ("== clock gates 1\n", ""),
-    ("clk                                     0.1096", "clk                                     N/A"),
-    ("asynchronous                            0.1767\n"
-     "clk                                     0.1096\n", "No paths found.\n"),
-    (TOTAL, "Total  1.6456e-08"),
+    ("== power typical recal\n", "== power typical recall\n"),
+    ("== clock gates 2\n", ""),
+    ("clk                                     0.1792", "clk                                     N/A"),
+    ("asynchronous                            0.2094\n"
+     "clk                                     0.1792\n", "No paths found.\n"),
+    (TOTAL, "Total  9.3475e-09"),
     (TOTAL + "\n", ""),
-    ("Clock                1.3780e-08", "Clock                nan"),
+    ("Clock                6.6936e-09", "Clock                nan"),
+    ("2.4297e-09 1.0666e-07", "2.4297e-09 -1.0666e-07"),
 ])
 def test_flow_report_rejects_missing_or_garbled_sections(old, new):
     text = case("logic_flow.rpt")

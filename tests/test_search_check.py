@@ -287,3 +287,186 @@ def test_case_list_from_the_definition():
     above = next(case for case in cases if case.name == "edge_top2_above")
     below = next(case for case in cases if case.name == "edge_top2_below")
     assert above.code[0] == 3 and below.code[0] == 2
+
+
+# TRACKING
+
+from nisref.search_check import (  # noqa: E402
+    Recal, RecalCase, RecalStimulus, build_recal_cases, carry_moves, fine_step, judge_recal, pulses, recal_stimulus,
+    track_step, trial_misses, window_target,
+)
+
+RECAL = {"select": 3, "interval_periods": 64, "track_periods": 6, "settle_periods": 3, "carry_steps": 10,
+         "decision_margin_uv": 20}
+
+
+def test_track_step_moves_one_fine_step_each_way():
+    assert track_step((3, 17, 34), True, 10) == (3, 17, 35)
+    assert track_step((3, 17, 34), False, 10) == (3, 17, 33)
+
+
+def test_track_step_carries_into_medium_past_a_fine_end():
+    assert track_step((3, 17, 63), True, 10) == (3, 16, 53)
+    assert track_step((3, 17, 0), False, 10) == (3, 18, 10)
+
+
+def test_track_step_stops_at_a_medium_end():
+    assert track_step((3, 0, 63), True, 10) == (3, 0, 63)
+    assert track_step((3, 63, 0), False, 10) == (3, 63, 0)
+    assert track_step((3, 0, 0), False, 10) == (3, 1, 10)
+
+
+def test_carry_moves_of_a_known_table():
+    # A medium step of 4 mV against 10 fine steps of 0.5 mV leaves 1 mV short either way
+    up, down = carry_moves(table(), 10)
+    assert up.shape == down.shape == (8, 63)
+    assert np.allclose(up, -1e-3) and np.allclose(down, 1e-3)
+    up, down = carry_moves(table(medium_step=0.008), 10)
+    assert np.allclose(up, 3e-3)
+
+
+@pytest.mark.parametrize("steps", [0, 63, 70])
+def test_carry_moves_reject_a_carry_that_does_not_fit(steps):
+    with pytest.raises(ValueError):
+        carry_moves(table(), steps)
+
+
+def test_fine_step_is_the_larger_neighbour():
+    outputs = table()
+    outputs[3, 17, 35:] += 1e-3
+    assert fine_step(outputs, (3, 17, 34)) == pytest.approx(1.5e-3)
+    assert fine_step(outputs, (3, 17, 0)) == pytest.approx(0.5e-3)
+    assert fine_step(outputs, (3, 17, 63)) == pytest.approx(0.5e-3)
+
+
+def test_window_target_ends_on_the_highest_and_lowest_fine_code():
+    outputs = table()
+    high, fine_high = window_target(outputs, 3, 17, True, 10e-6)
+    low, fine_low = window_target(outputs, 3, 17, False, 10e-6)
+    assert expected_code(outputs, high) == (3, 17, fine_high)
+    assert expected_code(outputs, low) == (3, 17, fine_low)
+    assert fine_high == 39 and fine_low == 32
+
+
+def test_recal_rejects_an_interval_unlike_the_select():
+    with pytest.raises(ValueError):
+        Recal(dict(RECAL, interval_periods=128))
+    with pytest.raises(KeyError):
+        Recal({key: value for key, value in RECAL.items() if key != "carry_steps"})
+
+
+def test_wake_edges_count_the_first_interval_from_done():
+    recal = Recal(RECAL)
+    assert recal.cycle == 73
+    assert recal.wake_edges(59, 3) == [124, 197, 270]
+
+
+def test_trial_misses_follow_the_sign_of_the_error():
+    recal = Recal(RECAL)
+    outputs = table()
+    good = [(1e-3, (3, 17, 34), (3, 17, 35), -2e-4), (2e-3, (3, 17, 35), (3, 17, 34), 3e-4)]
+    misses, carries = trial_misses(good, recal, outputs, PERIOD)
+    assert misses == [] and carries == []
+    swapped = [(1e-3, (3, 17, 34), (3, 17, 33), -2e-4)]
+    assert len(trial_misses(swapped, recal, outputs, PERIOD)[0]) == 1
+    close = [(1e-3, (3, 17, 34), (3, 17, 33), -1e-5)]
+    assert trial_misses(close, recal, outputs, PERIOD)[0] == []
+
+
+def test_trial_misses_measure_a_carry():
+    recal = Recal(RECAL)
+    misses, carries = trial_misses([(1e-3, (3, 17, 63), (3, 16, 53), -2e-4)], recal, table(), PERIOD)
+    assert misses == [] and carries == [pytest.approx(-1e-3)]
+
+
+def test_pulses_of_a_known_signal():
+    time = np.linspace(0, 10e-3, 10001)
+    level = steps(time, [(0, 0), (2e-3, VDD), (3e-3, 0), (6e-3, VDD)])
+    waves = Waves(["time", "cmp_en"], np.column_stack([time, level]))
+    found = pulses(waves, "cmp_en", VDD / 2, 0)
+    assert len(found) == 2
+    assert found[0] == (pytest.approx(2e-3, abs=2e-6), pytest.approx(3e-3, abs=2e-6))
+    assert found[1][0] == pytest.approx(6e-3, abs=2e-6) and found[1][1] is None
+
+
+def test_recal_case_list_from_the_definition():
+    import tomllib
+    with open(os.path.join(ROOT, "tests", "cases", "logic_bench.toml"), "rb") as source:
+        definition = tomllib.load(source)
+    outputs = table()
+    reachable = (float(outputs.min()), float(outputs.max()))
+    recal, cases = build_recal_cases(definition["recal"], outputs, reachable, 0.02, 10e-6)
+    names = {case.name for case in cases}
+    assert {"recal_track_up", "recal_track_down", "recal_carry_up", "recal_carry_down", "recal_end_top",
+            "recal_end_below", "recal_off", "recal_reset_track", "recal_reset_track_settle"} == names
+    for case in cases:
+        if case.kind != "reset":
+            assert case.code == expected_code(outputs, case.first_target)
+    carry_up = next(case for case in cases if case.name == "recal_carry_up")
+    assert carry_up.target > outputs[carry_up.code[0], carry_up.code[1], 63]
+    end = next(case for case in cases if case.name == "recal_end_top")
+    assert end.final_code == (end.code[0], 0, 63)
+
+
+# TRACKING WAVEFORMS
+
+def recal_waves(case, moves, sense=1, skip=None):
+    """Waveforms of a tracking run whose trials step the fine code as moves gives, +1 or -1 each."""
+    timing, schedule, recal = Timing(PERIOD, 5e-6), Schedule(SCHEDULE), Recal(RECAL)
+    run = recal_stimulus(case, timing, schedule, recal, 10e-6)
+    outputs = table()
+    done = timing.edge(run.release, schedule.done_edge)
+    settle = timing.edge(run.release, schedule.begin["SETTLE"])
+    marks = [done - 1e-9, done + 1e-9, settle - 1e-9, settle + 1e-9]
+    for wake in run.wakes:
+        marks += [wake - 1e-9, wake + 1e-9, wake + 6 * PERIOD - 1e-9, wake + 6 * PERIOD + 1e-9]
+    time = np.union1d(np.linspace(0, run.stop, 20000), marks)
+    code, codes, cmp_en = list(case.code), [(0, case.code)], [(0, VDD), (settle, 0)]
+    for index, wake in enumerate(run.wakes):
+        if index == skip:
+            continue
+        cmp_en += [(wake, VDD), (wake + 6 * PERIOD, 0)]
+        code = list(track_step(tuple(code), sense * moves[index] > 0, 10))
+        codes.append((wake + 6 * PERIOD, tuple(code)))
+    columns = {
+        "time": time,
+        "vref": np.zeros_like(time),
+        "vtarget": np.interp(time, *zip(*run.target)),
+        "rst_n": steps(time, [(run.release, VDD)]),
+        "done": steps(time, [(done, VDD)]),
+        "range_error": np.zeros_like(time),
+        "cmp_en": steps(time, cmp_en),
+        "coarse_code": steps(time, [(start, value[0]) for start, value in codes]),
+        "medium_code": steps(time, [(start, value[1]) for start, value in codes]),
+        "fine_code": steps(time, [(start, value[2]) for start, value in codes]),
+        "coarse_breaks": np.zeros_like(time),
+        "medium_breaks": np.zeros_like(time),
+    }
+    for start, value in codes:
+        columns["vref"][time >= start] = outputs[value]
+    waves = Waves(NAMES, np.column_stack([columns[name] for name in NAMES]))
+    return judge_recal(case, waves, timing, schedule, recal, outputs, VDD, run)
+
+
+def track_case():
+    outputs = table()
+    first = float(outputs[3, 17, 34] + outputs[3, 17, 35]) / 2
+    return RecalCase("recal_track_up", "track", first, first + 2.5e-3, (3, 17, 34), 0, 8, 0)
+
+
+def test_a_tracking_run_that_follows_the_target_passes():
+    # Six steps up cross the target 2.5 mV higher, and the code then dithers across it
+    misses, result = recal_waves(track_case(), [1, 1, 1, 1, 1, 1, -1, 1])
+    assert misses == []
+    assert result["code"] == (3, 17, 40) and result["trials"] == 8
+
+
+def test_a_tracker_that_steps_away_is_a_miss():
+    misses, _ = recal_waves(track_case(), [1] * 8, sense=-1)
+    assert any(miss.startswith("trial 1 ") for miss in misses)
+    assert any(miss.startswith("error") for miss in misses)
+
+
+def test_a_missing_wake_up_is_a_miss():
+    misses, _ = recal_waves(track_case(), [1, 1, 1, 1, 1, 1, -1, 1], skip=3)
+    assert "7 wake-ups after done, expected 8" in misses

@@ -160,9 +160,14 @@ def parse_flow_report(text):
                 raise ValueError(f"no section {heading}")
             report["slack"][corner, check] = _worst_slack(sections[heading])
 
-    if "power typical" not in sections:
-        raise ValueError("no section power typical")
-    report["power_w"], report["leakage_w"] = _power(sections["power typical"])
-    if report["power_w"] < 0 or report["leakage_w"] < 0:
-        raise ValueError("negative power")
+    # In DONE with recal_en low, in DONE with the divider running, and with the search clock running
+    for heading, key in (("power typical", "power_w"), ("power typical recal", "recal_power_w"),
+                         ("power typical search", "search_power_w")):
+        if heading not in sections:
+            raise ValueError(f"no section {heading}")
+        report[key], leakage = _power(sections[heading])
+        if report[key] < 0 or leakage < 0:
+            raise ValueError("negative power")
+        if key == "power_w":
+            report["leakage_w"] = leakage
     return report
