@@ -14,7 +14,8 @@ from nisref.logic import parse_flow_report, route_violations, timing_derates  # 
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
 INPUTS = [CONFIG] + [os.path.join(ROOT, "flow", name) for name in (
     "nisref_search.sdc", "nisref_pre_cts.tcl", "final_reports.tcl")] + [
-    os.path.join(ROOT, "rtl", name) for name in ("nisref_search.sv", "nisref_clock_gate.sv", "nisref_ripple_divider.sv")]
+    os.path.join(ROOT, "rtl", name) for name in (
+    "nisref_search.sv", "nisref_clock_gate.sv", "nisref_ripple_divider.sv")]
 TOOLS = ("make", "yosys", "openroad")
 STAGE = "sky130hd/nisref_search/base"
 THREADS = 2

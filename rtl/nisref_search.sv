@@ -1,18 +1,18 @@
-// Power-up trim search of the Nisref reference: coarse, medium and fine binary searches on the comparator.
+// Trim search of the Nisref reference: binary searches at power-up, then optional tracking of the target.
 module nisref_search #(
     parameter int WAIT_PERIODS   = 9,
     parameter int COARSE_PERIODS = 3,
     parameter int MEDIUM_PERIODS = 3,
     parameter int FINE_PERIODS   = 3,
     parameter int SETTLE_PERIODS = 3,
-    parameter int TRACK_PERIODS  = 6,
+    parameter int TRACK_PERIODS  = 6,  // comparator on before the decision edge
     parameter int CARRY_STEPS    = 10  // fine steps in one medium step
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        cmp,           // high while vref is above vtarget
     input  logic        recal_en,
-    input  logic [1:0]  recal_sel,     // interval of 2^15, 2^12, 2^9 or 2^6 periods in DONE
+    input  logic [1:0]  recal_sel,     // 2^15, 2^12, 2^9 or 2^6 periods in DONE, held from reset
     output logic        cmp_en,
     output logic        done,
     output logic        range_error,

@@ -365,17 +365,17 @@ def test_trial_misses_follow_the_sign_of_the_error():
     recal = Recal(RECAL)
     outputs = table()
     good = [(1e-3, (3, 17, 34), (3, 17, 35), -2e-4), (2e-3, (3, 17, 35), (3, 17, 34), 3e-4)]
-    misses, carries = trial_misses(good, recal, outputs, PERIOD)
+    misses, carries = trial_misses(good, recal, outputs)
     assert misses == [] and carries == []
     swapped = [(1e-3, (3, 17, 34), (3, 17, 33), -2e-4)]
-    assert len(trial_misses(swapped, recal, outputs, PERIOD)[0]) == 1
+    assert len(trial_misses(swapped, recal, outputs)[0]) == 1
     close = [(1e-3, (3, 17, 34), (3, 17, 33), -1e-5)]
-    assert trial_misses(close, recal, outputs, PERIOD)[0] == []
+    assert trial_misses(close, recal, outputs)[0] == []
 
 
 def test_trial_misses_measure_a_carry():
     recal = Recal(RECAL)
-    misses, carries = trial_misses([(1e-3, (3, 17, 63), (3, 16, 53), -2e-4)], recal, table(), PERIOD)
+    misses, carries = trial_misses([(1e-3, (3, 17, 63), (3, 16, 53), -2e-4)], recal, table())
     assert misses == [] and carries == [pytest.approx(-1e-3)]
 
 

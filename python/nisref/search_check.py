@@ -431,7 +431,7 @@ def fine_step(table, code):
 
 
 def window_target(table, coarse, medium, highest, min_margin):
-    """An off-grid target on which the power-up search ends at coarse and medium with fine as high, or as low, as it can."""
+    """An off-grid target on which the search ends at coarse and medium with fine as high, or as low, as it can."""
     table = checked_table(table)
     row = table[coarse, medium]
     fines = range(FINE_TOP - 1, -1, -1) if highest else range(FINE_TOP)
@@ -537,7 +537,7 @@ def pulses(waves, name, level, after):
         time = fall
 
 
-def trial_misses(trials, recal, table, period):
+def trial_misses(trials, recal, table):
     """Misses of tracking trials, each given as (sample time, code before, code after, vref - vtarget at the sample)."""
     misses, carries = [], []
     for index, (sample, before, after, difference) in enumerate(trials):
@@ -625,13 +625,13 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
                        waves.at("vref", sample) - waves.at("vtarget", sample)))
 
     # STEPS
-    more, carries = trial_misses(trials, recal, table, period)
+    more, carries = trial_misses(trials, recal, table)
     misses += more
     held = code
-    for sample, before, after_trial, _ in trials:
+    for _, before, moved, _ in trials:
         if before != held:
             misses.append(f"code moves from {_show(held)} to {_show(before)} between trials")
-        held = after_trial
+        held = moved
     end = waves.time[-1]
     final = _code(waves, end)
     if final != held:
@@ -645,7 +645,7 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
             misses.append(f"error {error * 1e3:.3f} mV at the end, over the fine step of {step * 1e3:.3f} mV")
     if case.kind == "carry":
         wanted = np.sign(case.target - case.first_target)
-        if not any(np.sign(after[1] - before[1]) == -wanted for _, before, after, _ in trials):
+        if not any(np.sign(moved[1] - before[1]) == -wanted for _, before, moved, _ in trials):
             misses.append("no carry")
     if case.final_code is not None and final != tuple(case.final_code):
         misses.append(f"ends on {_show(final)}, expected {_show(case.final_code)}")

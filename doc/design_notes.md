@@ -14,6 +14,51 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 - cmp went straight from the comparator to every search register, so a change of cmp at the decision edge could be taken one way by the code registers and the other way by the bounds of the binary search, and a search whose bounds cross never ends. One flop now takes cmp on the falling edge in the last period of each trial, and every register decides on that copy at the next rising edge. This costs half a period of settling, leaving 76 us before the sample. The calibration at 0.80 V at tt was unchanged at 0.42 mV (calibration, extracted matrix).
 - The reachable range seen by the search is 0.109 to 1.396 V at tt (calibration at 0.05 and 1.45 V, schematic). At slow the comparator's floor sets the bottom, so targets at 0.30 V and below are flagged, while 0.50, 1.15 and 1.40 V calibrate to 0.27, 0.28 and 0.09 mV (calibration, slow, schematic).
 
+## Periodic recalibration
+
+With recal_en high, the search leaves DONE once every interval for a single comparator trial and moves the code by one step toward the target, so that vref follows the target for as long as it is present. done stays high throughout, and range_error keeps the value that the power-up search gave it. The interval comes from a 16-stage ripple divider of clk behind its own clock gate, which runs only in DONE with recal_en high (R40).
+
+| Pin | Direction | Description |
+|---|---|---|
+| recal_en | input | High lets the divider run in DONE and wake the search. Low stops the divider, and DONE is as without the mode. |
+| recal_sel[1:0] | input | Interval in DONE of 2^15 (0, about 1 s), 2^12 (1), 2^9 (2) or 2^6 (3) periods. Set while rst_n is low and held. |
+
+The co-simulation wrapper takes the inputs as one vector {recal_sel[1], recal_sel[0], recal_en, cmp, rst_n, clk}, so the d_cosim input list is [recal_sel1 recal_sel0 recal_en cmp rst_n clk]. The calibration deck ties recal_en, recal_sel1 and recal_sel0 low through their own sources, and a deck that tracks drives those nodes instead.
+
+A trial runs as below, counted in clk periods from the rising edge E0 at which the search leaves DONE.
+
+| Event | Time |
+|---|---|
+| Selected divider stage toggles (interval edge) | just after E0 − 1 |
+| cmp_en rises (TRACK) | E0 |
+| cmp sampled on the falling edge | E0 + 5.5 |
+| Code moves one step and cmp_en falls (TRACK_SETTLE) | E0 + 6 |
+| Back in DONE, divider counting again | E0 + 9 |
+
+The divider counts only in DONE, and it also counts the wake edge itself, so the first wake-up comes 2^N + 1 periods after done rises and every later one 2^N + 9 periods after the one before. At the shortest setting that is 73 periods (2.23 ms).
+
+The step follows the sampled comparator. With vref below the target fine rises by one, and above it fine falls by one. Fine at 63 that must rise becomes 63 − 10 while medium falls by one on the same edge, and fine at 0 that must fall becomes 10 while medium rises by one. At medium 0 going up, or medium 63 going down, nothing moves, and coarse never changes.
+
+- The carry trades one medium step for CARRY_STEPS = 10 fine steps. In the model's table at tt the medium steps are 3.9 to 6.7 mV and the fine steps 0.38 to 0.62 mV at 27 C. Over every coarse and medium code the largest move at a carry is 3.4, 3.0, 2.55 and 2.8 mV for 8, 9, 10 and 11 fine steps, each taken at its worst of 0, 27 and 70 C, so we took 10. logic_bench prints carry_step_max_mv = 1.709 at 27 C and carry_step_max_0_70c_mv = 2.553 (model at tt, extracted matrix).
+- cmp_en, done and range_error were first decoded from the state. In Icarus both cmp_en and done pulsed for zero time when TRACK_SETTLE (7) went to DONE (5), and gates can glitch the same way, while done must stay high in tracking and cmp_en drives the bias. All three are now registers.
+- A wake-up is due whenever the selected stage differs from a copy taken at the last wake-up, so no register is clocked while the divider runs. rst_n clears the divider directly, since its clock stays gated until long after the release.
+- recal_en and recal_sel are not synchronised, which would need a register clocked in DONE. recal_en reaches only the divider's clock gate, where a change next to an edge costs the interval at most one count. recal_sel selects the tap that feeds the wake-up, so a change in operation can start a trial at any instant, and it is set while rst_n is low.
+- The comparator is woken 5.5 periods (168 us) before the sample so that its wake-up kick on vbp (R37) can die away. The model has no such kick, so that margin is untested until a transistor run tracks.
+
+The logic bench's tracking cases run on the shortest interval (logic_bench at tt, model from the extracted matrix, all pass):
+
+| Case | Target (V) | Search ends on | Trials | Vref move at carries (mV) | Ends on | Final error (mV) |
+|---|---|---|---|---|---|---|
+| recal_track_up | 0.62521 ramped to 0.63021 | 2/18/33 | 18 | | 2/18/43 | 0.308 |
+| recal_track_down | 0.87368 ramped to 0.86868 | 4/21/40 | 18 | | 4/21/30 | 0.257 |
+| recal_carry_up | 0.75421 to 0.76762 | 3/19/41 | 33 | +0.038 | 3/18/59 | 0.239 |
+| recal_carry_down | 0.74975 to 0.73075 | 3/19/32 | 43 | −0.124 | 3/20/4 | 0.239 |
+| recal_end_top | 0.84397 to 0.86140 | 3/1/40 | 41 | −0.646 | 3/0/63 | 2.000 |
+| recal_end_below | 0.04887 | 0/63/0 (flagged) | 3 | | 0/63/0 | 60.000 |
+| recal_off | 0.81171 to 0.81671 | 3/7/36 | 0 | | 3/7/36 | 5.239 |
+
+The two reset cases (rst_n asserted in TRACK and in TRACK_SETTLE) restart the search, which ends on its expected code at the usual 59 periods. With the tracker's comparator sense swapped (the planted fault on the tracking step) the six cases that track miss and the rest pass.
+
 ## Buffer
 
 - The fast corner first gave 63.4 degrees of phase margin. At 70 C the second-stage gm falls and the second pole moves down, and with 500 kOhm the nulling zero sat too high to help. The resistor is now about 700 kOhm (l = 95 um), which gives 66.8 degrees at fast and 71 to 72 at tt (buffer_loop, schematic).
@@ -123,9 +168,26 @@ model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`m
 
 ## Logic bench, reset test and flow
 
-- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 117 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V and 6 resets, one in each state. It takes about 3 min 20 s.
-- logic_reset runs the RTL in Icarus from an all-unknown start, with rst_n asserted in every state with cmp both ways, at both clock phases and at random times, and counts unknown outputs.
-- logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the 22 nW in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair added 87 buffers, most of them on cmp, while cmp fed the search registers directly and the constraints let it change at the clock edge. With cmp taken into one flop on the falling edge it adds one.
+- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 117 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V and 6 resets, one in each state. Nine tracking cases of up to 98 ms follow (see Periodic recalibration). The whole bench took 5 min 8 s before the tracking cases and 7 min 47 s with them.
+- logic_reset runs the RTL in Icarus from an all-unknown start, with the recalibration pins unknown until the first reset, then with rst_n asserted in every state including TRACK and TRACK_SETTLE (tracking on the shortest interval) with cmp both ways, at both clock phases and at random times, and finally through three tracking trials. It counts unknown outputs.
+- logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the power in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair added 87 buffers, most of them on cmp, while cmp fed the search registers directly and the constraints let it change at the clock edge. With cmp taken into one flop on the falling edge it adds one.
+- With the divider the flow gives the figures below (logic_flow). The power with tracking is averaged over a 1 s interval, as 2^15 periods in DONE with the divider running and 9 periods with the search clock running.
+
+| Figure | Value |
+|---|---|
+| Route violations | 0 |
+| Setup slack, slow and fast | 5258.50 and 5258.79 ns |
+| Hold slack, slow and fast | 0.459 and 0.178 ns |
+| Power in DONE, recal_en low (logic_power_nw) | 15.96 nW |
+| Power with tracking at the 1 s interval (logic_recal_power_nw) | 22.46 nW |
+| Power with the search clock running (logic_search_power_nw) | 106.7 nW |
+| Leakage | 2.42 nW |
+
+- OpenSTA never returned (the flow ran out of its 20 minutes in floorplan) with the divider's first clock sourced at its gate's output. It is sourced at the clk port.
+- Clock tree synthesis then ran out of the 20 minutes while balancing latency across the sixteen generated clocks, after it had built a tree on every stage output. The stage nets are now skipped by a hook before clock tree synthesis.
+- With the second gate beside the search's, latency balancing put eight clkbuf_4 delay buffers on the ungated branch, and DONE drew 36.4 nW. The tree is now built without insertion delay, and hold repair mends the static reset and tap paths. DONE draws 16.0 nW, below the 22.2 nW of the single-gate design, whose tree we did not take apart.
+- Constrained at their true rates (up to 2^16 periods), the divider's clocks put edges up to 2 s out, where OpenSTA's single-precision times resolve tens of nanoseconds, and hold read −14.9 ns at slow and fast on a path with nanoseconds of margin. Every stage is now constrained at half the clk rate. Every edge follows a rising edge of clk in both models, so the checks pair the same edges.
+- Defined on the stage outputs, the generated clocks took their source latency from one corner (3.4 ns) into the slow scene, against 11.5 ns of capture latency, and the divider's own toggles read down to −8.7 ns of hold at slow. The clocks are now defined on the clock pins of the next stages, so that every stage output is data timed through its clock-to-output delay.
 
 ## Layout
 
