@@ -241,9 +241,14 @@ def main():
 
     # CARRY MOVES
     # The carry trades one medium step for a fixed count of fine steps, so vref jumps by their difference
+    # The power-up search of each tracking case runs around the model as it settles, so its code is predicted so
+    def settled_code(target):
+        code, _, closest = settling.search(table, target)
+        return code if closest >= margin else None
+
     recal, recal_cases = build_recal_cases(definition["recal"], table, reachable,
                                            float(definition["range_margin_mv"]) * 1e-3,
-                                           float(definition["trial_margin_uv"]) * 1e-6)
+                                           float(definition["trial_margin_uv"]) * 1e-6, settled_code)
     worst = {}
     for corner_temperature in sorted(set(CARRY_TEMPERATURES) | {temperature}):
         outputs = table if corner_temperature == temperature else checked_table(model.sweep(corner_temperature))

@@ -430,14 +430,19 @@ def fine_step(table, code):
     return max(abs(float(row[index] - row[fine])) for index in neighbours)
 
 
-def window_target(table, coarse, medium, highest, min_margin):
-    """An off-grid target on which the search ends at coarse and medium with fine as high, or as low, as it can."""
+def window_target(table, coarse, medium, highest, min_margin, search=None):
+    """An off-grid target on which the search ends at coarse and medium with fine as high, or as low, as it can.
+
+    search gives the code on which the search ends for a target, by default around outputs that settle at once.
+    """
     table = checked_table(table)
+    search = search or (lambda target: expected_code(table, target))
     row = table[coarse, medium]
     fines = range(FINE_TOP - 1, -1, -1) if highest else range(FINE_TOP)
     for fine in fines:
         target = float(row[fine] + row[fine + 1]) / 2
-        if expected_code(table, target) == (coarse, medium, fine) and trial_margin(table, target) >= min_margin:
+        if (expected_code(table, target) == (coarse, medium, fine) and search(target) == (coarse, medium, fine)
+                and trial_margin(table, target) >= min_margin):
             return target, fine
     raise CaseError(f"no target ends the search at coarse {coarse} and medium {medium}")
 
@@ -657,9 +662,14 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
 
 # TRACKING CASES FROM THEIR DEFINITION
 
-def build_recal_cases(definition, table, reachable, range_margin, min_margin):
-    """Tracking cases with their targets, intervals and expected results, from the model's outputs and range."""
+def build_recal_cases(definition, table, reachable, range_margin, min_margin, search=None):
+    """Tracking cases with their targets, intervals and expected results, from the model's outputs and range.
+
+    search gives the code on which the power-up search ends for a target, by default around outputs that settle
+    at once. Targets whose search it cannot predict are moved to the next fine output.
+    """
     table = checked_table(table)
+    search = search or (lambda target: expected_code(table, target))
     recal = Recal(definition)
     low, high = (float(value) for value in reachable)
     span = high - low - 2 * range_margin
@@ -670,7 +680,12 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin):
     cases = []
 
     def at(fraction):
-        return off_grid_target(table, low + range_margin + span * float(fraction), min_margin)
+        target = off_grid_target(table, low + range_margin + span * float(fraction), min_margin)
+        for _ in range(8):
+            if search(target) is not None:
+                return target
+            target = off_grid_target(table, target + float(np.median(np.diff(table, axis=2))), min_margin)
+        raise CaseError(f"no predictable target near {target:.5f} V")
 
     def flag(target):
         return _expected(table, reachable, target, range_margin)[1]
@@ -683,16 +698,16 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin):
     for start, move in zip(track["starts"], track["move_mv"]):
         first = at(start)
         name = f"recal_track_{'up' if move > 0 else 'down'}"
-        cases.append(RecalCase(name, "track", first, first + move * 1e-3, expected_code(table, first), flag(first),
+        cases.append(RecalCase(name, "track", first, first + move * 1e-3, search(first), flag(first),
                                int(track["intervals"]), int(track["ramp_intervals"])))
 
     # CARRY EACH WAY
-    coarse, medium, _ = expected_code(table, at(definition["carry"]["start"]))
-    first, fine = window_target(table, coarse, medium, True, min_margin)
+    coarse, medium, _ = search(at(definition["carry"]["start"]))
+    first, fine = window_target(table, coarse, medium, True, min_margin, search)
     target = row_target(coarse, medium - 1, FINE_TOP - recal.carry_steps + beyond)
     cases.append(RecalCase("recal_carry_up", "carry", first, target, (coarse, medium, fine), flag(first),
                            FINE_TOP - fine + beyond + 2 + spare))
-    first, fine = window_target(table, coarse, medium, False, min_margin)
+    first, fine = window_target(table, coarse, medium, False, min_margin, search)
     target = row_target(coarse, medium + 1, recal.carry_steps - beyond - 1)
     cases.append(RecalCase("recal_carry_down", "carry", first, target, (coarse, medium, fine), flag(first),
                            fine + beyond + 2 + spare))
@@ -700,7 +715,7 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin):
     # MEDIUM AT AN END
     end = definition["end"]
     trials = int(end["trials"])
-    first, fine = window_target(table, coarse, 1, True, min_margin)
+    first, fine = window_target(table, coarse, 1, True, min_margin, search)
     target = float(table[coarse, 0, FINE_TOP]) + float(end["above_mv"]) * 1e-3
     cases.append(RecalCase("recal_end_top", "end", first, target, (coarse, 1, fine), flag(first),
                            FINE_TOP - fine + 1 + recal.carry_steps + trials + spare,
@@ -713,7 +728,7 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin):
     off = definition["off"]
     first = at(off["start"])
     cases.append(RecalCase("recal_off", "off", first, first + float(off["move_mv"]) * 1e-3,
-                           expected_code(table, first), flag(first), int(off["intervals"]), enable=0))
+                           search(first), flag(first), int(off["intervals"]), enable=0))
 
     # RESET IN EACH TRACKING STATE
     for reset in definition["reset"]:
@@ -722,6 +737,7 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin):
             raise ValueError(f"unknown tracking state {state}")
         before, after = at(reset["before"]), at(reset["after"])
         code, expected_flag = _expected(table, reachable, after, range_margin)
+        code = search(after)
         cases.append(RecalCase(f"recal_reset_{state.lower()}", "reset", before, after, code, expected_flag,
                                1, state=state))
     return recal, cases

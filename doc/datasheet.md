@@ -10,10 +10,26 @@ The analog blocks are hand-written SPICE on the kit's devices, the matrix is dra
 |---|---|---|
 | Reset | rst_n low | The search logic is cleared, the code is coarse 0, medium 0, fine 32, and the comparator is enabled |
 | Calibration | rst_n released | WAIT, COARSE, MEDIUM, FINE and SETTLE run on clk (59 periods from the release to done) |
-| Hold | done high | The code is held, the comparator is off, and the logic's clock is gated |
+| Hold | done high, recal_en low | The code is held, the comparator is off, and the logic's clock is gated |
+| Tracking | done high, recal_en high | Once every interval the comparator wakes for one trial and the fine code moves one step toward the target |
 | Out of range | done and range_error high | The fine search ended on code 0 or 63, so the target lies outside the reachable range and vref rests at the nearest end |
 
-Releasing rst_n restarts the search from any state. The logic has no other input, and the code cannot be read or written from outside in this version.
+Releasing rst_n restarts the search from any state, the tracking states included. The code cannot be read or written from outside in this version.
+
+## Tracking
+
+A code holds vref only at the temperature where it was found, except near 0.80 V (see Drift against the output voltage). With recal_en high and the target still applied, the logic keeps vref within about a fine step of the target as the temperature moves. A ripple divider of clk counts while the logic is in DONE. Each time the selected stage toggles, the logic wakes the comparator for one trial of six periods, takes cmp on the falling edge of the last period as the power-up search does, and moves the fine code by one step (up when vref is below the target, down when above). The comparator is then powered down and the logic waits three periods before the divider counts again.
+
+| recal_sel | Interval in DONE (periods) | Wake-up every |
+|---|---|---|
+| 0 | 32768 | 1.000 s |
+| 1 | 4096 | 125.3 ms |
+| 2 | 512 | 15.9 ms |
+| 3 | 64 | 2.23 ms |
+
+The wake-up period adds the nine periods of the trial to the interval. When the fine code must move past 63, medium falls by one and fine is set to 53 on the same edge, and past 0 medium rises by one and fine is set to 10. A carry therefore trades one medium step for ten fine steps, and vref moves by the difference of the two (see the logic bench's carry figures below). At medium 0 or 63 nothing moves. The coarse code never changes while tracking.
+
+done stays high through tracking, and the code is valid whenever done is high. range_error keeps its power-up meaning. It is set when the power-up search ends on fine 0 or 63 and is not changed by tracking, even when tracking takes the fine code to an end.
 
 ## Pins
 
@@ -23,6 +39,8 @@ Releasing rst_n restarts the search from any state. The logic has no other input
 | vss | ground | 0 V | |
 | clk | digital input | CMOS at vdd | 32.768 kHz, always running |
 | rst_n | digital input | CMOS at vdd, active low | Low holds the search in reset. Its release starts calibration |
+| recal_en | digital input | CMOS at vdd | High lets the logic track the target after done |
+| recal_sel[1:0] | digital input | CMOS at vdd | Tracking interval (see Tracking) |
 | vtarget | analog input | 0.50 to 1.05 V for a specified trim | Calibration target, from a source of 10 kOhm |
 | vref | analog output | 0.11 to 1.39 V reachable at tt | Reference output, 5 pF load |
 | done | digital output | CMOS at vdd | High once the code is held and the comparator is off |
