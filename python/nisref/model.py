@@ -283,12 +283,12 @@ class Run:
                 f"than allowed at the end of its code"
             )
 
-    def check_rails(self, times, label):
+    def check_rails(self, times, label, margin=RAIL_MARGIN):
         """Fail on a node off the rails at a sample, or far off them anywhere in the run."""
         for name in self.names:
             waveform = _array(self.session, name)
             voltages = np.interp(times, self.time, waveform)
-            for values, margin in ((voltages, RAIL_MARGIN), (waveform, GLITCH_MARGIN)):
+            for values, margin in ((voltages, margin), (waveform, GLITCH_MARGIN)):
                 if values.max() > self.vdd + margin or values.min() < -margin:
                     raise SimulationError(
                         f"{label} at {self.temperature:g} C: node {name} reaches {values.max():.4f} V "
@@ -763,11 +763,13 @@ def settling_run(directory, header, netlist, vdd, codes, vref, temperature, sess
 
     session = session or open_session(os.path.join(directory, "model_settling.log"))
     session.load(deck)
-    # The rails checked are those of the higher supply
+    # The rails checked are those of the higher supply. A node that the powered-down comparator leaves
+    # floating follows a supply step and keeps it (its starve node stood 46 mV above 1.98 V at slow), so
+    # the margin at the samples includes the step.
     run = Run(session, max(SUPPLY_RANGE + (vdd,)), temperature, timeline.stop, SETTLE_MAX_STEP)
     label = "settling run"
     quiet = np.array(timeline.quiet()) - SAMPLE_GUARD
-    run.check_rails(quiet, label)
+    run.check_rails(quiet, label, RAIL_MARGIN + max(abs(end - vdd) for end in SUPPLY_RANGE))
     run.check_bias("vbias_meter", quiet, label)
     now, earlier = run.values("vref", quiet), run.values("vref", quiet - SETTLE_HOLD / 3)
     run.check_settled(now, earlier, SETTLE_TOLERANCE, label, [f"vref at {time * 1e3:.2f} ms" for time in quiet])

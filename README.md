@@ -40,7 +40,7 @@ Min and max are over tt, slow and fast, and over the mismatch samples where the 
 
 The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads.
 
-The Verilog-A model of the matrix and buffer (model/nisref_matrix_buffer.va, written by model/nisref_matrix_buffer_va.py) holds 64 bank, 8 coarse and 64 fine entries and the buffer's transfer, taken from transistor runs at the corner by the model bench. The search logic's own bench runs the co-simulated RTL around that model, its reset test runs in Icarus, and its flow takes it through the stock OpenROAD flow on sky130_fd_sc_hd. Four planted faults are caught by the rows they aim at: the Miller capacitor on the buffer's mirror node (buffer_stability), the gate of switch 17 left off its driver in the layout (LVS), a slipped width of parallel diode 5 (code_step_max) and a swapped comparator sense in the fine search (logic_bench).
+The Verilog-A model of the matrix and buffer (model/nisref_matrix_buffer.va, written by model/nisref_matrix_buffer_va.py) holds 64 bank, 8 coarse and 64 fine entries and the buffer's transfer, taken from transistor runs at the corner by the model bench. It also settles through a matrix pole and a buffer pole, draws the IP's supply current with the comparator off or on (its cmp_en pin), and follows the supply, each from a transistor run at the same corner. The search logic's own bench runs the co-simulated RTL around that model, with the corner's settling and with the matrix pole swept up to 30 us, its reset test runs in Icarus, and its flow takes it through the stock OpenROAD flow on sky130_fd_sc_hd. Four planted faults are caught by the rows they aim at: the Miller capacitor on the buffer's mirror node (buffer_stability), the gate of switch 17 left off its driver in the layout (LVS), a slipped width of parallel diode 5 (code_step_max) and a swapped comparator sense in the fine search (logic_bench).
 
 The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan, of the first cut and of the model and logic.
 

@@ -110,7 +110,67 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 
 ## Model
 
-model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`make decks`). It holds 64 bank, 8 coarse and 64 fine entries, a compliance point and a 161-point buffer transfer, each with a quadratic in temperature through its values at 0, 27 and 70 C. benches/model.py makes those points on the extracted matrix at the corner, compiles the model with OpenVAF and runs it over all 32,768 codes at 0, 27 and 70 C in about 330 s of CPU time a corner.
+model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`make decks`). It holds 64 bank, 8 coarse and 64 fine entries, a compliance point and a 161-point buffer transfer, each with a quadratic in temperature through its values at 0, 27 and 70 C. benches/model.py makes those points on the extracted matrix at the corner, compiles the model with OpenVAF and runs it over all 32,768 codes at 0, 27 and 70 C. With the settling run and the drift codes below it takes 336 s of CPU time at tt, 406 s at slow and 507 s at fast.
+
+### Settling, supply current and line
+
+The model also settles, draws the IP's supply current and follows the supply. Its parameters come from one more transient of bias, matrix, buffer and comparator at the corner's temperature (the settling run), which visits the trimmed 0.50, 0.80 and 1.05 V codes in rising medium order and ends on the matrix's slowest medium step.
+
+| Behaviour | In the model | Taken from |
+|---|---|---|
+| Matrix settling | pole at vmat, `tau` (an instance parameter, so a testbench can override it) | vmat after the step from coarse 7, g = 63 to 62, the matrix_settling case |
+| Buffer settling | pole at vref, `tau_buffer` | vref less vmat time constant after the medium step into the 0.80 V code |
+| Supply current | `idd_off`, plus `idd_comparator` while cmp_en is high, plus `idd_line` per volt | mean supply current at the 0.80 V code, the comparator on with vref 20 mV above and then below its target |
+| Line | a slope below and one above the corner's supply at each of three output levels, interpolated in the output and held beyond | a supply step to each end of the range at the 0.50, 0.80 and 1.05 V codes, measured against the mean of the output before and after |
+
+The model's supply current is that of the whole analog IP (bias, matrix, buffer and comparator), since the model stands for it in a top-level simulation. It does not follow temperature or the code. The comparator's current depends on its decision, and the model carries the mean of both.
+
+The bench repeats the settling run on the compiled model and prints each figure against the transistors at the same corner:
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| model_supply_off | idd_off_error_pct, worst over the 0.50, 0.80 and 1.05 V codes | ±5 % | 2.21 | 2.50 | 1.90 |
+| model_supply_on | idd_on_error_pct, against the mean of both decisions | ±5 % | 0.00 | 0.00 | 0.00 |
+| model_settling | tau_error_pct, vref after the slowest step | ±20 % | 2.58 | 2.37 | 1.19 |
+| model_line | line_error_mv_per_v, worst over every supply step | ±1 mV/V | −0.20 | −0.29 | −0.96 |
+
+The limits are ours. 5 % on the currents is 18 nA at tt, about half the margin between the typical current and the specification's 400 nA. 20 % on the time constant keeps a model at the 20 us of matrix_settling under 24 us, where the predicted settling misses at tt are still few (see Logic bench). 1 mV/V is a twelfth of the specification's line limit and a fifth of the largest transistor slope.
+
+Transistor figures of the settling run (model bench, extracted matrix):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| vmat time constant, slowest step (us) | 18.4 | 21.4 | 11.2 |
+| vref time constant, slowest step (us) | 20.8 | 24.3 | 13.4 |
+| vref time constant, step into the 0.80 V code (us) | 10.7 | 12.9 | 9.1 |
+| Supply current, comparator off (nA) | 365.6 | 311.6 | 459.3 |
+| Supply current, comparator on, vref above and below its target (nA) | 1165, 1052 | 972, 894 | 1480, 1320 |
+| Line at 0.80 V, to 1.62 and 1.98 V (mV/V) | −3.72, +0.09 | —, −5.67 | +0.26, — |
+
+- The first model took one line slope, at the 0.80 V code, from a step to 1.62 V at tt. It read −3.72 mV/V there, but +1.00 mV/V at the slowest step's code (about 1.06 V), so the model missed by 4.7 mV/V. The slope changes sign with the code, and at tt it is steep below 1.8 V and flat above (+0.09 mV/V), which is how statics reads only 1.9 mV/V over the whole range. The model now holds slopes on both sides at three output levels (model bench at tt, extracted matrix). At fast the interpolation still misses the slowest step's code (about 1.0 V, coarse 7) by 0.96 mV/V, close to its limit, because the slope follows the coarse code more than the output voltage there.
+- The model has one matrix pole for every code, the slowest step's, so it settles about twice as slowly as the transistors at the 0.80 V code (21.3 against 10.7 us at tt). This is deliberate, since the logic bench must see the worst case. The table run shows the dependence on the medium code at coarse 3 (without the buffer): 7.2 us up to g = 30, falling to 2.2 us near g = 62 at tt.
+- The settling run at slow first failed its rail check. After the step to 1.98 V the powered-down comparator's starve node, which nothing drives, stood at 2.026 V. Such a node follows a supply step and keeps it, so the settling run allows the step size on top of the 10 mV margin at its samples (model bench at slow).
+- At slow the vmat time constant of the slowest step is 21.4 us with the bias's own current, against the 20 us of the matrix_settling row, which matrix_step judges on a fixed 40 nA. The bias gives less at slow and 0 C.
+
+### Drift at every code
+
+The agreement run also holds the centre code of every coarse window (medium 32, fine 32), so the bench prints the box drift over 0, 27, 45 and 70 C at eight window centres and at the three trimmed codes, and writes them to model_drift.csv for the datasheet. All figures are on transistors (model bench, extracted matrix).
+
+| Code | tt: vref at 27 C (V), drift (ppm/C) | slow | fast |
+|---|---|---|---|
+| coarse 0 | 0.293, 5190 | 0.308, 5028 | 0.280, 5316 |
+| coarse 1 | 0.424, 2579 | 0.439, 2539 | 0.409, 2583 |
+| coarse 2 | 0.554, 1256 | 0.570, 1252 | 0.538, 1237 |
+| coarse 3 | 0.684, 452 | 0.701, 463 | 0.667, 426 |
+| coarse 4 | 0.814, 89 | 0.833, 49 | 0.796, 115 |
+| coarse 5 | 0.944, 478 | 0.963, 462 | 0.925, 502 |
+| coarse 6 | 1.079, 1068 | 1.118, 1060 | 1.042, 1049 |
+| coarse 7 | 1.214, 2296 | 1.272, 2238 | 1.159, 2314 |
+| 0.50 V trimmed | 0.500, 1844 | 0.471, 2294 | 0.531, 1391 |
+| 0.80 V trimmed | 0.800, 21 | 0.796, 132 | 0.797, 66 |
+| 1.05 V trimmed | 1.050, 679 | 1.068, 670 | 1.020, 654 |
+
+Drift is lowest in window 4, next to the 0.80 V code, and reaches 2200 to 5300 ppm/C in the outer windows at every corner.
 
 - A dc sweep of the whole stack on the extracted matrix fell back to gmin stepping at most codes above coarse 5 and cost seconds a point. Every table point is therefore the settled end of one code in a transient that starts with the supply ramp, so the bias starts as at power-up and no operating point is solved. Each entry must settle within 50 uV, every node must stay within 10 mV of the rails and the bias current within 20 % of its start, or the bench fails.
 - With 1 us edges on the code lines the fast corner at 0 C twice jumped to a false state (the buffer's zero node near 900 V). The table run switches its lines in 10 ns and splits large code moves into small steps, and this has not recurred.
@@ -123,7 +183,21 @@ model/nisref_matrix_buffer.va is written by model/nisref_matrix_buffer_va.py (`m
 
 ## Logic bench, reset test and flow
 
-- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 117 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V and 6 resets, one in each state. It takes about 3 min 20 s.
+- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 141 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V, 6 resets, one in each state, and 24 settling cases. It takes about 6 min 30 s with the model's own runs.
+- The model now settles with the corner's poles (18.4 and 2.7 us at tt), and the expected codes taken from a sweep no longer held: a target 2 mV above a window's top, for example, ends one coarse window lower with the same output, because the previous coarse trial has not settled when the comparator is sampled. Each expected code now comes from a search in Python around the model's two poles, with the trial of 3 periods, the sample 2.5 periods into it and the bench comparator's 1.2 us. A case whose sampled trials come within 20 uV of its target is judged on its contract alone. Around the model this prediction and the co-simulated logic agreed on every case at tt.
+- The settling cases are six targets halfway between fine outputs, each at a matrix pole of 10, 20, 25 and 30 us (the buffer pole stays the corner's). Four are those that the predicted search misses by most at 30 us, one in each of four coarse windows, and two lie at 30 and 70 % of the range. A settling case misses when it ends at least half a fine step further from its target than a search around outputs that settle at once. Misses up to the matrix_settling limit of 20 us count as failures, and those above it are printed as settling_misses_beyond_limit.
+
+Settling at tt (logic_bench, model):
+
+| Matrix pole | Predicted misses of 2487 halfway targets | Worst predicted loss (mV) | Settling cases missed |
+|---|---|---|---|
+| 10 us | 0 | 0 | 0 of 6 |
+| 18.4 us (corner) | 3 | 0.34 | |
+| 20 us | 3 | 0.34 | 0 of 6 |
+| 25 us | 70 | 0.60 | 0 of 6 |
+| 30 us | 287 | 6.01 | 4 of 6 |
+
+At 30 us the four hardest targets (0.313, 0.606, 0.833 and 1.097 V) end 2.3 to 6.0 mV from the settled result, on fine code 63 with range_error raised although they lie inside the range: an unsettled coarse or medium trial sends the search into a window that fine cannot correct. The sample timing has not been changed. Predicted over the same targets at 30 us, taking cmp on the last rising edge of a trial (91.5 us) leaves 70 misses of at most 0.60 mV, and trials of four periods leave 6 of at most 0.42 mV, but four-period trials add 15 periods (458 us) to a start-up of 1.81 ms against the 2 ms row, and four-period coarse and fine trials alone (+275 us) still leave 21 misses of up to 3.3 mV.
 - logic_reset runs the RTL in Icarus from an all-unknown start, with rst_n asserted in every state with cmp both ways, at both clock phases and at random times, and counts unknown outputs.
 - logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the 22 nW in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair added 87 buffers, most of them on cmp, while cmp fed the search registers directly and the constraints let it change at the clock edge. With cmp taken into one flop on the falling edge it adds one.
 
