@@ -192,3 +192,58 @@ The search logic's flow and reset test were read together with the RTL.
      - medium
      - One flop takes cmp on the falling clock edge in the last period of each trial, and every register decides on that copy at the next rising edge. The trial keeps 76 us of settling before the sample instead of 91 us, still four time constants of vmat.
      - Calibration at 0.80 V at tt unchanged at 0.42 mV and 1.777 ms; logic_flow setup slack 5.26 us at slow on the half-period path; logic_reset
+
+Review of the built specification
+---------------------------------
+
+With every row of the specification met, the built design was read again and run in held-out cases that no bench had seen: slow supply ramps, a bias held at zero current with the supply up, supply steps, a reset in every state, held-out targets with another seed's mismatch, and the search logic around an ideal matrix that settles. The findings below are those that the design now covers, with the runs that cover them. Figures name their bench, and every transistor run has the matrix extracted and the other blocks on schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R31
+     - The start-up acted on the supply's slope alone. After a 100 ms ramp at tt the bias stayed at 0.20 nA, and the search ended with done and range_error high and vref 0.77 V from a 0.80 V target. A bias held at zero with the supply up stayed there at every corner.
+     - high
+     - A static restart path in the bias. With no loop current a leakage pull-down holds the node running low, so a small pMOS lifts restart and a device on vbp starts the loop from any supply. The first loop current lifts running and cuts the pull-up off, and leg B then empties restart. The capacitive start-up stays for speed.
+     - bias_restart from the zero-current state (.ic with uic): 84.7, 95.1 and 75.9 us at tt, slow and fast, and 75.9 to 95.1 us at 1.62 and 1.98 V (own rows, at most 250 us). The bias before the change stayed at 0.13 pA in the same bench. `make calibration-ramp`, 100 ms ramp, 0.80 V: 0.059, 0.27 and 0.19 mV with 365.6, 311.6 and 459.1 nA at tt, slow and fast, against 775 mV and 0.20 nA at tt before
+   * - R34
+     - cmp is sampled 76 us into a trial. Around an ideal matrix that settles with 22 us the search ended one fine code off in 2 of 122 targets.
+     - low
+     - The model carries the matrix's pole and the buffer's, from its own transistor runs at the corner, and logic_bench runs the logic around it with every expected code taken from a search in Python around the same poles. Settling cases sweep the matrix pole to 30 us. The sample timing is not changed (see the open item).
+     - logic_bench at tt: no miss at the corner's 18.4 us or at 10, 20 and 25 us. At 30 us, 1.5 times the matrix_settling limit, 4 of 6 settling cases end 2.3 to 6.0 mV off on fine 63 and are listed beyond the limit, and the prediction over 2487 targets gives 287 misses. The mends predicted (a later sample, four-period trials) cost start-up time against the 2 ms row and stand open
+   * - R35
+     - The model drove vref ideally, with no settling, supply current or supply dependence.
+     - medium
+     - The model gains a cmp_en pin, the supply current with the comparator off and on, a matrix pole and a buffer pole, and line slopes at three output levels, each from the model bench's own transistor runs at the corner.
+     - Own rows, model against transistors at every corner (model bench): supply current off 2.21, 2.50 and 1.90 % (±5 %), on 0.00 % (±5 %), settling 2.58, 2.37 and 1.19 % (±20 %), line −0.20, −0.29 and −0.96 mV/V (±1 mV/V) at tt, slow and fast
+   * - R37
+     - Raising cmp_en shared the comparator leg's gate charge onto vbp, which rose by 41 mV at every wake-up.
+     - high
+     - The leg's gate stays on vbp and the leg is opened in its drain, with a dummy pMOS on cmp_en returning the channel charge. The logic wakes the comparator 5.5 periods before its sample. The first whole-circuit run then showed the comparator's own input pair dipping vref by 7.0 mV at a wake-up, and its tail now starts through 6 pF. The rise of vref when cmp_en falls is not mended.
+     - bias_startup: vbp moves 0.22 to 0.29 mV at a wake-up, and the matrix current's excursion has an area of 0.088 to 0.36 %·us (own row, at most 0.5). recalibration on the whole circuit: the largest move of vref at a wake-up is 3.64, 3.89 and 3.64 mV at tt, slow and fast, all of it after cmp_en falls, against one fine step (own row, at most 0.5 mV, open)
+   * - R38
+     - The pair that copies the matrix current (XPA1 in the bias, the matrix's source) was 32 um² a side in two cells, and drift with mismatch was not judged.
+     - high
+     - Both devices grow to W = 19.5 um, L = 8 um (156 um²), which halves the pair's offset. Growing keeps the matrix's ports and vmat's capacitance, which moving the pair into the bias would have added to. Drift at the 0.80 V code is judged with five mismatch samples at every corner.
+     - drift_mismatch (statics, five samples, own row at most 200 ppm/C): at slow 52.7 to 114 ppm/C over the samples that solved, against 216 ppm/C before. One slow sample ends on a false operating point that the bench refuses, so the row stands open
+   * - R40
+     - Tracking would run the fine code to an end inside the range, and a synchronous interval counter would add about 13 nA in DONE.
+     - medium
+     - A carry moves medium by one and fine by ten steps on one edge, range_error keeps its power-up meaning, and the interval is a ripple divider that counts only in DONE with recal_en high.
+     - logic_bench tracking cases at tt: a 5 mV ramp each way, a carry each way (+0.038 and −0.124 mV), medium at an end, recal_en low and a reset in both tracking states. A carry moves vref by at most 1.71 mV at 27 C and 2.55 mV over 0 to 70 C. logic_flow: 16.0 nW in DONE and 22.5 nW tracking at the 1 s interval
+   * - R41
+     - A static pull-up on the 200 fF sense node cannot give both 250 us at slow and under 1 nA at fast.
+     - high
+     - The static path has its own nodes of a few femtofarads, and the running loop switches its pull-up off.
+     - bias_startup: the restart path draws 9e-5, 6e-6 and 0.0026 nA at tt, slow and fast (own row, at most 1 nA), bias_line 0.090 to 0.104 %/V, bias_restart as in R31
+   * - R42
+     - Only the 0.80 V code is temperature-compensated. The 0.50 V code drifts 1376 to 2251 ppm/C and the 1.05 V code about 670 ppm/C.
+     - high
+     - The datasheet gives drift against the output voltage at every corner, and periodic recalibration holds any code within about a fine step while the target is present. A matrix that is flat at every code stays a later step.
+     - Model bench, transistor points at 0, 27, 45 and 70 C: at tt 1844, 20.9 and 679 ppm/C at the 0.50, 0.80 and 1.05 V codes, and 49 to 5316 ppm/C over the centres of the eight coarse windows. recalibration at every corner follows a 2 mV move of the target up and back to within 0.34 to 0.44 mV

@@ -715,10 +715,19 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin, se
     # MEDIUM AT AN END
     end = definition["end"]
     trials = int(end["trials"])
-    first, fine = window_target(table, coarse, 1, True, min_margin, search)
+    # A settling search may leave the top rows of a window for the window above, so the walk starts on the first
+    # medium code that a search can end on, and carries once for each medium code above 0
+    for start_medium in range(1, 9):
+        try:
+            first, fine = window_target(table, coarse, start_medium, True, min_margin, search)
+            break
+        except CaseError:
+            continue
+    else:
+        raise CaseError(f"no target ends the search near the top of coarse window {coarse}")
     target = float(table[coarse, 0, FINE_TOP]) + float(end["above_mv"]) * 1e-3
-    cases.append(RecalCase("recal_end_top", "end", first, target, (coarse, 1, fine), flag(first),
-                           FINE_TOP - fine + 1 + recal.carry_steps + trials + spare,
+    cases.append(RecalCase("recal_end_top", "end", first, target, (coarse, start_medium, fine), flag(first),
+                           FINE_TOP - fine + start_medium * (1 + recal.carry_steps) + trials + spare,
                            final_code=(coarse, 0, FINE_TOP)))
     first = low - float(end["below_mv"]) * 1e-3
     code = expected_code(table, first)
