@@ -15,13 +15,13 @@ Renable enable_source cmp_en 1k
 Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias
 
 * MATRIX SOURCE PAIR INTO A 0.8 V LOAD
-Xmatrix_mirror matrix_mid vbp vdd_matrix vdd_matrix sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58
+Xmatrix_mirror matrix_mid vbp vdd_matrix vdd_matrix sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Xmatrix_cascode matrix_top vbc matrix_mid vdd_matrix sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vload_meter matrix_top matrix_load 0
 Xmatrix_load matrix_load 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2712
 
 * SECOND PAIR INTO A 1.10 V LOAD
-Xheadroom_mirror headroom_mid vbp vdd_headroom vdd_headroom sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58
+Xheadroom_mirror headroom_mid vbp vdd_headroom vdd_headroom sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Xheadroom_cascode headroom_top vbc headroom_mid vdd_headroom sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xheadroom_load headroom_top 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=3729
 

@@ -15,7 +15,7 @@ Ren en_src en 1k
 * BIAS WITH ITS OTHER LOADS
 Xbias vdd vss vbp vbc ibuf icmp en nisref_bias
 Vsense icmp ibias 0
-Xmatrix_mirror matrix_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58
+Xmatrix_mirror matrix_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Xmatrix_cascode matrix_top vbc matrix_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xmatrix_load matrix_top 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=2712
 Xbuffer_load ibuf ibuf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

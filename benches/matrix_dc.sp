@@ -11,7 +11,7 @@ Bsupply supply 0 V = {vdd}*min(max(V(sweep)/10,0),1)
 Rsupply supply vdd 1
 Vmeter vdd vdd_matrix 0
 Bbias vbp 0 I = 40n*min(max(V(sweep)/10,0),1)
-Xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58
+Xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Bcascode vbc 0 I = 40n*min(max(V(sweep)/10,0),1)
 Xcascode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

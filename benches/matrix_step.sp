@@ -5,7 +5,7 @@ matrix settling after one control line steps, from coarse 7, medium 63, fine 32
 Vsupply supply 0 pwl 0 0 10u {vdd}
 Rsupply supply vdd 1
 Ibias vbp 0 pwl 0 0 10u 40n
-Xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58
+Xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Icascode vbc 0 pwl 0 0 10u 40n
 Xcascode vbc vbc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

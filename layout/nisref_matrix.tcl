@@ -570,15 +570,14 @@ set stack_right [expr {$x + 2.0}]
 
 set cascode_w 8
 set cascode_l 1
-set mirror_w 19.5
-set mirror_l 8
+set mirror_w 12.3
+set mirror_l 5.5
 set x [expr {$RX + 2.0}]
 set y [expr {$AY + 150.0}]
 set mirror_x [expr {$x + [span $cascode_l 1] + 0.8}]
 device sky130_fd_pr__pfet_01v8 $cascode_w $cascode_l 1 $x $y
 device sky130_fd_pr__pfet_01v8 $mirror_w $mirror_l 1 $mirror_x $y
-set tap_y [expr {$y + max($cascode_w, $mirror_w) + 1.5}]
-set well_top [expr {$tap_y + 0.6}]
+set well_top [expr {$y + max($cascode_w, $mirror_w) + 1.0}]
 rect nwell [expr {$x - 0.4}] [expr {$y - 1.8}] [expr {$mirror_x + [span $mirror_l 1] + 0.4}] $well_top
 set s [contact $x $cascode_l 1]
 set d [contact $mirror_x $mirror_l 0]
@@ -591,9 +590,6 @@ rect m1 [expr {$vdd_x - 0.115}] [expr {$y - 1.3}] [expr {$vdd_x + 0.115}] $y
 ntap $vdd_x [expr {$y - 1.1}]
 via1 $vdd_x [expr {$y + 4.0}]
 vwire m2 $vdd_x [expr {$y + 4.0}] $vdd_y 0.32
-# The mirror's top end is too far from the tap below it for the latch-up rule (LU.3)
-ntap $vdd_x $tap_y
-via1 $vdd_x $tap_y
 via2 $vdd_x $vdd_y
 foreach {width length left net} [list $cascode_w $cascode_l $x vbc $mirror_w $mirror_l $mirror_x vbp] {
     set foot [expr {$y + [gatefoot sky130_fd_pr__pfet_01v8 $width]}]

@@ -2,9 +2,10 @@
 
 * REFERENCE LEG
 * This pair is an exact copy of the matrix source, so the matrix carries the PTAT current of this leg.
-* XPA1 is wider than W/L = 2 because at L = 8 um that ratio raised the loop current by 7.5 % at tt, as the
-* longer channel shifts the threshold against the other devices on vbp. W = 19.5 um restores 39.9 nA.
-XPA1 pdrain_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=8 ad=5.655 as=5.655 pd=39.58 ps=39.58 ; matrix mirror device, 156 um2 against the pair's offset
+* A longer XPA1 tracks leg B better and raises the current's exponent, which moves the drift of every
+* corner up, so L stops at 5.5 um. W/L is 2.24 rather than 2 because the longer channel also shifts the
+* threshold against the other devices on vbp, and this width keeps 39.9 nA at tt.
+XPA1 pdrain_a vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18 ; matrix mirror device, 68 um2 against the pair's offset
 XPA2 vbp vbc pdrain_a vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matrix cascode device
 XRX vbp vbc vss sky130_fd_pr__res_xhigh_po w=0.35 l=270 ; about 80 mV at 40 nA, leaves 0.14 V on the mirror
 

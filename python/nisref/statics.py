@@ -13,6 +13,10 @@ START_US = 400
 BIAS_TOLERANCE = 0.20
 RAIL_MARGIN = 0.05
 RAMPS = (f"tran 1u {START_US}u uic", f"tran 0.1u {START_US}u 0 0.1u uic")
+RETRIES = (
+    ("gmin stepping", ("option noopiter=1",), ("option noopiter=0",)),
+    ("source stepping", ("option noopiter=1", "option gminsteps=0"), ("option noopiter=0", "option gminsteps=1")),
+)
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
 # Nodes and devices of the breakdown, as named in the schematic
@@ -127,23 +131,26 @@ class Statics:
     def operating_point(self):
         self.session.command("op")
         problem = self.false_point()
-        if problem is not None:
-            # The direct solution can land on a false point of the stack (vmat near -0.7 V). Gmin
-            # stepping from scratch found the running state there, so the point is solved once more
-            # that way and refused if it is still false.
-            self.session.command("option noopiter=1")
+        if problem is None:
+            return self.session.value("v(vref)")
+
+        # The direct solution can land on a false point of the stack. Gmin stepping starts from that
+        # point and can return to it, so source stepping, which starts from zero, is tried after it.
+        reasons = [problem]
+        for path, settings, restore in RETRIES:
+            for setting in settings:
+                self.session.command(setting)
             try:
                 self.session.command("op")
             finally:
-                self.session.command("option noopiter=0")
+                for setting in restore:
+                    self.session.command(setting)
             retried = self.false_point()
-            if retried is not None:
-                raise SimulationError(
-                    f"operating point at {self.where()} is no state of the running circuit: {problem}; "
-                    f"with gmin stepping {retried}"
-                )
-            print(f"operating point at {self.where()}: {problem}, solved again with gmin stepping", file=sys.stderr)
-        return self.session.value("v(vref)")
+            if retried is None:
+                print(f"operating point at {self.where()}: {problem}, solved again with {path}", file=sys.stderr)
+                return self.session.value("v(vref)")
+            reasons.append(f"with {path} {retried}")
+        raise SimulationError(f"operating point at {self.where()} is no state of the running circuit: " + "; ".join(reasons))
 
     def evaluate(self, coarse, medium, fine):
         self.set_code(coarse, medium, fine)
