@@ -43,7 +43,7 @@ The search spends 9 periods in WAIT, 9 in COARSE, 18 in MEDIUM and 18 in FINE. I
 
 ## Bias
 
-- The reference leg of the bias is an exact copy of the matrix source pair (W=8 L=4 under W=8 L=1) at the full 40 nA. Two sinks below it add up to I_M: the PTAT sink through R_B and a CTAT follower into R_C. A first version put R_C across the PTAT diode, which only moved current inside the loop and added no CTAT share, because I·R_B stayed set by n·Vt·ln(K).
+- The reference leg of the bias is an exact copy of the matrix source pair (now W=12.3 L=5.5 under W=8 L=1, see Mismatch of the matrix-current pair) at the full 40 nA. Two sinks below it add up to I_M: the PTAT sink through R_B and a CTAT follower into R_C. A first version put R_C across the PTAT diode, which only moved current inside the loop and added no CTAT share, because I·R_B stayed set by n·Vt·ln(K).
 - Two W=8 L=4 devices in series carried 1/1.66 of one device, not 1/2, because the upper one sees reverse body bias. Exact ratios are therefore used only for the matrix copy, and inexact ones only where the error is harmless (leg B inside ln(K), ibuf and icmp).
 - With regular-threshold diodes in the PTAT pair the NMOS cascodes had only 0.16 V at 1.62 V. The pair is now nfet_01v8_lvt, which leaves 0.29 V at tt and 0.17 V at the slow corner.
 - A static pull-up on the start-up sense node fell in another model bin, kept the start-up device on in operation and cost 3 %/V of line sensitivity. The start-up is now a 200 fF MIM capacitor that lifts the sense node with the supply ramp and is released by the loop's own current. It leaks 0.03 pA at tt and 0.8 pA at the fast corner (bias_startup, schematic).
@@ -120,6 +120,32 @@ Both rows hold at every corner on the schematic. The coefficient adds +77, +67 a
 
 - statics_kit_tc at slow first stopped on its own current check at 55 C, with 370 nA at the operating point against 304 nA after the ramp. The ramp's operating point at t = 0, with the supply at zero, left the stack's nodes floating (bank at 6.9 V, fine6 at −0.65 V), and the transient kept that state. The ramp now starts from all nodes at zero (uic). The sign-off figures did not change.
 
+### Mismatch of the matrix-current pair
+
+The matrix current is copied from XPA1 in the bias by Xmirror in the matrix, two devices in different cells about 387 um apart. In weak inversion a threshold offset ΔV between them changes the exponent of the matrix current by about ΔV/(n·Vt). At W=8 L=4 um (32 um² each) the pair's sigma is about 1.5 mV, some 79 ppm/C per sigma at the 0.80 V code. The drift_mismatch row judges statics with five mismatch samples at every corner. On the old pair statics read 133.6 ppm/C at slow and 163.3, 173.8, 219.0, 97.3 and 106.2 ppm/C in the five samples (statics, slow, extracted matrix, with the bench repaired as described under Benches).
+
+We grew both devices rather than moving the matrix's source pair into the bias. Moving it would change the matrix's ports and put the wire between the blocks on vmat, whose time constant was 18.6 us against the 20 us of matrix_settling (matrix_step, tt, extracted).
+
+- Growing at W/L = 2 does not keep the loop as it was. At W=16 L=8 um the loop current rose by 7.5 % at tt (42.86 nA at 27 C), because the longer channel shifts the threshold against the other devices on vbp. The current's exponent also rose, from 0.877 to 0.918 at tt, because a longer XPA1 tracks leg B's L = 16 um devices better. The exponent of I_P over leg B fell from 0.146 to 0.048 at slow. The slope at the 0.80 V code rose by 31 to 56 uV/K, which lowered the drift at slow and raised it at tt and fast (table below), and statics_kit_tc at fast read 181.5 ppm/C.
+- A wider XPA1 brings the current back but not the exponent. At W=19.5 L=8 um the current was 39.86 nA at tt (bias_startup, tt, schematic) and statics_kit_tc at fast read 195.5 ppm/C, 2 % under its limit.
+- The exponent follows the mirror's length alone. One-off bias runs at tt (not kept) gave 0.880 at L=4, 0.892 at L=5, 0.898 at L=5.5, 0.902 at L=6 and 0.915 at L=8 um, each at the width that keeps 39.9 nA. Leg B cannot follow at W/L = 0.5, since a shorter leg B falls into the narrow-width bins, which moved the exponent to 0.76 to 0.79 and the current by 12 to 31 % (one-off runs at slow, not kept). Leg B is therefore unchanged.
+- The pair is now W=12.3 L=5.5 um (68 um² each, 0.69 of the old sigma), the length that balances the slow corner with mismatch against statics_kit_tc at fast. W/L is 2.24 because that width keeps 39.83 nA at tt (bias_startup, tt, schematic).
+
+| Run (statics, extracted matrix) | slow | tt | fast | statics_kit_tc, fast |
+|---|---|---|---|---|
+| W=8 L=4, nominal | 133.6 | 21.2 | 72 | 142 |
+| W=16 L=8, nominal | 63.8 | 47.9 | 109.4 | 181.5 |
+| W=16 L=8, five samples | 54.1 to 114.2 | | | |
+| W=19.5 L=8, nominal | 60.8 | | | 195.5 |
+| W=19.5 L=8, five samples | 52.7 to 107.1 | | | |
+| W=12.3 L=5.5, nominal | 97.7 | 23.5 | 91.6 | 167.7 |
+| W=12.3 L=5.5, five samples | 80.5 to 157.7 | 14.7 to 40.4 | 39.5 to 112.7 | |
+
+Figures are in ppm/C. The W=8 L=4 figures at tt, at fast and for statics_kit_tc are those given above, the last two on the schematic matrix. The drift_mismatch row now holds at every corner, with 21 % margin in the worst sample at slow. statics_kit_tc at fast keeps 16 % (29 % before), and it remains the tightest figure.
+
+- The growth costs settling at vmat. matrix_settling reads 19.12 us at tt and 18.84 us at slow against 18.59 us at tt for the old pair (matrix_step, extracted). In that bench the stand-in diode on vbp now carries twice the gate area at 40 nA, and a step at vmat reaches vbp through Xmirror. With vbp held by a voltage source the bench gave 18.33 us at W=19.5 L=8 (a one-off run, not kept), against 19.55 us with the diode.
+- The bias is otherwise unchanged at tt: start-up 73.75 us, restart 85.7, 86.8 and 85.0 us at 1.8, 1.62 and 1.98 V, wake-up area 0.21 %·us, line sensitivity 0.096 %/V, buffer share 10.08 nA and comparator leg 33.1 nA (bias_startup and bias_restart, tt, schematic). buffer_loop gives 70.6 to 71.3 degrees, and the comparator 0.83 and 1.04 us of delay with 0.073 nA off (tt, schematic).
+
 ## Matrix
 
 - A long, narrow cornerstone sits at 0.53 to 0.62 V at 40 nA in this kit, not at 0.45 V, and the top of coarse code 0 must stay under 0.50 V. The cornerstone is nfet_01v8 W=5 L=0.5 um at 0.437 V.
@@ -165,6 +191,7 @@ layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit
 - Magic's full rules include the latch-up distance of 15 um from any n-diffusion to a p-tap, which the array and the coarse diodes broke. Taps without metal now sit between the units and between the coarse diodes' rows.
 - Gate straps of the multi-finger diodes first drawn as solid metal-1 blocks broke the wide-metal spacing rule (met1.3). Narrow risers replaced them.
 - The generator's folded resistor carries no metal on its terminals, so the five segments were first left open. The script adds the contact.
+- The current source's mirror is one finger. At W=16 um its top end lay more than 15 um from the n-tap below it and broke the latch-up distance (LU.3), which a second tap above it cleared. At the final W=12.3 um the tap below suffices.
 
 The schematic lost its estimated wire loads and ideal capacitors (Cvmat, Cbank, Cwell6, Cwell7, Cdeep6, Cdeep7), since LVS refuses ideal elements. Magic extracts the p-well over deep n-well as a plain capacitance of 120 aF/um² and no pw2dn diode, so the diode's internal node, which wrecked the first cut's operating point, does not arise. Each isolated p-well reads about 214 fF to vdd (coarse6 and fine6) against the 560 fF the schematic carried at 1.4 V of reverse bias, because the wells are smaller than the 2,600 um² assumed and Magic's linear figure is a third of the kit's at zero bias. The deep n-wells, their rings and the other n-wells read 1.05 pF from vdd to vss, and the wiring adds 7.3 pF in all (extraction of the drawn matrix).
 
@@ -189,6 +216,7 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - Both bias benches use Gear integration. Under the trapezoidal rule the meter currents alternated by tens of percent from one time point to the next after a fast edge, and bias_restart read 1000 us at 1.62 and 1.98 V on a bias that had restarted (tt, schematic). The first restart deck also left the supply nets out of its .ic list. Under uic they started at 0 V, so the supply stepped within nanoseconds at t = 0 and the bench did not start from the zero-current state. The supply nets are now set too.
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
 - matrix_dc on the extracted matrix at the slow corner landed in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. The deck now checks every sample against the supply, and solves a false one again with a sweep in steps of 0.05 from the code before it at a reltol of 1e-4. At slow the one false sample came back at 0.809 V with the bank at 0.339 V, and the fine steps read 0.557 to 0.715 mV (`signoff sim signoff/nisref_matrix.toml matrix_dc --corner slow`, extracted matrix, 6 min 38 s). A sample that is still false after this stays in, so its figures fail.
+- statics at slow failed in the bench in three of five mismatch samples on the old pair. Twice the ramp that gives the reference current ended in no state of the circuit (in sample 1 at 0 C, vref at −0.84 V with the supply sinking 0.95 mA), and the bench blamed the operating point that followed. Once an operating point landed on a false point of the stack (sample 2 at code 5, 13, 32, vmat at −0.71 V and the bank at 17.9 V, 78.7 nA against 324 nA). The ramps now run under Gear integration, which cleared sample 1, and a ramp that ends outside the rails or with a reversed supply current is repeated with a 0.1 us step and then refused. Every operating point is checked against the rails and the ramp's current. A false one is solved again with gmin stepping and then with source stepping, and refused with its figures if both fail. Gmin stepping starts from the last solution and once returned to the same false point (vmat at 2.0 V, slow sample 3 of the W=19.5 L=8 pair at 20 C), which source stepping cleared. Each retry is printed to the bench's log. The three failed samples then read 163.3, 173.8 and 97.3 ppm/C (statics, slow, extracted matrix). In the final runs at slow, tt and fast, four operating points and one ramp at fast were solved again, and none was refused.
 
 ## Crossings
 
