@@ -31,6 +31,16 @@ The wake-up period adds the nine periods of the trial to the interval. When the 
 
 done stays high through tracking, and the code is valid whenever done is high. range_error keeps its power-up meaning. It is set when the power-up search ends on fine 0 or 63 and is not changed by tracking, even when tracking takes the fine code to an end.
 
+A wake-up disturbs vref. The comparator's tail starts slowly, so the wake-up itself moves vref by under 0.4 mV, but when cmp_en falls the tail stops at once and vref rises by up to RECAL_EXCURSION for a few microseconds before it settles on the new code. This is more than the one fine step that the mode aims at (see Known limits). After the target moved by 2 mV and back, tracking brought vref to within RECAL_ERROR of it (recalibration, RECAL_SOURCE).
+
+## Drift against the output voltage
+
+The matrix's PTAT resistor segments cancel the diodes' negative slope near one output only, which the trim places at the 0.80 V code. Other codes drift, negatively below 0.80 V and positively above it. The table gives the box drift over 0 to 70 C of fixed codes, on transistors at each corner: the centre of every coarse window (medium 32, fine 32) and the codes trimmed to 0.50, 0.80 and 1.05 V. Tracking holds any code within about a fine step of the target while the target is present. Without the target, a code read at one temperature and used at another is off by its slope times the temperature change.
+
+DRIFT_TABLE
+
+![Drift against the output voltage](nisref_drift_codes.png)
+
 ## Pins
 
 | Pin | Direction | Level | Description |
@@ -63,6 +73,8 @@ The supply ramps to its final value in 100 us, and the bias starts from the ramp
 | Total, release to done | 59 | 1801 |
 
 Each trial sets its code on a rising clock edge, and the comparator output is taken into one flop on the falling edge in the last period of the trial, 76 us later. The bias starts within 60 to 85 us of the ramp (bias_startup), well inside WAIT.
+
+The bias leaves its zero-current state from DC as well, so a supply of any slope works, and so does a bias that has stopped with the supply up. A leakage pull-down holds a small node low while no loop current flows, which lets a pMOS lift the restart node and start the loop. The first loop current then switches that pull-up off, and in operation the path draws under 0.003 nA. From the zero-current state with the supply already up, the matrix current is within 5 % of its final value after 75.9 to 95.1 us at any corner and at 1.62 and 1.98 V (bias_restart, schematic). After a 100 ms supply ramp the search calibrates 0.80 V to 0.059, 0.27 and 0.19 mV at tt, slow and fast (`make calibration-ramp`, extracted matrix, run with the static restart path in place but before the matrix-current pair was grown, and at tt and fast before the comparator's slow start). rst_n is released when vdd passes 1.62 V in those runs, 90 to 100 ms after the ramp starts.
 
 ## Code map
 
@@ -132,10 +144,21 @@ The search logic meets its own rows: logic_bench finds no failure in 117 cases a
 | Part | Current at tt, 1.8 V, 27 C | Source |
 |---|---|---|
 | Analog core after calibration, 0.50 to 1.05 V | 358 to 372 nA | calibration, transistors |
-| Search logic in DONE, clock gated | 22.2 nW in all, 2.0 nW of it leakage, about 12 nA at 1.8 V | logic_flow, typical Liberty |
-| Total | 370 to 384 nA | sum of the two |
+| Search logic in DONE, clock gated, recal_en low | 15.96 nW in all, 2.42 nW of it leakage, about 8.9 nA at 1.8 V | logic_flow, typical Liberty |
+| Total | 367 to 381 nA | sum of the two |
 
-The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.64 uA for 1.8 ms.
+The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.7 uA for 1.8 ms.
+
+With tracking on, the comparator is awake for six periods (183 us) in every interval, and the logic's divider runs. The comparator adds 742 nA while awake at tt (the model bench's transistor runs give 1108 nA for the whole IP with the comparator on, mean of both decisions, against 365.6 nA with it off), so averaged over the interval it adds:
+
+| recal_sel | Wake-up every | Comparator, averaged | Logic |
+|---|---|---|---|
+| 0 | 1.000 s | 0.14 nA | 22.46 nW (logic_flow) |
+| 1 | 125.3 ms | 1.1 nA | |
+| 2 | 15.9 ms | 8.5 nA | |
+| 3 | 2.23 ms | 61 nA | |
+
+The logic's power with tracking is given at the 1 s interval only. It is averaged over 2^15 periods in DONE with the divider running and nine periods with the search clock running (106.7 nW).
 
 ## Layout
 
