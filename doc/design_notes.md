@@ -369,6 +369,8 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - buffer_loop and the comparator bench fed their blocks from ideal currents into pMOS mirrors. buffer_loop now runs on nisref_bias, steered into its running state with .nodeset, and the comparator bench runs on nisref_bias from the supply ramp. The first check of the bias against a fixed 10 nA failed at fast, where the buffer's share is 12.65 nA, because the current is PTAT and 70 C is 343 K. The check now compares it with 10 nA scaled by the absolute temperature (11.43 nA at fast, 9.10 nA at slow).
 - matrix_dc on the extracted matrix at the slow corner landed in a false DC solution at one fine code (sample 132, bank at 18.2 V and vmat at −0.71 V), so the fine steps at slow read −1518 and +1520 mV. Spreading each code change over three sweep points instead of one moved the false solution to other codes (medium at slow, fine at tt), so the deck keeps one step per change. The deck now checks every sample against the supply, and solves a false one again with a sweep in steps of 0.05 from the code before it at a reltol of 1e-4. At slow the one false sample came back at 0.809 V with the bank at 0.339 V, and the fine steps read 0.557 to 0.715 mV (`signoff sim signoff/nisref_matrix.toml matrix_dc --corner slow`, extracted matrix, 6 min 38 s). A sample that is still false after this stays in, so its figures fail.
 - statics at slow failed in the bench in three of five mismatch samples on the old pair. Twice the ramp that gives the reference current ended in no state of the circuit (in sample 1 at 0 C, vref at −0.84 V with the supply sinking 0.95 mA), and the bench blamed the operating point that followed. Once an operating point landed on a false point of the stack (sample 2 at code 5, 13, 32, vmat at −0.71 V and the bank at 17.9 V, 78.7 nA against 324 nA). The ramps now run under Gear integration, which cleared sample 1, and a ramp that ends outside the rails or with a reversed supply current is repeated with a 0.1 us step and then refused. Every operating point is checked against the rails and the ramp's current. A false one is solved again with gmin stepping and then with source stepping, and refused with its figures if both fail. Gmin stepping starts from the last solution and once returned to the same false point (vmat at 2.0 V, slow sample 3 of the W=19.5 L=8 pair at 20 C), which source stepping cleared. Each retry is printed to the bench's log. The three failed samples then read 163.3, 173.8 and 97.3 ppm/C (statics, slow, extracted matrix). In the final runs at slow, tt and fast, four operating points and one ramp at fast were solved again, and none was refused.
+- The first 100 ms ramp at slow voided the calibration run. tstop is an expression, and at 102.2 ms it rounded past the last time point, so every value taken at tstop failed as "out of interval". The end values are now read 2 us before tstop. The same run at tt and fast, and every 100 us ramp, had not shown it (calibration, `make calibration-ramp`).
+- With the settling model and the tracking cases merged, three tracking cases missed at tt because their expected power-up codes came from a search around outputs that settle at once. The settled search took the carry cases' targets one medium code lower and the end-of-medium case one coarse window higher. Every tracking case now takes its expected code from the search around the model's two poles, and the end-of-medium walk starts on the first medium code near the top of its window on which that search can end (medium 2 of coarse 3 at tt). logic_bench then passed all 150 cases at tt.
 
 ## Crossings
 
