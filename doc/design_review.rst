@@ -211,7 +211,7 @@ With every row of the specification met, the built design was read again and run
      - The start-up acted on the supply's slope alone. After a 100 ms ramp at tt the bias stayed at 0.20 nA, and the search ended with done and range_error high and vref 0.77 V from a 0.80 V target. A bias held at zero with the supply up stayed there at every corner.
      - high
      - A static restart path in the bias. With no loop current a leakage pull-down holds the node running low, so a small pMOS lifts restart and a device on vbp starts the loop from any supply. The first loop current lifts running and cuts the pull-up off, and leg B then empties restart. The capacitive start-up stays for speed.
-     - bias_restart from the zero-current state (.ic with uic): 84.7, 95.1 and 75.9 us at tt, slow and fast, and 75.9 to 95.1 us at 1.62 and 1.98 V (own rows, at most 250 us). The bias before the change stayed at 0.13 pA in the same bench. `make calibration-ramp`, 100 ms ramp, 0.80 V: 0.059, 0.27 and 0.19 mV with 365.6, 311.6 and 459.1 nA at tt, slow and fast, against 775 mV and 0.20 nA at tt before
+     - bias_restart from the zero-current state (.ic with uic): 75.0 to 97.5 us over the corners and at 1.62 and 1.98 V (own rows, at most 250 us, CI run of commit 063514a). The bias before the change stayed at 0.13 pA in the same bench. `make calibration-ramp`, 100 ms ramp, 0.80 V: 0.059, 0.27 and 0.19 mV with 365.6, 311.6 and 459.1 nA at tt, slow and fast, against 775 mV and 0.20 nA at tt before
    * - R34
      - cmp is sampled 76 us into a trial. Around an ideal matrix that settles with 22 us the search ended one fine code off in 2 of 122 targets.
      - low
@@ -226,12 +226,12 @@ With every row of the specification met, the built design was read again and run
      - Raising cmp_en shared the comparator leg's gate charge onto vbp, which rose by 41 mV at every wake-up.
      - high
      - The leg's gate stays on vbp and the leg is opened in its drain, with a dummy pMOS on cmp_en returning the channel charge. The logic wakes the comparator 5.5 periods before its sample. The first whole-circuit run then showed the comparator's own input pair dipping vref by 7.0 mV at a wake-up, and its tail now starts through 6 pF. The rise of vref when cmp_en falls is not mended.
-     - bias_startup: vbp moves 0.22 to 0.29 mV at a wake-up, and the matrix current's excursion has an area of 0.088 to 0.36 %·us (own row, at most 0.5). recalibration on the whole circuit: the largest move of vref at a wake-up is 3.64, 3.89 and 3.64 mV at tt, slow and fast, all of it after cmp_en falls, against one fine step (own row, at most 0.5 mV, open)
+     - bias_startup: vbp moves 0.22 to 0.29 mV at a wake-up, and the matrix current's excursion has an area of 0.088 to 0.36 %·us (own row, at most 0.5). recalibration on the whole circuit: the largest move of vref at a wake-up is 3.71, 3.92 and 3.60 mV at tt, slow and fast (CI run of commit 063514a), all of it after cmp_en falls, against one fine step (own row, at most 0.5 mV, open)
    * - R38
      - The pair that copies the matrix current (XPA1 in the bias, the matrix's source) was 32 um² a side in two cells, and drift with mismatch was not judged.
      - high
-     - Both devices grow to W = 19.5 um, L = 8 um (156 um²), which halves the pair's offset. Growing keeps the matrix's ports and vmat's capacitance, which moving the pair into the bias would have added to. Drift at the 0.80 V code is judged with five mismatch samples at every corner.
-     - drift_mismatch (statics, five samples, own row at most 200 ppm/C): at slow 52.7 to 114 ppm/C over the samples that solved, against 216 ppm/C before. One slow sample ends on a false operating point that the bench refuses, so the row stands open
+     - Both devices grow to W = 12.3 um, L = 5.5 um (68 um²). A longer mirror raises the current's temperature exponent, which pushed the fast corner's drift with the resistor coefficient towards 200 ppm/C at L = 8 um, so L = 5.5 um balances that against the slow corner with mismatch. Growing keeps the matrix's ports and vmat's capacitance, which moving the pair into the bias would have added to. Drift at the 0.80 V code is judged with five mismatch samples at every corner.
+     - drift_mismatch (statics, five samples, own row at most 200 ppm/C): 14.3 to 40.4 ppm/C at tt, 79.4 to 154.9 at slow and 43.5 to 113.1 at fast (CI run of commit 063514a), against 216 ppm/C at slow before. statics now solves a false ramp or operating point again and refuses what stays false
    * - R40
      - Tracking would run the fine code to an end inside the range, and a synchronous interval counter would add about 13 nA in DONE.
      - medium
@@ -246,4 +246,4 @@ With every row of the specification met, the built design was read again and run
      - Only the 0.80 V code is temperature-compensated. The 0.50 V code drifts 1376 to 2251 ppm/C and the 1.05 V code about 670 ppm/C.
      - high
      - The datasheet gives drift against the output voltage at every corner, and periodic recalibration holds any code within about a fine step while the target is present. A matrix that is flat at every code stays a later step.
-     - Model bench, transistor points at 0, 27, 45 and 70 C: at tt 1844, 20.9 and 679 ppm/C at the 0.50, 0.80 and 1.05 V codes, and 49 to 5316 ppm/C over the centres of the eight coarse windows. recalibration at every corner follows a 2 mV move of the target up and back to within 0.34 to 0.44 mV
+     - Model bench, transistor points at 0, 27, 45 and 70 C (CI run of commit 063514a): at tt 1823, 23 and 718 ppm/C at the 0.50, 0.80 and 1.05 V codes, and 83 to 5301 ppm/C over the centres of the eight coarse windows at the three corners. The datasheet tables and plots them against the output voltage. recalibration at every corner follows a 2 mV move of the target up and back to within 0.25 to 0.49 mV (CI run of commit 063514a)

@@ -244,8 +244,7 @@ def plot_drift_codes(spec, output, run_name):
     upper.set_title("Drift of a fixed code against its output, transistors at each corner", fontsize=10)
     upper.legend(fontsize=7, ncol=2)
     upper.grid(alpha=0.3, which="both")
-    lower.axhline(0.0, color="black", linewidth=0.8)
-    lower.set_ylabel("slope (mV/K)")
+    lower.set_ylabel("spread over 0 to 70 C (mV/K)")
     lower.set_xlabel("vref at the corner's temperature (V)")
     lower.grid(alpha=0.3)
     figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
@@ -258,7 +257,7 @@ def print_drift_table(spec, output, run_name):
     """Prints the datasheet's drift table: each code's output and drift, per corner."""
     tables = {corner: read_drift(os.path.join(run_folder(spec, "model", corner), "model_drift.csv"))
               for corner in CORNERS}
-    print(f"| Code | {' | '.join(f'{corner} vref (V), drift (ppm/C), slope (mV/K)' for corner in CORNERS)} |")
+    print(f"| Code | {' | '.join(f'{corner} vref (V), drift (ppm/C), spread (mV/K)' for corner in CORNERS)} |")
     print("|---|" + "---|" * len(CORNERS))
     for index, (point, *_) in enumerate(tables[CORNERS[0]]):
         cells = []
@@ -266,7 +265,7 @@ def print_drift_table(spec, output, run_name):
             name, vref, ppm, mv_per_k = tables[corner][index]
             if name != point:
                 raise PlotError(f"{corner} lists {name} where {CORNERS[0]} lists {point}")
-            cells.append(f"{vref:.3f}, {ppm:.0f}, {mv_per_k:+.2f}")
+            cells.append(f"{vref:.3f}, {ppm:.0f}, {mv_per_k:.2f}")
         print(f"| {point} | {' | '.join(cells)} |")
 
 

@@ -31,13 +31,27 @@ The wake-up period adds the nine periods of the trial to the interval. When the 
 
 done stays high through tracking, and the code is valid whenever done is high. range_error keeps its power-up meaning. It is set when the power-up search ends on fine 0 or 63 and is not changed by tracking, even when tracking takes the fine code to an end.
 
-A wake-up disturbs vref. The comparator's tail starts slowly, so the wake-up itself moves vref by under 0.4 mV, but when cmp_en falls the tail stops at once and vref rises by up to RECAL_EXCURSION for a few microseconds before it settles on the new code. This is more than the one fine step that the mode aims at (see Known limits). After the target moved by 2 mV and back, tracking brought vref to within RECAL_ERROR of it (recalibration, RECAL_SOURCE).
+A wake-up disturbs vref. The comparator's tail starts slowly, so the wake-up itself moves vref by under 0.4 mV, but when cmp_en falls the tail stops at once and vref rises by up to 3.6 to 3.9 mV over the corners for a few microseconds before it settles on the new code. This is more than the one fine step that the mode aims at (see Known limits). After the target moved by 2 mV and back, tracking brought vref to within 0.25 to 0.49 mV of it (recalibration, extracted matrix, tt, slow and fast, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 063514a).
 
 ## Drift against the output voltage
 
 The matrix's PTAT resistor segments cancel the diodes' negative slope near one output only, which the trim places at the 0.80 V code. Other codes drift, negatively below 0.80 V and positively above it. The table gives the box drift over 0 to 70 C of fixed codes, on transistors at each corner: the centre of every coarse window (medium 32, fine 32) and the codes trimmed to 0.50, 0.80 and 1.05 V. Tracking holds any code within about a fine step of the target while the target is present. Without the target, a code read at one temperature and used at another is off by its slope times the temperature change.
 
-DRIFT_TABLE
+| Code | tt vref (V), drift (ppm/C), spread (mV/K) | slow vref (V), drift (ppm/C), spread (mV/K) | fast vref (V), drift (ppm/C), spread (mV/K) |
+|---|---|---|---|
+| 0.50 V code | 0.500, 1823, 0.90 | 0.500, 2266, 1.05 | 0.500, 1374, 0.72 |
+| 0.80 V code | 0.800, 23, 0.02 | 0.800, 93, 0.07 | 0.800, 92, 0.07 |
+| 1.05 V code | 1.050, 718, 0.76 | 1.050, 711, 0.76 | 1.050, 694, 0.71 |
+| coarse 0, medium 32, fine 32 | 0.293, 5180, 1.45 | 0.347, 5022, 1.48 | 0.218, 5301, 1.42 |
+| coarse 1, medium 32, fine 32 | 0.424, 2554, 1.06 | 0.468, 2522, 1.08 | 0.365, 2549, 1.02 |
+| coarse 2, medium 32, fine 32 | 0.554, 1224, 0.67 | 0.588, 1228, 0.69 | 0.511, 1195, 0.64 |
+| coarse 3, medium 32, fine 32 | 0.683, 415, 0.28 | 0.709, 434, 0.30 | 0.657, 381, 0.25 |
+| coarse 4, medium 32, fine 32 | 0.813, 129, 0.11 | 0.830, 83, 0.07 | 0.803, 163, 0.13 |
+| coarse 5, medium 32, fine 32 | 0.943, 520, 0.49 | 0.949, 497, 0.48 | 0.948, 553, 0.51 |
+| coarse 6, medium 32, fine 32 | 1.079, 1029, 1.10 | 1.148, 1031, 1.14 | 1.001, 999, 1.03 |
+| coarse 7, medium 32, fine 32 | 1.214, 2260, 2.69 | 1.346, 2213, 2.76 | 1.053, 2265, 2.58 |
+
+The spread is the box spread of vref over 0 to 70 C divided by 70 K, without sign. Below the 0.80 V code vref falls as the temperature rises, and above it vref rises (the transistor points of the model bench at 0, 27, 45 and 70 C, extracted matrix, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 063514a; table by `python3 doc/plots.py drifttable`).
 
 ![Drift against the output voltage](nisref_drift_codes.png)
 
@@ -135,6 +149,27 @@ At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0
 
 The search logic meets its own rows: logic_bench finds no failure in 117 cases around the model at tt, Icarus leaves no output unknown after reset, and the routed logic has no violation, a setup slack of 5.26 us at both corners and a hold slack of 0.67 ns at slow and 0.20 ns at fast with a 5 % derate (logic_flow, sky130_fd_sc_hd at ss 100 C 1.60 V and ff −40 C 1.95 V).
 
+The table above is from the run of commit 857daa2, before the static restart path, the comparator's slow start and the larger matrix-current pair. The run of commit 063514a in `bash .ci/run` (matrix extracted, other blocks on schematic) gives these figures for the changed design and its added rows:
+
+| Parameter | Conditions | Min | Max | Unit | Limit | Bench, source |
+|---|---|---|---|---|---|---|
+| Calibrated error | 0.50, 0.80 and 1.05 V, 5 mismatch samples | 0.0035 | 1.18 | mV | at most 10 | calibration, transistors |
+| Supply current after calibration | tt, 0.50 to 1.05 V | 357 | 371 | nA | at most 400 at tt | calibration, transistors |
+| Drift at the 0.80 V code | nominal | 23.5 | 97.7 | ppm/C | at most 200 | statics, transistors |
+| Drift at the 0.80 V code | 5 mismatch samples | 14.3 | 154.9 | ppm/C | own row, at most 200 | statics, transistors |
+| Drift with the resistor's temperature coefficient | nominal | 17.1 | 167.7 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
+| Line regulation | 1.62 to 1.98 V | 1.56 | 5.62 | mV/V | at most 12 | statics, transistors |
+| Bias start-up from the ramp | | 59.4 | 86.8 | us | at most 250 | bias_startup, transistors |
+| Bias restart from zero current | corner supply, 1.62 and 1.98 V | 75.0 | 97.5 | us | own rows, at most 250 | bias_restart, transistors |
+| Restart path current in operation | | 6.4e-6 | 0.0026 | nA | own row, at most 1 | bias_startup, transistors |
+| Matrix current excursion at a wake-up | area | 0.095 | 0.37 | %·us | own row, at most 0.5 | bias_startup, transistors |
+| Move of vref at a tracking wake-up | beyond the fine step taken | 3.60 | 3.92 | mV | own row, at most 0.5, open | recalibration, transistors |
+| Error after tracking a 2 mV move | 0.80 V | 0.25 | 0.49 | mV | own row, at most 10 | recalibration, transistors |
+| Time constant at vmat | one medium step from coarse 7, g = 63 | 12.7 | 19.1 | us | own row, at most 20 | matrix_step, extracted |
+| Model supply current, comparator off | against transistors | 1.90 | 2.50 | % | own row, ±5 | model |
+| Model settling time constant | against transistors | 0.49 | 2.86 | % | own row, ±20 | model |
+| Model line sensitivity | against transistors | −0.91 | −0.20 | mV/V | own row, ±1 | model |
+
 ![Calibration transient](nisref_calibration.png)
 
 ![Drift at the 0.80 V code](nisref_drift.png)
@@ -168,15 +203,17 @@ The matrix is drawn from the kit's device generators by one Magic script and is 
 
 ## Known limits
 
-- The drift stretch row (100 ppm/C) is missed at the slow corner, at 134 ppm/C. The binding row (200 ppm/C) holds at every corner with and without the resistor's temperature coefficient.
+- The drift stretch row (100 ppm/C) is met at every corner, at 97.7 ppm/C at slow, but not in every mismatch sample (up to 154.9 ppm/C at slow). With the resistor's temperature coefficient the fast corner reads 167.7 ppm/C, the smallest margin to the 200 ppm/C row.
 - With every parallel branch off, the drawn bank leaks 786 pA at the fast corner and 70 C, against the 200 pA that the drift budget carried. The switches leak 22 pA and the dummies nothing. The rest is junction leakage of the bank's drains and legs, which the budget left out. The drift row at fast holds with it.
 - The time constant at vmat is 18.6 us at tt on the extraction, against 20 us. Magic extracts the deep n-well p-wells at about a third of the kit's zero-bias capacitance, so silicon can be about 1 us slower.
 - At the slow corner the comparator's input pair starves below about 0.33 V of common mode. Targets from 0.18 to about 0.33 V lie in the model's output range at slow but end flagged on transistors.
 - The table model adds its coarse entries taken at medium code 16. The coarse ladder's drop changes with the medium code by up to 5.9 mV at slow and 0 C, so the model can be about 4 mV off near the top of coarse window 3 at slow, while it agrees within 0.53 mV at the 0.80 V code.
 - At fast transistors and 0 C the step across diodes 30 and 31 is 8.86 mV in the model, above the 8 mV of the step rows. The specification judges the fast corner at 70 C, where it is 5.51 mV.
-- The bias starts from the supply ramp. A supply that rises much slower than 100 us has not been simulated, and a bias held at zero with the supply already up is not restarted.
+- A wake-up in tracking moves vref by up to 3.9 mV for a few microseconds after cmp_en falls, because the comparator's tail then stops at once. The mode aims at one fine step (0.5 mV).
+- If the loop stops with the supply up while the node running is still high, running falls only by leakage through 35 fF before the restart path acts. This case has not been simulated.
+- With the real bias at slow and 0 C, vmat's time constant is 21.4 us in the model bench's settling run, above the 20 us that matrix_step gives on its fixed 40 nA stand-in. With a matrix pole of 30 us the search ends up to 6 mV off for some targets (logic_bench).
 - The flow times the logic at the kit's nearest Liberty corners (ss 100 C 1.60 V and ff −40 C 1.95 V), not at the analog corners.
 
 ## Open items
 
-Every row and part of the specification is built, and signoff/pending is empty. The only figure not met is the drift stretch row at slow, which gates nothing.
+signoff/pending lists what is not met: the bias and buffer rows until those blocks are drawn (met on the schematic), the move of vref at a tracking wake-up, the search's sample timing for matrix poles beyond 20 us, and the matrix time constant with the real bias at slow.
