@@ -54,6 +54,13 @@ def read_columns(path, count):
     return list(zip(*rows))
 
 
+def finish(figure, output, run_name):
+    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
+
+
 # CALIBRATION TRANSIENT
 
 def start_wave(folder):
@@ -105,10 +112,7 @@ def plot_calibration(spec, output, run_name):
     axes[0].legend(loc="lower right", fontsize=8)
     axes[-1].set_xlabel("time (ms)")
     axes[0].set_title("Calibration to 0.80 V, whole circuit with the extracted matrix", fontsize=10)
-    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    finish(figure, output, run_name)
 
 
 # DRIFT AT THE 0.80 V CODE
@@ -132,10 +136,7 @@ def plot_temperature(spec, output, run_name):
     axis.set_title("vref at the 0.80 V code, trimmed at the corner", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    finish(figure, output, run_name)
 
 
 # CODE SWEEP OF THE MODEL
@@ -177,10 +178,7 @@ def plot_codes(spec, output, run_name):
     lower.set_ylabel("medium step inside 0.50 to 1.05 V (mV)")
     lower.set_xlabel("medium code g")
     lower.grid(alpha=0.3)
-    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    finish(figure, output, run_name)
 
 
 def print_code_map(spec, output, run_name):
@@ -247,10 +245,7 @@ def plot_drift_codes(spec, output, run_name):
     lower.set_ylabel("spread over 0 to 70 C (mV/K)")
     lower.set_xlabel("vref at the corner's temperature (V)")
     lower.grid(alpha=0.3)
-    figure.text(0.01, 0.005, run_name, fontsize=7, color="grey")
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    finish(figure, output, run_name)
 
 
 def print_drift_table(spec, output, run_name):
