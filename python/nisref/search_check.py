@@ -250,6 +250,21 @@ def _show(code):
     return "/".join(str(value) for value in code)
 
 
+def _done_rise(waves, timing, schedule, release, level, misses):
+    """Time at which done rises after the release, adding a miss when it is off its edge or falls again."""
+    done_at = waves.first_rise("done", level, release)
+    if done_at is None:
+        raise CaseError("done never rises")
+    due = timing.edge(release, schedule.done_edge)
+    if abs(done_at - due) > EDGE_TOLERANCE:
+        misses.append(f"done at {(done_at - release) / timing.period:.2f} periods after release, "
+                      f"due at {(due - release) / timing.period:.2f}")
+    after = waves.time >= done_at + EDGE_TOLERANCE
+    if np.any(waves.vector("done")[after] < level):
+        misses.append("done falls")
+    return done_at
+
+
 def judge(case, waves, timing, schedule, vdd, run):
     """Reasons why a case fails, empty when it passes. Raises CaseError when it cannot be judged."""
     level = vdd / 2
@@ -276,16 +291,7 @@ def judge(case, waves, timing, schedule, vdd, run):
                           f"done {reset_outputs[2]}, range_error {reset_outputs[3]}")
 
     # DONE
-    done_at = waves.first_rise("done", level, release)
-    if done_at is None:
-        raise CaseError("done never rises")
-    due = timing.edge(release, schedule.done_edge)
-    if abs(done_at - due) > EDGE_TOLERANCE:
-        misses.append(f"done at {(done_at - release) / timing.period:.2f} periods after release, "
-                      f"due at {(due - release) / timing.period:.2f}")
-    after = waves.time >= done_at + EDGE_TOLERANCE
-    if np.any(waves.vector("done")[after] < level):
-        misses.append("done falls")
+    done_at = _done_rise(waves, timing, schedule, release, level, misses)
     flagged_early = (waves.vector("range_error") > level) & (waves.vector("done") < level)
     if np.any(flagged_early[waves.time > release]):
         misses.append("range_error without done")
@@ -597,16 +603,8 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
 
     # POWER-UP SEARCH
     misses = []
-    done_at = waves.first_rise("done", level, run.release)
-    if done_at is None:
-        raise CaseError("done never rises")
-    due = timing.edge(run.release, schedule.done_edge)
-    if abs(done_at - due) > EDGE_TOLERANCE:
-        misses.append(f"done at {(done_at - run.release) / period:.2f} periods after release, "
-                      f"due at {(due - run.release) / period:.2f}")
+    done_at = _done_rise(waves, timing, schedule, run.release, level, misses)
     after = waves.time >= done_at + EDGE_TOLERANCE
-    if np.any(waves.vector("done")[after] < level):
-        misses.append("done falls")
     code = _code(waves, done_at + EDGE_TOLERANCE)
     if code != tuple(case.code):
         misses.append(f"search ends on {_show(code)}, expected {_show(case.code)}")
