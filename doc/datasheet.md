@@ -178,9 +178,9 @@ The table above is from the run of commit 857daa2, before the static restart pat
 
 | Part | Current at tt, 1.8 V, 27 C | Source |
 |---|---|---|
-| Analog core after calibration, 0.50 to 1.05 V | 358 to 372 nA | calibration, transistors |
+| Analog core after calibration, 0.50 to 1.05 V | 357 to 371 nA | calibration, transistors, CI run of commit 063514a |
 | Search logic in DONE, clock gated, recal_en low | 15.96 nW in all, 2.42 nW of it leakage, about 8.9 nA at 1.8 V | logic_flow, typical Liberty |
-| Total | 367 to 381 nA | sum of the two |
+| Total | 366 to 380 nA | sum of the two |
 
 The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.7 uA for 1.8 ms.
 
