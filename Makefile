@@ -46,20 +46,27 @@ decks:
 	python3 benches/matrix_dc.py > benches/matrix_dc.sp
 	python3 model/nisref_matrix_buffer_va.py
 
-# A script error leaves Magic without a GDS to write, so the file's presence is the check.
+# Every block with a script in layout/ is drawn, extracted and merged. A script error leaves Magic without a
+# GDS to write, so the file's presence is the check.
+BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/nisref_*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
-	mkdir -p build/layout && rm -f build/layout/nisref_matrix.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nisref_matrix.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/nisref_matrix.gds
+	mkdir -p build/layout
+	printf '%s\n' $(BLOCKS) | xargs -P 4 -I{} sh -c 'rm -f build/layout/{}.gds; $(MAGIC) layout/{}.tcl < /dev/null > build/layout/{}.log 2>&1; test -s build/layout/{}.gds || { echo "{}: no GDS, see build/layout/{}.log"; exit 1; }'
 
 layout-png: layout
-	$(PYTHON_EXE) layout/nisref_matrix_png.py build/layout/nisref_matrix.gds doc/nisref_matrix_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
-# Magic's extraction, with its parallel unit fingers merged, is the netlist that both configurations simulate
+# Magic's extraction, with its parallel unit fingers merged, is the netlist that every configuration simulates.
+# Each block is extracted through its own configuration, with its extracted key cleared to take Magic's netlist.
 extract: layout
-	rm -f build/extracted/nisref_matrix.spice build/extracted/nisref_matrix_merged.spice
-	signoff extract signoff/nisref_matrix.toml -D extracted= nisref_matrix
-	python3 layout/merge_parallel.py build/extracted/nisref_matrix.spice build/extracted/nisref_matrix_merged.spice
+	mkdir -p build/extracted
+	for block in $(BLOCKS); do \
+	  rm -f build/extracted/$$block.spice build/extracted/$${block}_merged.spice; \
+	  signoff extract signoff/$$block.toml -D extracted= $$block || exit 1; \
+	  python3 layout/merge_parallel.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
 # Every configuration in signoff/, the whole-IP one last
 CONFIGS := $(filter-out signoff/nisref.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/nisref.toml

@@ -52,7 +52,7 @@ The design notes (doc/design_notes.md) keep each design failure with its cause a
 |---|---|
 | `make` | Builds the co-simulation library and calibrates the whole circuit to 0.50, 0.80 and 1.05 V at the typical corner |
 | `bash .ci/run` | Installs the Python packages, lints the logic, builds the co-simulation library, runs the pytest tests, draws and extracts the matrix, and runs `signoff run` on every configuration in signoff/ |
-| `make layout`, `make extract` | Draws the matrix into build/layout/nisref_matrix.gds, then extracts it and merges its parallel devices into build/extracted |
+| `make layout`, `make extract` | Draws every block that has a script in layout/ into build/layout, then extracts each through its own configuration and merges its parallel devices into build/extracted |
 | `make crossings` | Runs each block's bench and the calibration at 0.80 V at the crossing corners (outside CI) |
 | `make decks` | Rewrites benches/matrix_dc.sp and model/nisref_matrix_buffer.va from their generators |
 | `make calibration-ramp` | Calibrates to 0.80 V after a 100 ms supply ramp at tt, slow and fast (outside CI, about 15 minutes) |
