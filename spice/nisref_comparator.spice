@@ -2,7 +2,7 @@
 
 * BIAS MIRROR
 XMNB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 25 nA reference, long L for matching
-XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 fingers of the reference, 400 nA tail
+XMNT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=3 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22 ; 16 fingers of the reference, 400 nA tail, drawn as eight either side of XMNB and XMNC
 
 * SLOW START
 * The bias leg charges the mirror gate through about 6 pF, so the tail comes on over tens of microseconds
@@ -12,20 +12,34 @@ XCS1 ibias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; with XCS2 about 6 pF
 XCS2 ibias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; with XCS1 about 6 pF
 
 * INPUT PAIR
-XM1 n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; 80 um2 per side for a 3.8 mV 3 sigma offset
-XM2 mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; matches XM1
+* 80 um2 per side for a 3.8 mV 3 sigma offset. Each side is four units of 5/4 um, drawn cross-coupled in
+* two rows so that a linear gradient in either direction cancels, since the trim never sees this offset.
+XM1A n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM1B n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM1C n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM1D n1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM2A mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM2B mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM2C mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
+XM2D mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=4 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; common-centroid unit
 
 * MIRROR LOAD
-XM3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 81 um2 keeps the load's share of the offset small
-XM4 n1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; matches XM3
+* 81 um2 keeps the load's share of the offset small. XM3 and XM4 are two units of XMS's size each, in one
+* row round XMS, so that the three share a centroid.
+XM3A mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half of the diode
+XM3B mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half of the diode
+XM4A n1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half of the copy
+XM4B n1 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; half of the copy
 
 * SECOND STAGE
 * The sink copies a replica branch whose gate sits on the mirror node, so the second stage trips
 * exactly when n1 equals the mirror voltage. A fixed sink put the trip 1.6 mV off at the input.
 XM5 stage2 n1 head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; about 150 nA at the load's Vsg, small gate on n1
 XM6 replica mirror head vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; matches XM5
-XMNR replica replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica diode
-XMNS stage2 replica vss vss sky130_fd_pr__nfet_01v8 w=2 l=3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches XMNR
+XMNRA replica replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica diode, tail mirror unit
+XMNRB replica replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica diode, tail mirror unit
+XMNSA stage2 replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; between the XMNR units
+XMNSB stage2 replica vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; between the XMNR units
 
 * STARVED TAIL
 * Near 0.3 V of common mode at the slow corner the tail sink leaves saturation, and the decisions slow
@@ -64,9 +78,5 @@ XMNO1 out x3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XMNO2 out enable_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; forces out low while en is low
 XMPO1 stack x3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; doubled for the series stack
 XMPO2 out enable_n stack vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; doubled for the series stack
-
-* WIRING
-CW1 inp vss 5f ; estimated wire load
-CW2 inn vss 5f ; estimated wire load
 
 .ends nisref_comparator
