@@ -18,7 +18,7 @@ from nisref.ngspice import SimulationError  # noqa: E402
 TARGETS = (0.50, 0.80, 1.05)
 CURVE = np.arange(0.0, 71.0, 1.0)
 CHECK_TEMPERATURES = (0.0, 27.0, 45.0, 70.0)  # 45 C lies between the fitted points
-BOUNDARY = (3, 30)  # coarse code and the last nfet_01v8 diode; diode 31 is the first nfet_01v8_lvt
+BOUNDARY = (3, 33)  # coarse code and the last nfet_01v8 diode; diode 34 is the first nfet_01v8_lvt
 WINDOW_CENTRES = [(coarse, 32, 32) for coarse in range(8)]
 DRIFT_REFERENCE = 27.0
 

@@ -102,15 +102,17 @@ proc dummy_tie {model w l nf x y low} {
 set rows 58                     ;# active rows of the lvt array
 set columns 26
 set pitch_row 3.0
-# Units per lvt diode, 31 to 63, and width with fingers of nfet_01v8 diodes 1 to 30
-set units {2 2 2 2 4 4 4 6 6 6 8 10 12 12 16 16 20 24 26 32 36 40 48 56 64 76 86 98 116 134 154 178 208}
+# Units per lvt diode, 34 to 63, and width with fingers of nfet_01v8 diodes 1 to 33
+set units {2 2 2 4 4 4 6 6 8 8 10 12 14 16 20 24 28 32 38 44 52 62 72 86 102 120 140 166 194 230}
 set fine_lengths {1.724 3.419 6.808 13.587 27.144 54.26}
 set corner {5 1}
 set small {
     0.62 1 0.99 1 1.04 1 1.19 1 1.33 1 1.5 1 1.71 1 1.94 1 2.23 1 2.55 1
     3.02 2 3.3 2 3.74 2 4.3 2 4.94 2 5.66 2 6.57 3 7.41 3 8.49 3 9.84 4
     11.12 4 12.85 5 14.58 6 16.62 6 19.18 7 21.84 8 25.02 9 28.6 10 32.88 12 37.44 13
+    49.5 18 58.38 21 68.75 25
 }
+set last_small [expr {[llength $small] / 2}]
 
 set AX 0.0
 set AY 0.0
@@ -122,9 +124,9 @@ set cell_width 20.0
 
 # COMMON-CENTROID ASSIGNMENT
 # Units come in pairs point-symmetric about the array's centre, so each diode's centroid sits at the centre in
-# both directions. Pairs are dealt column by column from the centre outwards, diodes 31 to 63 in order.
+# both directions. Pairs are dealt column by column from the centre outwards, diodes 34 to 63 in order.
 
-set diode 31
+set diode [expr {$last_small + 1}]
 set left [lindex $units 0]
 for {set offset 0} {$offset < $columns / 2} {incr offset} {
     set c [expr {$columns / 2 - 1 - $offset}]
@@ -134,7 +136,7 @@ for {set offset 0} {$offset < $columns / 2} {incr offset} {
         incr left -2
         if {$left == 0 && $diode < 63} {
             incr diode
-            set left [lindex $units [expr {$diode - 31}]]
+            set left [lindex $units [expr {$diode - $last_small - 1}]]
         }
     }
 }
@@ -169,7 +171,7 @@ set track_low [expr {[unit_y 1] - 0.4}]
 set track_high [expr {[unit_y [expr {$rows + 1}]] + 2.5}]
 
 # NFET_01V8 ROW GEOMETRY
-# Dummy, cornerstone, diodes 1 to 30, dummy, all at L = 0.5 with their own finger widths
+# Dummy, cornerstone, diodes 1 to 33, dummy, all at L = 0.5 with their own finger widths
 
 set NX [expr {$AX - 4.0}]
 set x $NX
@@ -406,9 +408,9 @@ for {set i 1} {$i <= 63} {incr i} {
     hwire m3 [expr {$leftmost - 0.3}] $x $y 0.33
     tag leg$i m3 [expr {$x - 0.5}] $y
     foreach t $reach($i) {
-        if {$i <= 30} { via3 $t $y } else { via2 $t $y }
+        if {$i <= $last_small} { via3 $t $y } else { via2 $t $y }
     }
-    if {$i <= 30} { vwire m4 $riser($i) [expr {$NY + 0.4}] $y 0.33 }
+    if {$i <= $last_small} { vwire m4 $riser($i) [expr {$NY + 0.4}] $y 0.33 }
 }
 for {set j 0} {$j < 3} {incr j} {
     set x [expr {$BX + $j * ($cell_width + 2.0)}]

@@ -181,12 +181,23 @@ def test_breakdown_reports_unnamed_matrix_nodes_as_missing():
     assert figures["slope_bank_uv_per_k"] == pytest.approx(-1100)
 
 
-@pytest.mark.parametrize("broken", ["vref", "reference", "leg_b"])
-def test_breakdown_needs_the_output_and_the_currents(broken):
+@pytest.mark.parametrize("broken", ["vref", "vmat"])
+def test_breakdown_needs_the_output_and_the_matrix_voltage(broken):
     points = stack_points()
     points[3][broken] = None
     with pytest.raises(ValueError):
         slope_breakdown(TEMPERATURES, points)
+
+
+def test_breakdown_reports_unread_bias_currents_as_missing():
+    points = stack_points()
+    points[3]["leg_b"] = None
+    figures, missing = slope_breakdown(TEMPERATURES, points)
+    assert missing == ["leg_ratio_exponent"]
+    assert figures["current_exponent"] == pytest.approx(0.8)
+    points[3]["reference"] = None
+    figures, missing = slope_breakdown(TEMPERATURES, points)
+    assert missing == ["current_exponent", "leg_ratio_exponent"]
 
 
 def test_breakdown_needs_one_point_per_temperature():

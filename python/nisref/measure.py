@@ -128,8 +128,8 @@ def slope_breakdown(temperatures, points):
     """Slope of each part of the stack at one code, and the bias current's exponent.
 
     points holds one dict per temperature with vref, vmat, fine_top, bank (V)
-    and the bias's reference and leg B currents (A). fine_top and bank may be
-    None where the netlist does not name them; those parts are returned as missing.
+    and the bias's reference and leg B currents (A). fine_top, bank and the currents may be
+    None where the netlist does not name them; those figures are returned as missing.
     """
     if len(points) != len(temperatures):
         raise ValueError("one point per temperature is needed")
@@ -140,8 +140,8 @@ def slope_breakdown(temperatures, points):
 
     vref, vmat, fine_top, bank = (column(name) for name in ("vref", "vmat", "fine_top", "bank"))
     reference, leg_b = column("reference"), column("leg_b")
-    if vref is None or vmat is None or reference is None or leg_b is None:
-        raise ValueError("vref, vmat and both bias currents are needed at every temperature")
+    if vref is None or vmat is None:
+        raise ValueError("vref and vmat are needed at every temperature")
 
     parts = {
         "slope_vref_uv_per_k": vref,
@@ -156,6 +156,12 @@ def slope_breakdown(temperatures, points):
             missing.append(name)
         else:
             figures[name] = linear_slope(temperatures, values) * 1e6
-    figures["current_exponent"] = power_exponent(temperatures, reference)
-    figures["leg_ratio_exponent"] = power_exponent(temperatures, reference / leg_b)
+    if reference is None:
+        missing.append("current_exponent")
+    else:
+        figures["current_exponent"] = power_exponent(temperatures, reference)
+    if reference is None or leg_b is None:
+        missing.append("leg_ratio_exponent")
+    else:
+        figures["leg_ratio_exponent"] = power_exponent(temperatures, reference / leg_b)
     return figures, missing

@@ -19,7 +19,7 @@ RETRIES = (
 )
 SETTINGS = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
-# Nodes and devices of the breakdown, as named in the schematic
+# Nodes and devices of the breakdown, as named in the schematic or labelled in the layout
 PROBES = {
     "vref": "v(vref)",
     "vmat": "v(xcore.vmat)",
@@ -170,9 +170,13 @@ class Statics:
                 values[name] = self.session.value(vector)
             except SimulationError:
                 values[name] = None
+        # Device currents exist only where the bias is simulated from its schematic
         for name, device in CURRENTS.items():
-            self.session.command(f"let probe_{name} = {device}")
-            values[name] = self.session.value(f"probe_{name}")
+            try:
+                self.session.command(f"let probe_{name} = {device}")
+                values[name] = self.session.value(f"probe_{name}")
+            except SimulationError:
+                values[name] = None
         return values
 
 
@@ -223,7 +227,8 @@ def temperature_sweep(statics, code):
     for temperature, voltage in zip(TEMPERATURES, voltages):
         print(f"vref_{int(temperature)}c_v = {voltage:.6f}")
     for temperature, point in zip(TEMPERATURES, points):
-        print(f"im_{int(temperature)}c_na = {point['reference'] * 1e9:.4f}")
+        if point["reference"] is not None:
+            print(f"im_{int(temperature)}c_na = {point['reference'] * 1e9:.4f}")
     figures, missing = slope_breakdown(TEMPERATURES, points)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

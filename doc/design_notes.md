@@ -217,6 +217,7 @@ Figures are in ppm/C. The W=8 L=4 figures at tt, at fast and for statics_kit_tc 
 - A current model of the lvt diodes taken from one 1 um device was up to 20 % low near 0.28 V and gave steps up to 6.3 mV around diode 33. Each diode was rescaled by its measured step, and the medium steps at tt are 4.3 to 5.6 mV (matrix_dc, schematic).
 - With the second bias the slope at the 0.80 V code spread over the corners (343 ppm/C at slow, 158 at tt and 30 at fast, statics). The third attempt in the bias brought the slow corner within the drift row (see Temperature slope at the 0.80 V code).
 - For the drawn bank every lvt diode is a whole, even number of 2 um units (see Layout), and the coarse diodes use 10 um fingers. The medium steps at tt are 3.9 to 6.6 mV (matrix_dc, schematic), the largest at diode 35, which grew by 22 %.
+- The step into the first lvt diode grew at low temperature: 8.86 mV at fast and 0 C across diodes 30 and 31, against 7.21 mV at 27 C (model bench, extracted matrix). An lvt unit gains about 40 % on an nfet_01v8 diode from 27 to 0 C at ff, and the first lvt diode was already a large step, since two units are the smallest pair the common-centroid array places. Diodes 31 to 33 are now nfet_01v8 (49.5, 58.38 and 68.75 um, the progression continued), the lvt diodes start at 34 with two units, and the array keeps its 1508 units, shifted to the larger diodes. The largest step at fast is now 7.06 mV at 0 C (diode 37, where the units go from two to four) and 6.72 mV at 70 C, the boundary step is 5.86 mV at 0 C, and the span and the 0.80 V code (3/7/38, 91.4 ppm/C) are unchanged (model bench at fast, extracted matrix).
 
 ## Model
 
