@@ -83,7 +83,7 @@ adrive
 
 .control
 save v(vref) v(done)
-tran 0.2u 2.7m
+tran 1u 2.7m
 
 * Each edge is judged against vref settled before it and after it. peak is the largest move from the value
 * before the edge, and recover is the time after the edge of the last point more than 1 mV from the value
