@@ -68,11 +68,20 @@ extract: layout
 	  python3 layout/merge_parallel.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
 	done
 
-# Every configuration in signoff/, the whole-IP one last
-CONFIGS := $(filter-out signoff/nisref.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))) signoff/nisref.toml
+# Every configuration in signoff/. The blocks' own configurations run beside the whole-IP one, which keeps the
+# cores busy while its last long runs finish, and their reports follow its own.
+BLOCK_CONFIGS := $(filter-out signoff/nisref.toml,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff_logs
+	status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/signoff_logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/nisref.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff_logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pytest:
 	python3 -m pytest -q tests
