@@ -15,12 +15,15 @@ def main():
     statics = open_statics("statics", "Nisref statics", environment("SIGNOFF_HEADER"))
     corner_vdd = statics.vdd
 
+    # With --drift-only, for the mismatch samples, only the 0.80 V code is trimmed and swept
+    drift_only = "--drift-only" in sys.argv[1:]
+
     # TRIM SEARCH AT THE CORNER
-    codes = trim(statics, float(environment("SIGNOFF_TEMP")), TARGETS)
+    codes = trim(statics, float(environment("SIGNOFF_TEMP")), (DRIFT_TARGET,) if drift_only else TARGETS)
 
     # SUPPLY SWEEP AT THE CORNER TEMPERATURE
     line_worst = 0.0
-    for target in TARGETS:
+    for target in () if drift_only else TARGETS:
         voltages = []
         for vdd in SUPPLIES:
             statics.set_supply(vdd)
@@ -33,7 +36,8 @@ def main():
     drift = temperature_sweep(statics, codes[DRIFT_TARGET])
 
     print(f"drift_ppm = {drift:.3f}")
-    print(f"line_mv_per_v = {line_worst:.4f}")
+    if not drift_only:
+        print(f"line_mv_per_v = {line_worst:.4f}")
     statics.session.close()
 
 
