@@ -20,7 +20,8 @@ btemperature kelvin 0 v='temper + 273.15'
 * The inductor closes the loop at DC and the capacitor injects the test signal.
 vinput input_source 0 {vcm}
 rinput input_source inp 1meg
-xbuffer vdd 0 ibias inp inn vref nisref_buffer
+vbuffer vdd buffer_vdd 0
+xbuffer buffer_vdd 0 ibias inp inn vref nisref_buffer
 lbreak vref inn 1e12
 cinject inject inn 1
 vinject inject 0 dc 0 ac 1
@@ -39,6 +40,9 @@ echo ibias_na = $&ibias_na
 
 let design_na = 10*v(kelvin)/300.15
 echo design_na = $&design_na
+
+let buffer_na = i(vbuffer)*1e9
+echo buffer_na = $&buffer_na
 
 * The loop figures stand only on a bias within 20 percent of its design value
 if abs(ibias_na/design_na - 1) < 0.2
