@@ -63,6 +63,9 @@ The two reset cases (rst_n asserted in TRACK and in TRACK_SETTLE) restart the se
 
 - The fast corner first gave 63.4 degrees of phase margin. At 70 C the second-stage gm falls and the second pole moves down, and with 500 kOhm the nulling zero sat too high to help. The resistor is now about 700 kOhm (l = 95 um), which gives 66.8 degrees at fast and 71 to 72 at tt (buffer_loop, schematic).
 - The supply current was 299 nA against 260 nA budgeted, because the L = 3 um sink rose with the output voltage. The nMOS mirrors are now L = 6 um. The buffer draws about 278 nA on a 10.4 nA stand-in bias at 0.8 V (a block run at tt with follower instances, schematic, not kept), still a few percent over its budget.
+- The IP drew 357 to 371 nA at tt, and the second stage's 220 nA was most of it. Its sink is now 16 fingers of the 10 nA reference (160 nA) and XM5 eight units of XM3, so XM5 runs at the mirror's current density. The nulling resistor grew from 95 to 160 um (about 1.2 MOhm) to follow the lower gm. The phase margin is 72.6 to 73.7 degrees at tt, 76.6 to 77.8 at slow and 70.3 to 71.0 at fast (buffer_loop, extracted buffer), the unity-gain frequency falls from 61 to 65 kHz to 56 to 61 kHz, and a 7 mV step settles within 0.2 mV in 6.2 us at tt, against 5.9 us before (a block deck, schematic, not kept). The IP draws 302.4 nA at tt and 0.80 V (calibration, extracted buffer and comparator). A 30 nA tail slowed the unity gain to 46 to 49 kHz and raised the supply kick, and was not taken.
+- A supply step after done kicks vref by about 120 mV (line_transient at tt, 1.80 to 1.62 V and back in 1 us: 118.4 and 130.3 mV on the old buffer). vbp follows the supply within 12 mV and vmat moves by 47 mV, so most of the kick is in the buffer. The Miller capacitor holds n1 to the output while the supply steps, so XM5's source-gate voltage changes by the whole step, and its current collapses or surges until the first stage has recharged n1 (probed in a copy of the deck at tt, not kept). A capacitor from n1 to vdd did not reduce the kick and cost 6 degrees of phase margin at 0.2 pF, and was not taken. The lower second-stage current trims the kick to 106.6 and 119.3 mV, and vref is back within 1 mV after 43.3 and 37.2 us (line_transient at tt, extracted buffer and comparator). The recovery is set by vmat and the bias, since it did not move with the buffer's current.
+- The drawn buffer first had XM3's and XM4's sources open, because the loop that ties sources to the rail stopped one contact short on single-finger devices (LVS). The MIM capacitor also broke its spacing to metal 3 of the array's top tracks and the vdd bus (1.2 um under KLayout, 1.34 um under Magic), so the two were moved apart.
 
 ## Comparator
 
@@ -101,6 +104,9 @@ The capacitors were ideal except in the last line.
 - The comparator now has 6 pF of MIM on its tail mirror's gate, so the tail comes on over tens of microseconds and the buffer supplies the charge as it is drawn. The delays stay at 0.82 and 1.03 us and the off current at 0.072 nA (comparator at tt, schematic). The kick when cmp_en falls is not mended. Without the hard pull-down the mirror gate decays through its own diode as C·n·Vt/t, which leaves tens of nanoamperes in the tail 50 us after cmp_en falls and breaks the off-current row, and no sink of about 100 nA exists in the comparator to empty 6 pF over 30 us. A second enable that removes the leg current before the gate is pulled down would need another pin from the logic.
 - At a low common mode the tail sink leaves saturation and the comparator slows down before it stops. At slow it drew 28 nA at 0.3 V (531 nA at 0.8 V) with a delay of 11 us, and at 0.2 V it drew 0.4 nA and its output stayed high (comparator, slow, schematic). Targets in between could be decided wrongly (see Search logic). A pair of W/L 20 on a quarter of the tail current was tried first: at 0.25 V it still drew only 13 nA with a delay of 20 us, so the floor cannot be moved far with this input pair. A starved-tail detector now compares half the current of XM2 with one reference unit and pulls stage2 high when XM2 carries less than two units. That reading is correct whenever vref is well above the target, and it sends a starved search to fine code 0. At slow the output now stays high at 0.3 V and below, and at 0.35, 0.4 and 0.5 V the delays are 3.3, 1.5 and 1.0 us with offsets under 0.5 mV (comparator, slow, schematic).
 - The comparator's power-down still moves vref by about 3.5 mV for a few microseconds, because the input pair's tail node rises when its current stops. It is gone long before SETTLE ends.
+- Drawn, the comparator is about three times slower than its schematic: 2.70 and 3.30 us at tt for a rising and a falling 1 mV overdrive, against 0.82 and 0.98 us (comparator bench, extracted comparator, schematic bias). The wiring adds about 42 fF on n1 and 34 fF on stage2, as much again as the devices. Moving the n1, mirror and tail columns beside the pair took the delays from 2.85 and 3.48 us to these figures, which leave at least 2.7 times margin at every corner against 10 us.
+- The first drawing broke metal-1 spacing at the substrate taps, since 0.30 um tracks met 0.32 um pads. Tracks are now 0.32 um wide. The middle units of the input pair lay about 16 um from a substrate tap (Magic's latch-up rule), and a tap now sits in the middle of each pair row, placed symmetrically so that it moves no centroid. Two nets crossing in one routing gap and two stubs of ibias 5 nm apart broke metal-2 spacing, so the script orders its tracks from the stub positions, joins close stubs of one net, and stops with an error on any collision.
+- The kit's MIM generator clamps a side to 30 um unless wmax and lmax are raised, and it always draws a metal-4 strip along one edge of the bottom plate, which shorted the link between the two capacitors. The first capacitor is mirrored so that both strips face outwards.
 
 ## Bias
 
@@ -372,6 +378,8 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - statics at slow failed in the bench in three of five mismatch samples on the old pair. Twice the ramp that gives the reference current ended in no state of the circuit (in sample 1 at 0 C, vref at −0.84 V with the supply sinking 0.95 mA), and the bench blamed the operating point that followed. Once an operating point landed on a false point of the stack (sample 2 at code 5, 13, 32, vmat at −0.71 V and the bank at 17.9 V, 78.7 nA against 324 nA). The ramps now run under Gear integration, which cleared sample 1, and a ramp that ends outside the rails or with a reversed supply current is repeated with a 0.1 us step and then refused. Every operating point is checked against the rails and the ramp's current. A false one is solved again with gmin stepping and then with source stepping, and refused with its figures if both fail. Gmin stepping starts from the last solution and once returned to the same false point (vmat at 2.0 V, slow sample 3 of the W=19.5 L=8 pair at 20 C), which source stepping cleared. Each retry is printed to the bench's log. The three failed samples then read 163.3, 173.8 and 97.3 ppm/C (statics, slow, extracted matrix). In the final runs at slow, tt and fast, four operating points and one ramp at fast were solved again, and none was refused.
 - The first 100 ms ramp at slow voided the calibration run. tstop is an expression, and at 102.2 ms it rounded past the last time point, so every value taken at tstop failed as "out of interval". The end values are now read 2 us before tstop. The same run at tt and fast, and every 100 us ramp, had not shown it (calibration, `make calibration-ramp`).
 - With the settling model and the tracking cases merged, three tracking cases missed at tt because their expected power-up codes came from a search around outputs that settle at once. The settled search took the carry cases' targets one medium code lower and the end-of-medium case one coarse window higher. Every tracking case now takes its expected code from the search around the model's two poles, and the end-of-medium walk starts on the first medium code near the top of its window on which that search can end (medium 2 of coarse 3 at tt). logic_bench then passed all 150 cases at tt.
+- The whole-IP configuration took 54 minutes of spec rows and 13 of faults in the CI run of commit 063514a, against 45 minutes for all of CI. Every configuration now solves with KLU: the line-transient deck at tt ran in 77 s against 110 s with the sparse solver, with the same figures to 0.01 mV, and a calibration at tt takes 64 s (signoff sim, schematic bias and buffer). The drift_mismatch row's fifteen samples run statics with --drift-only, which trims the 0.80 V code alone and skips the line sweep, in 1 min 55 s against 5 min 8 s at tt. The matrix's own DC rows are judged in its own configuration only, since both ran matrix_dc at every corner (10 min at tt with KLU on the merged extraction). The line-transient deck first stepped at 0.2 us, which forced 17,936 time points, and at 1 us it reads the same peaks within 1.1 mV.
+- The blocks' configurations run beside the whole-IP one in `make signoff`, so their runs fill the cores that its last long runs leave idle, and their reports follow its own.
 
 ## Crossings
 
