@@ -64,7 +64,7 @@ The two reset cases (rst_n asserted in TRACK and in TRACK_SETTLE) restart the se
 - The fast corner first gave 63.4 degrees of phase margin. At 70 C the second-stage gm falls and the second pole moves down, and with 500 kOhm the nulling zero sat too high to help. The resistor is now about 700 kOhm (l = 95 um), which gives 66.8 degrees at fast and 71 to 72 at tt (buffer_loop, schematic).
 - The supply current was 299 nA against 260 nA budgeted, because the L = 3 um sink rose with the output voltage. The nMOS mirrors are now L = 6 um. The buffer draws about 278 nA on a 10.4 nA stand-in bias at 0.8 V (a block run at tt with follower instances, schematic, not kept), still a few percent over its budget.
 - The IP drew 357 to 371 nA at tt, and the second stage's 220 nA was most of it. Its sink is now 16 fingers of the 10 nA reference (160 nA) and XM5 eight units of XM3, so XM5 runs at the mirror's current density. The nulling resistor grew from 95 to 160 um (about 1.2 MOhm) to follow the lower gm. The phase margin is 72.6 to 73.7 degrees at tt, 76.6 to 77.8 at slow and 70.3 to 71.0 at fast (buffer_loop, extracted buffer), the unity-gain frequency falls from 61 to 65 kHz to 56 to 61 kHz, and a 7 mV step settles within 0.2 mV in 6.2 us at tt, against 5.9 us before (a block deck, schematic, not kept). The IP draws 302.4 nA at tt and 0.80 V (calibration, extracted buffer and comparator). A 30 nA tail slowed the unity gain to 46 to 49 kHz and raised the supply kick, and was not taken.
-- A supply step after done kicks vref by about 120 mV (line_transient at tt, 1.80 to 1.62 V and back in 1 us: 118.4 and 130.3 mV on the old buffer). vbp follows the supply within 12 mV and vmat moves by 47 mV, so most of the kick is in the buffer. The Miller capacitor holds n1 to the output while the supply steps, so XM5's source-gate voltage changes by the whole step, and its current collapses or surges until the first stage has recharged n1 (probed in a copy of the deck at tt, not kept). A capacitor from n1 to vdd did not reduce the kick and cost 6 degrees of phase margin at 0.2 pF, and was not taken. The lower second-stage current trims the kick to 106.6 and 119.3 mV, and vref is back within 1 mV after 43.3 and 37.2 us (line_transient at tt, extracted buffer and comparator). The recovery is set by vmat and the bias, since it did not move with the buffer's current.
+- A supply step after done kicks vref by about 120 mV (line_transient at tt, 1.80 to 1.62 V and back in 1 us: 118.7 and 129.2 mV on the old buffer). vbp follows the supply within 12 mV and vmat moves by 47 mV, so most of the kick is in the buffer. The Miller capacitor holds n1 to the output while the supply steps, so XM5's source-gate voltage changes by the whole step, and its current collapses or surges until the first stage has recharged n1 (probed in a copy of the deck at tt, not kept). A capacitor from n1 to vdd did not reduce the kick and cost 6 degrees of phase margin at 0.2 pF, and was not taken. The lower second-stage current trims the kick to 106.6 and 119.3 mV, and vref is back within 1 mV after 43.3 and 37.2 us (line_transient at tt, extracted buffer and comparator). The recovery is set by vmat and the bias, since it did not move with the buffer's current.
 - The drawn buffer first had XM3's and XM4's sources open, because the loop that ties sources to the rail stopped one contact short on single-finger devices (LVS). The MIM capacitor also broke its spacing to metal 3 of the array's top tracks and the vdd bus (1.2 um under KLayout, 1.34 um under Magic), so the two were moved apart.
 
 ## Comparator
