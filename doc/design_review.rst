@@ -212,6 +212,16 @@ With every row of the specification met, the built design was read again and run
      - high
      - A static restart path in the bias. With no loop current a leakage pull-down holds the node running low, so a small pMOS lifts restart and a device on vbp starts the loop from any supply. The first loop current lifts running and cuts the pull-up off, and leg B then empties restart. The capacitive start-up stays for speed.
      - bias_restart from the zero-current state (.ic with uic): 75.0 to 97.5 us over the corners and at 1.62 and 1.98 V (own rows, at most 250 us, CI run of commit 063514a). The bias before the change stayed at 0.13 pA in the same bench. `make calibration-ramp`, 100 ms ramp, 0.80 V: 0.059, 0.27 and 0.19 mV with 365.6, 311.6 and 459.1 nA at tt, slow and fast, against 775 mV and 0.20 nA at tt before
+   * - R32
+     - After done, a supply step of −10 % in 1 us moved vref by 104 to 141 mV at the edges, and it was back within 1 mV only after 50 to 100 us. Line regulation judges DC only.
+     - medium
+     - A line-transient bench steps the supply across its range after calibration. The kick is mostly the buffer's: the Miller capacitor holds n1 to the output while the supply moves, so the second stage's source-gate voltage changes by the whole step. A capacitor from n1 to vdd did not help and cost phase margin. The buffer's lower second-stage current trims the kick by about 9 %, and no row got worse. The datasheet gives the figures and the mechanism.
+     - line_transient, 1.80 to 1.62 V and back at tt, 1.62 to 1.98 V at slow, 1.98 to 1.78 V at fast: at tt 106.6 and 119.3 mV, back within 1 mV after 43.3 and 37.2 us (signoff sim at tt, extracted buffer and comparator), against 118.7 and 129.2 mV before. Own rows: recovery at most 100 us, and the kick against 10 mV as a stretch row
+   * - R33
+     - The step across diodes 30 and 31 was 8.86 mV at fast and 0 C, where the bank changes from nfet_01v8 to nfet_01v8_lvt. The rows judged fast at 70 C only.
+     - medium
+     - An lvt unit gains about 40 % on an nfet_01v8 diode from 27 to 0 C at ff, and the first lvt diode was already a large step, since two units are the smallest pair the array places. Diodes 31 to 33 became nfet_01v8, the lvt diodes start at 34 with two units, and the array keeps its 1508 units. The matrix was redrawn through its script, DRC and LVS clean.
+     - Own rows step_max_0c and step_max_70c (model bench, at most 8 mV, every corner): 7.06 and 6.72 mV at fast, 6.05 and 6.61 mV at tt (signoff sim, extracted matrix). The boundary step at fast and 0 C is 5.86 mV, and the 0.80 V code and its drift are unchanged
    * - R34
      - cmp is sampled 76 us into a trial. Around an ideal matrix that settles with 22 us the search ended one fine code off in 2 of 122 targets.
      - low
@@ -222,6 +232,11 @@ With every row of the specification met, the built design was read again and run
      - medium
      - The model gains a cmp_en pin, the supply current with the comparator off and on, a matrix pole and a buffer pole, and line slopes at three output levels, each from the model bench's own transistor runs at the corner.
      - Own rows, model against transistors at every corner (model bench): supply current off 2.21, 2.50 and 1.90 % (±5 %), on 0.00 % (±5 %), settling 2.58, 2.37 and 1.19 % (±20 %), line −0.20, −0.29 and −0.96 mV/V (±1 mV/V) at tt, slow and fast
+   * - R36
+     - With another seed's mismatch samples at tt, 1.08 V drew up to 390.5 nA against the 400 nA row, and the logic adds about 12 nA that the row does not see.
+     - low
+     - The buffer's second stage runs on 160 nA instead of 220 nA, with XM5 at the mirror's current density and a longer nulling resistor. The tail and Cc are unchanged, so the input floor and slew hold.
+     - calibration at tt and 0.80 V: 302.4 nA against 365.0 nA (signoff sim, extracted buffer and comparator). buffer_loop: 70.3 to 77.8 degrees over the corners and both common modes (extracted buffer)
    * - R37
      - Raising cmp_en shared the comparator leg's gate charge onto vbp, which rose by 41 mV at every wake-up.
      - high
