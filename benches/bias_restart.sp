@@ -9,7 +9,7 @@ Venable enable_source 0 {vdd}
 Renable enable_source cmp_en 1k
 
 * DEVICE UNDER TEST
-Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias
+Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en 0 nisref_bias
 
 * MATRIX SOURCE PAIR INTO A 0.8 V LOAD
 Xmatrix_mirror matrix_mid vbp vdd_matrix vdd_matrix sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18

@@ -12,7 +12,8 @@ Venable enable_source 0 PWL(0 0 100u {vdd} 1.0m {vdd} 1.001m 0 1.5m 0 1.50001m {
 Renable enable_source cmp_en 1k
 
 * DEVICE UNDER TEST
-Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias
+Xdut vdd_bias 0 vbp vbc ibuf icmp cmp_en start_return nisref_bias
+Vstart_meter start_return 0 0
 
 * MATRIX SOURCE PAIR INTO A 0.8 V LOAD
 Xmatrix_mirror matrix_mid vbp vdd_matrix vdd_matrix sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
@@ -32,9 +33,6 @@ Vicmp_meter icmp icmp_load 0
 Xicmp_load icmp_load icmp_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
-save all @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xst.msky130_fd_pr__nfet_01v8[id] @m.xdut.xrs.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xrp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xrh.msky130_fd_pr__pfet_01v8[id]
 * Trapezoidal integration rang on the meter currents for microseconds after the fast edges.
 option method=gear
 tran 0.5u 3.5m
@@ -130,20 +128,10 @@ echo cmp_rise_area_pct_us = $&cmp_rise_area_pct_us
 echo cmp_fall_peak_pct = $&cmp_fall_peak_pct
 echo cmp_fall_area_pct_us = $&cmp_fall_area_pct_us
 
-* INNER CURRENTS
-* The start-up's own draw is read at its devices, taken with the comparator off.
-let leg_b = @m.xdut.xn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let ptat = @m.xdut.xn4.msky130_fd_pr__nfet_01v8[id]
-let startup = abs(@m.xdut.xst.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xrs.msky130_fd_pr__nfet_01v8[id])
-let startup = startup + abs(@m.xdut.xrp.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xrh.msky130_fd_pr__pfet_01v8[id])
-let window = (time gt 950e-6)*(time lt 1000e-6)
-let share = mean(window)
-let ip_na = mean(ptat*window)/share*1e9
-let leg_b_na = mean(leg_b*window)/share*1e9
-let quiet = (time gt 1400e-6)*(time lt 1500e-6)
-let startup_na = mean(startup*quiet)/mean(quiet)*1e9
-echo ip_na = $&ip_na
-echo leg_b_na = $&leg_b_na
+* START-UP DRAW
+* Taken with the comparator off. The start-up and restart devices return to ground through their own port.
+meas tran startup_return avg i(vstart_meter) from=1400u to=1500u
+let startup_na = startup_return*1e9
 echo startup_na = $&startup_na
 .endc
 

@@ -9,7 +9,7 @@ venable cmp_en 0 {vdd}
 * BIAS
 * The bias also has a zero-current solution, so the operating point is steered into the running
 * state. The check below stops the loop figures if it lands anywhere else.
-xbias vdd 0 vbp vbc bias_out icmp cmp_en nisref_bias
+xbias vdd 0 vbp vbc bias_out icmp cmp_en 0 nisref_bias
 vsense bias_out ibias 0
 .nodeset v(vbp)={vdd-0.95} v(vbc)={vdd-1.03}
 

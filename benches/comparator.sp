@@ -13,7 +13,7 @@ Ven en_src 0 pwl(0 0 100u {vdd} 310u {vdd} 310.01u 0)
 Ren en_src en 1k
 
 * BIAS WITH ITS OTHER LOADS
-Xbias vdd vss vbp vbc ibuf icmp en nisref_bias
+Xbias vdd vss vbp vbc ibuf icmp en vss nisref_bias
 Vsense icmp ibias 0
 Xmatrix_mirror matrix_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12.3 l=5.5 ad=3.567 as=3.567 pd=25.18 ps=25.18
 Xmatrix_cascode matrix_top vbc matrix_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,4 +1,4 @@
-.subckt nisref_bias vdd vss vbp vbc ibuf icmp cmp_en
+.subckt nisref_bias vdd vss vbp vbc ibuf icmp cmp_en vss_start
 
 * REFERENCE LEG
 * This pair is an exact copy of the matrix source, so the matrix carries the PTAT current of this leg.
@@ -27,19 +27,21 @@ XN1 ngate ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=4 nf=4 ad=1.74 as=1.74
 * START-UP
 * XCS lifts sense with the supply ramp, and XST then pulls vbp down. Once leg B passes about 1 nA,
 * XNS sinks more than XCS couples in and releases vbp. The loop gain exceeds one all the way up.
+* XST, XRS, XRL and XRN return through vss_start, which the level above ties to vss, so that a
+* testbench can meter the start-up's own current.
 XCS vdd sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF, several times the sense node parasitics
 XNS sense ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=4 nf=16 ad=6.96 as=6.96 pd=57.28 ps=57.28 ; four times XN1
-XST vbp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls several pF of gate load down within microseconds
+XST vbp sense vss_start vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls several pF of gate load down within microseconds
 
 * STATIC RESTART
 * With no loop current, XRL holds running low and XRP lifts restart, so XRS pulls vbp down from any
 * supply value. The first current through XRH lifts running and cuts XRP off, and restart is left
 * floating high until leg B turns XRN on. In operation only leakage flows in this path.
 XRP restart running vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; off with running at vdd
-XRN restart ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a third of XN1, empties restart once leg B flows
-XRS vbp restart vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XST
+XRN restart ngate vss_start vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a third of XN1, empties restart once leg B flows
+XRS vbp restart vss_start vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as XST
 XRH running vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; over 10 nA when saturated, then only XRL's leakage
-XRL running vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaks far more than XRH at zero current
+XRL running vss vss_start vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; leaks far more than XRH at zero current
 XRC running vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 ; about 35 fF, against XRH's well junction that lifted running with the supply ramp
 
 * BUFFER OUTPUT
@@ -55,11 +57,4 @@ XPK1 pdrain_k vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218
 XPK2 icmp cmp_en pdrain_k vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long enough to leak picoamperes while open
 XPKD cmp_en vbp cmp_en vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sized on the wake-up kick at tt
 
-* WIRING
-Cvbp vbp vss 5f ; estimated wire load
-Cvbc vbc vss 5f ; estimated wire load
-Crestart restart vss 2f ; estimated wire load
-Crunning running vss 2f ; estimated wire load
-Cibuf ibuf vss 5f ; estimated wire load
-Cicmp icmp vss 5f ; estimated wire load
 .ends nisref_bias

@@ -5,7 +5,7 @@
 + m56 m57 m58 m59 m60 m61 m62 m63 f0 f1 f2 f3 f4 f5
 
 * BIAS
-xbias vdd vss vbp vbc ibuf icmp cmp_en nisref_bias
+xbias vdd vss vbp vbc ibuf icmp cmp_en vss nisref_bias
 
 * MATRIX
 xmatrix

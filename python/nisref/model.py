@@ -208,7 +208,7 @@ def write_block_deck(path, header, netlist, vdd, codes, starts, buffer=True):
     lines += [
         "",
         "* BIAS, MATRIX AND BUFFER",
-        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en 0 nisref_bias",
         "xmatrix vdd 0 vbp vbc vmat " + " ".join(PINS) + " nisref_matrix",
     ]
     if buffer:
@@ -400,7 +400,7 @@ def write_buffer_deck(path, header, netlist, vdd, level, nodesets=None):
         "",
         "* BIAS AND BUFFER",
         "* The input comes through about the matrix's output resistance.",
-        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en 0 nisref_bias",
         "xbuffer vdd 0 ibuf input vref vref nisref_buffer",
         "cload vref 0 5p",
         "xcomparator_bias icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -700,7 +700,7 @@ def write_settling_deck(path, header, netlist, vref, timeline):
         *line_elements(timeline),
         "",
         "* BIAS, MATRIX, BUFFER AND COMPARATOR",
-        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en nisref_bias",
+        "xbias vdd_bias 0 vbp vbc ibuf icmp cmp_en 0 nisref_bias",
         "xmatrix vdd 0 vbp vbc vmat " + " ".join(PINS) + " nisref_matrix",
         "xbuffer vdd 0 ibuf vmat vref vref nisref_buffer",
         "cload vref 0 5p",
