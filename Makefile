@@ -12,14 +12,15 @@ lint:
 	verilator --lint-only -Wall --top-module nisref_search_cosim $(RTL)
 
 # vlnggen names the library ".so" when no source ends in .v, so it is renamed here.
-# The shim reads ports in header order, which the d_cosim node lists rely on.
+# The shim reads ports in header order, which the d_cosim node lists rely on. Verilator writes the ports grouped
+# by their C type, so the 15-bit code word comes ahead of the 31-bit words that are declared before it.
 cosim: $(COSIM_DIR)/nisref_search_cosim.so
 
 $(COSIM_DIR)/nisref_search_cosim.so: $(RTL)
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module nisref_search_cosim $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
-	printf 'VL_DATA(,outputs_low,30,0)\nVL_DATA(,outputs_mid,30,0)\nVL_DATA(,outputs_high,16,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
-	printf 'VL_DATA(8,inputs,5,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
+	printf 'VL_DATA(16,outputs_code,14,0)\nVL_DATA(,outputs_low,30,0)\nVL_DATA(,outputs_mid,30,0)\nVL_DATA(,outputs_high,16,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/outputs.h)
+	printf 'VL_DATA(,inputs,22,0)\n' | diff - <(grep VL_DATA $(COSIM_DIR)/_obj_dir/inputs.h)
 	mv $(COSIM_DIR)/.so $@
 
 # One calibration at the typical corner for each target, no mismatch

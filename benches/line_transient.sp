@@ -54,13 +54,22 @@ vrecal_en recal_en 0 0
 vrecal_sel1 recal_sel1 0 0
 vrecal_sel0 recal_sel0 0 0
 
-alogic [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]
-+ [ d_m21 d_m20 d_m19 d_m18 d_m17 d_m16 d_m15 d_m14 d_m13 d_m12 d_m11 d_m10 d_m9 d_m8 d_m7
+* The stored-code straps (code_in, load_search and load) are tied low, so that the search runs at power-up.
+* code_out's digital nodes are left unread.
+vstrap_low strap_low 0 0
+atie [strap_low] [d_strap_low] to_digital
+
+alogic
++ [ d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low
++ d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_strap_low d_recal_sel1
++ d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk ]
++ [ d_code_out14 d_code_out13 d_code_out12 d_code_out11 d_code_out10 d_code_out9 d_code_out8 d_code_out7 d_code_out6 d_code_out5 d_code_out4 d_code_out3 d_code_out2 d_code_out1 d_code_out0
++ d_m21 d_m20 d_m19 d_m18 d_m17 d_m16 d_m15 d_m14 d_m13 d_m12 d_m11 d_m10 d_m9 d_m8 d_m7
 + d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_range_error d_done
 + d_cmp_en d_m52 d_m51 d_m50 d_m49 d_m48 d_m47 d_m46 d_m45 d_m44 d_m43 d_m42 d_m41 d_m40 d_m39
 + d_m38 d_m37 d_m36 d_m35 d_m34 d_m33 d_m32 d_m31 d_m30 d_m29 d_m28 d_m27 d_m26 d_m25 d_m24
-+ d_m23 d_m22 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_m63 d_m62 d_m61 d_m60 d_m59 d_m58 d_m57 d_m56
-+ d_m55 d_m54 d_m53 ]
++ d_m23 d_m22 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_m63 d_m62 d_m61 d_m60 d_m59 d_m58 d_m57
++ d_m56 d_m55 d_m54 d_m53 ]
 + search
 .model search d_cosim simulation="$ROOT/build/cosim/nisref_search_cosim.so"
 

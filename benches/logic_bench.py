@@ -14,8 +14,8 @@ from nisref.model import make_model  # noqa: E402
 from nisref.ngspice import SimulationError  # noqa: E402
 from nisref.search_check import (  # noqa: E402
     CaseError, Schedule, Settling, SettlingCase, Timing, Waves, build_cases, build_recal_cases, build_settling_cases,
-    carry_moves, checked_table, code_pins, expect_settling, expected_code, halfway_targets, judge, judge_recal,
-    logic_outputs, recal_stimulus, settling_loss, stimulus,
+    build_load_cases, carry_moves, checked_table, code_out_pins, code_pins, expect_settling, expected_code, halfway_targets, judge,
+    judge_recal, logic_inputs, logic_outputs, recal_stimulus, settling_loss, stimulus, strap_levels,
 )
 
 CASES = os.path.join(ROOT, "tests", "cases", "logic_bench.toml")
@@ -50,6 +50,24 @@ def breaks(lines):
     return " + ".join(f"(v({upper}) > vdd/2)*(v({lower}) < vdd/2)" for lower, upper in zip(lines, lines[1:]))
 
 
+def strap_lines(case, run, vdd):
+    """Sources of the stored-code straps, or one tie node where the case loads nothing."""
+    if getattr(case, "load", None) is None:
+        return ["vstrap_low strap_low 0 0", "atie [strap_low] [d_strap_low] to_digital"], {}
+    lines, nodes = [], {}
+    for name, (before, after) in strap_levels(case).items():
+        if before == after:
+            lines.append(f"v{name} {name} 0 {vdd * after}")
+        else:
+            lines.append(f"v{name} {name} 0 pwl(0 {vdd * before} {run.switch} {vdd * before} "
+                         f"{run.switch + 5e-9} {vdd * after})")
+        nodes[name] = f"d_{name}"
+    lines += continued("atie [ ", list(nodes) + ["]"])
+    lines += continued("+ [ ", list(nodes.values()) + ["]"])
+    lines.append("+ to_digital")
+    return lines, nodes
+
+
 def continued(prefix, words, width=16):
     rows = [" ".join(words[index:index + width]) for index in range(0, len(words), width)]
     return [prefix + rows[0]] + ["+ " + row for row in rows[1:]]
@@ -71,6 +89,10 @@ def deck(case, run, model, vdd, waves_file, select=None):
     enable = case.enable if select is not None else 0
     select = select or 0
     coarse, medium, fine = pins[:7], pins[7:70], pins[70:]
+    read = code_out_pins()
+    straps, strap_nodes = strap_lines(case, run, vdd)
+    inputs = [strap_nodes.get(name, "d_strap_low") if name.startswith(("code_in", "load")) else f"d_{name}"
+              for name in logic_inputs()]
     lines = [
         f"Nisref search logic around the model, case {case.name}",
         f".param vdd={vdd}",
@@ -92,6 +114,9 @@ def deck(case, run, model, vdd, waves_file, select=None):
         f"vrecal_sel1 recal_sel1 0 {vdd * (select >> 1)}",
         f"vrecal_sel0 recal_sel0 0 {vdd * (select & 1)}",
         "",
+        "* STORED CODE",
+        *straps,
+        "",
         "* TARGET AND LOAD",
         f"vtarget target 0 {target}",
         "rsource target vtarget 10k",
@@ -112,7 +137,7 @@ def deck(case, run, model, vdd, waves_file, select=None):
         "asample [recal_sel1 recal_sel0 recal_en cmp rst_n clk]",
         "+ [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk] to_digital",
         ".model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=100p fall_delay=100p",
-        "alogic [d_recal_sel1 d_recal_sel0 d_recal_en d_cmp d_rst_n d_clk]",
+        *continued("alogic [ ", inputs + ["]"]),
         *continued("+ [ ", [f"d_{name}" for name in outputs] + ["]"]),
         "+ search",
         f'.model search d_cosim simulation="{COSIM}"',
@@ -128,6 +153,9 @@ def deck(case, run, model, vdd, waves_file, select=None):
         f"bfine fine_code 0 v='{sum_of_lines(fine, [1 << bit for bit in range(6)])}'",
         f"bcoarse_breaks coarse_breaks 0 v='{breaks(coarse)}'",
         f"bmedium_breaks medium_breaks 0 v='{breaks(medium)}'",
+        f"bread_fine read_fine 0 v='{sum_of_lines(read[0:6], [1 << bit for bit in range(6)])}'",
+        f"bread_medium read_medium 0 v='{sum_of_lines(read[6:12], [1 << bit for bit in range(6)])}'",
+        f"bread_coarse read_coarse 0 v='{sum_of_lines(read[12:15], [1 << bit for bit in range(3)])}'",
         "",
         ".control",
         f"pre_osdi {model.osdi}",
@@ -137,7 +165,7 @@ def deck(case, run, model, vdd, waves_file, select=None):
         f"tran 1u {run.stop}",
         "wrdata " + waves_file + " " + " ".join(f"v({name})" for name in (
             "vref", "vtarget", "rst_n", "done", "range_error", "cmp_en", "coarse_code", "medium_code",
-            "fine_code", "coarse_breaks", "medium_breaks")),
+            "fine_code", "coarse_breaks", "medium_breaks", "read_coarse", "read_medium", "read_fine")),
         "quit",
         ".endc",
         ".end",
@@ -197,7 +225,8 @@ def main():
     # time constant may end on another code than around outputs that settle at once.
     schedule = Schedule(definition["schedule"])
     timing = Timing(PERIOD, CLOCK_DELAY)
-    cases = build_cases(definition, table, reachable) + build_settling_cases(definition, table, reachable, settling)
+    cases = build_cases(definition, table, reachable) + build_settling_cases(definition, table, reachable, settling) \
+        + build_load_cases(definition, table, reachable)
     margin = float(definition["settling"]["margin_uv"]) * 1e-6
     cases = expect_settling(cases, table, settling, margin)
     print(f"cases_on_contract_only = {sum(case.code is None for case in cases)}")
@@ -214,7 +243,7 @@ def main():
         print(f"predicted_misses_{name} = {sum(loss > step / 2 for loss in lost)}")
         print(f"predicted_loss_{name}_mv = {max(lost) * 1e3:.3f}")
     print(f"predicted_targets = {len(halfway)}")
-    losses = {}
+    losses, offsets = {}, {}
     misses, unjudged = {}, []
     for case in cases:
         run = stimulus(case, timing, schedule, START)
@@ -227,10 +256,13 @@ def main():
             print(f"case {case.name}: target {case.target:.5f} V, not judged ({failure})")
             continue
         expected = "-" if case.code is None else "/".join(map(str, case.code))
-        print(f"case {case.name}: target {case.target:.5f} V, code {'/'.join(map(str, result['code']))} "
+        loaded = "" if case.load is None else f", {case.load} load of {'/'.join(map(str, case.code_in))}"
+        print(f"case {case.name}: target {case.target:.5f} V{loaded}, code {'/'.join(map(str, result['code']))} "
               f"(expected {expected}), range_error {result['flag']} (expected "
               f"{'-' if case.flag is None else case.flag}), error {result['error'] * 1e3:.3f} mV, "
               f"done after {result['done_periods']:.2f} periods, {'miss' if reasons else 'pass'}")
+        if case.load is not None:
+            offsets.setdefault(case.load, []).append(abs(result["done_offset"]))
         if isinstance(case, SettlingCase):
             losses[case.name] = (case.tau, settling_loss(table, case.target, result["code"], case.settled))
         if reasons:
@@ -242,8 +274,8 @@ def main():
     # CARRY MOVES
     # The carry trades one medium step for a fixed count of fine steps, so vref jumps by their difference
     # The power-up search of each tracking case runs around the model as it settles, so its code is predicted so
-    def settled_code(target):
-        code, _, closest = settling.search(table, target)
+    def settled_code(target, coarse=None):
+        code, _, closest = settling.search(table, target, coarse=coarse)
         return code if closest >= margin else None
 
     recal, recal_cases = build_recal_cases(definition["recal"], table, reachable,
@@ -289,6 +321,9 @@ def main():
         if losses[name][0] <= SETTLING_LIMIT * (1 + 1e-9):
             misses.setdefault(name, []).append(f"ends {late[name] * 1e3:.3f} mV further from the target than settled")
     beyond = sorted(name for name in late if losses[name][0] > SETTLING_LIMIT * (1 + 1e-9))
+    # vref at done against its final value, which after a direct load shows the step from the reset code
+    for mode, values in sorted(offsets.items()):
+        print(f"load_{mode}_done_offset_mv = {max(values) * 1e3:.3f}")
     print(f"cases = {len(cases) + len(recal_cases)}")
     print(f"failures = {len(misses)}")
     for name, reasons in misses.items():

@@ -4,7 +4,7 @@
 module logic_reset;
 
     localparam real PERIOD      = 30517.578;  // 32.768 kHz
-    localparam int  OUTPUTS     = 79;
+    localparam int  OUTPUTS     = 94;
     localparam int  STATE_LIMIT = 160;        // periods allowed to reach a state
     localparam int  RANDOM_RESETS = 16;
 
@@ -19,10 +19,13 @@ module logic_reset;
     logic        cmp;
     logic        recal_en;
     logic [1:0]  recal_sel;
+    logic        load, load_search;
+    logic [14:0] code_in;
     logic        cmp_en, done, range_error;
     logic [6:0]  coarse_therm;
     logic [62:0] medium_therm;
     logic [5:0]  fine;
+    logic [14:0] code_out;
 
     nisref_search dut (
         .clk          (clk),
@@ -30,16 +33,20 @@ module logic_reset;
         .cmp          (cmp),
         .recal_en     (recal_en),
         .recal_sel    (recal_sel),
+        .load         (load),
+        .load_search  (load_search),
+        .code_in      (code_in),
         .cmp_en       (cmp_en),
         .done         (done),
         .range_error  (range_error),
         .coarse_therm (coarse_therm),
         .medium_therm (medium_therm),
-        .fine         (fine)
+        .fine         (fine),
+        .code_out     (code_out)
     );
 
-    // Same bit order as the co-simulation wrapper
-    wire [OUTPUTS-1:0] outputs = {fine, medium_therm, coarse_therm, range_error, done, cmp_en};
+    // Same bit order as the co-simulation wrapper's words
+    wire [OUTPUTS-1:0] outputs = {code_out, fine, medium_therm, coarse_therm, range_error, done, cmp_en};
 
     always begin
         wait (clock_running);
@@ -120,6 +127,17 @@ module logic_reset;
         assert_reset((index % 2) ? PERIOD / 10 : 2.5 * PERIOD);
     endtask
 
+    // The stored-code straps change only while rst_n is low
+    task automatic load_in_reset(input logic mode_load, input logic mode_search);
+        rst_n = 1'b0;
+        reset_cases++;
+        #1 check_outputs();
+        load        = mode_load;
+        load_search = mode_search;
+        code_in     = 15'($random(seed));
+        #(PERIOD) rst_n = 1'b1;
+    endtask
+
     // STIMULUS
     string power_up;
 
@@ -127,10 +145,14 @@ module logic_reset;
         if (!$value$plusargs("power_up=%s", power_up))
             $fatal(1, "no +power_up given");
 
-        // Power-up with every register unknown, the comparator not yet biased and the recalibration pins undriven
+        // Power-up with every register unknown, the comparator not yet biased and the recalibration and
+        // stored-code pins undriven
         cmp = 1'bx;
         recal_en  = 1'bx;
         recal_sel = 2'bxx;
+        load        = 1'bx;
+        load_search = 1'bx;
+        code_in     = 'x;
         if (power_up == "stopped") begin
             rst_n = 1'bx;
             #100 assert_reset(2 * PERIOD);
@@ -147,6 +169,9 @@ module logic_reset;
         // A reset in every state, with the comparator low and then high, and tracking on the shortest interval
         recal_en  = 1'b1;
         recal_sel = 2'd3;
+        load        = 1'b0;
+        load_search = 1'b0;
+        code_in     = '0;
         for (int level = 0; level < 2; level++) begin
             cmp = level[0];
             for (int s = WAIT; s <= TRACK_SETTLE; s++)
@@ -160,6 +185,24 @@ module logic_reset;
             end
             #($unsigned($random(seed)) % 30000) assert_reset(($unsigned($random(seed)) % 3) * PERIOD + 500);
         end
+
+        // A reset in every state that a searched and a direct load pass through, each after a fresh stored code
+        for (int level = 0; level < 2; level++) begin
+            cmp = level[0];
+            load_in_reset(1'b1, 1'b1);
+            reset_in(WAIT, 16 + level);
+            reset_in(MEDIUM, 18 + level);
+            reset_in(FINE, 20 + level);
+            reset_in(SETTLE, 22 + level);
+            reset_in(DONE, 24 + level);
+            reset_in(TRACK, 26 + level);
+            load_in_reset(1'b1, 1'b0);
+            reset_in(WAIT, 28 + level);
+            reset_in(SETTLE, 30 + level);
+            reset_in(DONE, 32 + level);
+            reset_in(TRACK_SETTLE, 34 + level);
+        end
+        load_in_reset(1'b0, 1'b0);
 
         // A full search, left in DONE with its clock gated, and then tracking with the comparator toggling
         cmp = 1'b0;

@@ -31,6 +31,9 @@ set_false_path -from [get_ports rst_n]
 # divider's tap straight into the wake-up, so it is set while rst_n is low and held.
 set_false_path -from [get_ports {recal_en recal_sel*}]
 
+# load, load_search and code_in are straps like recal_sel, taken once at the end of WAIT
+set_false_path -from [get_ports {load load_search code_in*}]
+
 set_output_delay -clock clk 0 [all_outputs]
 
 # 5 % derate

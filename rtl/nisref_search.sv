@@ -13,12 +13,16 @@ module nisref_search #(
     input  logic        cmp,           // high while vref is above vtarget
     input  logic        recal_en,
     input  logic [1:0]  recal_sel,     // 2^15, 2^12, 2^9 or 2^6 periods in DONE, held from reset
+    input  logic        load,          // take code_in at the end of WAIT, held from reset
+    input  logic        load_search,   // with load, keep the stored coarse code and search medium and fine
+    input  logic [14:0] code_in,       // {coarse, medium, fine}, held from reset
     output logic        cmp_en,
     output logic        done,
     output logic        range_error,
     output logic [6:0]  coarse_therm,  // c1 is bit 0
     output logic [62:0] medium_therm,  // m1 is bit 0
-    output logic [5:0]  fine
+    output logic [5:0]  fine,
+    output logic [14:0] code_out       // {coarse, medium, fine}, valid while done is high
 );
 
     typedef enum logic [2:0] {
@@ -170,11 +174,26 @@ module nisref_search #(
 
                 // The last code of each search is kept without a trial of its own
                 unique case (state)
+                    // A direct load skips every search and runs SETTLE with the comparator already off.
+                    // The straps are not synchronised, since they are set while rst_n is low and held.
                     WAIT: begin
-                        state  <= COARSE;
-                        low    <= 6'd0;
-                        high   <= 6'd7;
-                        coarse_code <= 3'd3;
+                        low <= 6'd0;
+                        if (!load) begin
+                            state  <= COARSE;
+                            high   <= 6'd7;
+                            coarse_code <= 3'd3;
+                        end else if (load_search) begin
+                            state  <= MEDIUM;
+                            high   <= 6'd63;
+                            coarse_code <= code_in[14:12];
+                            medium_code <= 6'd31;
+                        end else begin
+                            state  <= SETTLE;
+                            coarse_code <= code_in[14:12];
+                            medium_code <= code_in[11:6];
+                            fine   <= code_in[5:0];
+                            cmp_en <= 1'b0;
+                        end
                     end
 
                     COARSE:
@@ -209,6 +228,7 @@ module nisref_search #(
 
                     // The comparator is already off here, and done waits until its power-down kick has died away.
                     // The flag is judged on the power-up result alone, since tracking may take fine to an end later.
+                    // After a direct load it reports a loaded fine code at an end.
                     SETTLE: begin
                         state <= DONE;
                         done  <= 1'b1;
@@ -251,5 +271,7 @@ module nisref_search #(
         for (int i = 0; i < 7; i++)  coarse_therm[i] = (3'(i) < coarse_code);
         for (int i = 0; i < 63; i++) medium_therm[i] = (6'(i) < medium_code);
     end
+
+    assign code_out = {coarse_code, medium_code, fine};
 
 endmodule

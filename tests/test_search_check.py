@@ -10,8 +10,9 @@ sys.path.insert(0, os.path.join(ROOT, "python"))
 
 from nisref.measure import trim_search  # noqa: E402
 from nisref.search_check import (  # noqa: E402
-    RESET_CODE, Case, CaseError, Schedule, Timing, Waves, build_cases, code_flag, expected_code, judge,
-    logic_outputs, off_grid_target, range_flag, stimulus, trial_margin,
+    RESET_CODE, Case, CaseError, Schedule, Settling, Timing, Waves, build_cases, build_load_cases, code_flag,
+    expect_settling, expected_code, judge, logic_inputs, logic_outputs, off_grid_target, pack_code, range_flag,
+    readback_misses, stimulus, strap_levels, trial_margin,
 )
 
 PERIOD = 1 / 32768
@@ -130,17 +131,44 @@ def test_reset_falls_a_quarter_period_after_the_middle_edge():
 
 # CO-SIMULATION NODE ORDER
 
-def test_logic_outputs_follow_the_calibration_deck():
-    with open(os.path.join(ROOT, "benches", "calibration.sp")) as source:
+DECKS = ("calibration.sp", "line_transient.sp", "recalibration.sp")
+
+
+def logic_lists(deck):
+    with open(os.path.join(ROOT, "benches", deck)) as source:
         text = source.read().replace("\n+", " ")
-    listed = re.search(r"alogic \[[^\]]*\]\s*\[([^\]]*)\]", text).group(1).split()
-    assert listed == [f"d_{name}" for name in logic_outputs()]
+    match = re.search(r"alogic\s*\[([^\]]*)\]\s*\[([^\]]*)\]", text)
+    return match.group(1).split(), match.group(2).split()
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_logic_outputs_follow_the_decks(deck):
+    assert logic_lists(deck)[1] == [f"d_{name}" for name in logic_outputs()]
+
+
+@pytest.mark.parametrize("deck", DECKS)
+def test_logic_inputs_follow_the_decks_with_the_straps_tied(deck):
+    straps = [name for name in logic_inputs() if name.startswith(("code_in", "load"))]
+    assert len(straps) == 17
+    assert logic_lists(deck)[0] == ["d_strap_low" if name in straps else f"d_{name}" for name in logic_inputs()]
+
+
+def test_wrapper_words_in_header_order():
+    outputs = logic_outputs()
+    assert len(outputs) == 94 and len(set(outputs)) == 94
+    # The 15-bit code word comes first, then the 31-bit words, each from its most significant bit
+    assert outputs[:15] == [f"code_out{bit}" for bit in range(14, -1, -1)]
+    assert outputs[15] == "m21" and outputs[43:46] == ["range_error", "done", "cmp_en"]
+    inputs = logic_inputs()
+    assert len(inputs) == 23
+    assert inputs[0] == "code_in14" and inputs[15:] == ["load_search", "load", "recal_sel1", "recal_sel0",
+                                                        "recal_en", "cmp", "rst_n", "clk"]
 
 
 # WAVEFORMS
 
 NAMES = ["time", "vref", "vtarget", "rst_n", "done", "range_error", "cmp_en", "coarse_code", "medium_code",
-         "fine_code", "coarse_breaks", "medium_breaks"]
+         "fine_code", "coarse_breaks", "medium_breaks", "read_coarse", "read_medium", "read_fine"]
 
 
 def steps(time, points):
@@ -151,13 +179,20 @@ def steps(time, points):
     return values
 
 
-def run_waves(case, done_shift=0.0, code=None, flag=0, vref=None, done=True, reset_code=RESET_CODE):
+def run_waves(case, done_shift=0.0, code=None, flag=0, vref=None, done=True, reset_code=RESET_CODE, read=None,
+              cmp_en_pulse=None):
+    """Waveforms of a run that ends on code, with code_out reading read from the given time where that is given,
+    and cmp_en high again over the given (start, end)."""
     timing, schedule = Timing(PERIOD, 5e-6), Schedule(SCHEDULE)
     run = stimulus(case, timing, schedule, 10e-6)
+    schedule = schedule.loaded(case.load)
     due = timing.edge(run.release, schedule.done_edge) + done_shift
     settle = timing.edge(run.release, schedule.begin["SETTLE"])
+    taken = timing.edge(run.release, schedule.begin["WAIT"] + 9) if case.load else settle
     code = code or case.code
-    time = np.union1d(np.linspace(0, run.stop, 4000), [due - 1e-9, due + 1e-9, settle - 1e-9, settle + 1e-9])
+    marks = [due - 1e-9, due + 1e-9, settle - 1e-9, settle + 1e-9, taken - 1e-9, taken + 1e-9]
+    time = np.union1d(np.linspace(0, run.stop, 4000), marks)
+    cmp_en = [(0, VDD), (settle, 0)] + ([] if cmp_en_pulse is None else [(cmp_en_pulse[0], VDD), (cmp_en_pulse[1], 0)])
     columns = {
         "time": time,
         "vref": steps(time, [(0, 0.3), (settle, case.target + 2e-4 if vref is None else vref)]),
@@ -165,14 +200,19 @@ def run_waves(case, done_shift=0.0, code=None, flag=0, vref=None, done=True, res
         "rst_n": steps(time, [(run.release, VDD)]),
         "done": steps(time, [(due, VDD if done else 0)]),
         "range_error": steps(time, [(due, VDD * flag)]),
-        "cmp_en": steps(time, [(0, VDD), (settle, 0)]),
-        "coarse_code": steps(time, [(0, reset_code[0]), (settle, code[0])]),
+        "cmp_en": steps(time, cmp_en),
+        "coarse_code": steps(time, [(0, reset_code[0]), (taken, code[0])]),
         "medium_code": steps(time, [(0, reset_code[1]), (settle, code[1])]),
         "fine_code": steps(time, [(0, reset_code[2]), (settle, code[2])]),
         "coarse_breaks": np.zeros_like(time),
         "medium_breaks": np.zeros_like(time),
     }
-    return Waves(NAMES, np.column_stack([columns[name] for name in NAMES])), timing, schedule, run
+    for index, (name, pins) in enumerate((("read_coarse", "coarse_code"), ("read_medium", "medium_code"),
+                                          ("read_fine", "fine_code"))):
+        columns[name] = columns[pins].copy()
+        if read is not None:
+            columns[name][time >= read[0]] = read[1][index]
+    return Waves(NAMES, np.column_stack([columns[name] for name in NAMES])), timing, Schedule(SCHEDULE), run
 
 
 def judged(case, **changes):
@@ -398,10 +438,18 @@ def test_recal_case_list_from_the_definition():
     recal, cases = build_recal_cases(definition["recal"], outputs, reachable, 0.02, 10e-6)
     names = {case.name for case in cases}
     assert {"recal_track_up", "recal_track_down", "recal_carry_up", "recal_carry_down", "recal_end_top",
-            "recal_end_below", "recal_off", "recal_reset_track", "recal_reset_track_settle"} == names
+            "recal_end_below", "recal_off", "recal_reset_track", "recal_reset_track_settle", "recal_load_direct",
+            "recal_load_search"} == names
     for case in cases:
-        if case.kind != "reset":
+        if case.kind != "reset" and case.load is None:
             assert case.code == expected_code(outputs, case.first_target)
+    direct = next(case for case in cases if case.name == "recal_load_direct")
+    found = expected_code(outputs, direct.first_target)
+    assert direct.code == direct.code_in == found[:2] + (found[2] - 6,)
+    assert direct.intervals == 6 + 4
+    searched = next(case for case in cases if case.name == "recal_load_search")
+    assert searched.code_in[0] == expected_code(outputs, searched.first_target)[0] + 1
+    assert searched.code == expected_code(outputs, searched.first_target, searched.code_in[0])
     carry_up = next(case for case in cases if case.name == "recal_carry_up")
     assert carry_up.target > outputs[carry_up.code[0], carry_up.code[1], 63]
     end = next(case for case in cases if case.name == "recal_end_top")
@@ -444,6 +492,8 @@ def recal_waves(case, moves, sense=1, skip=None):
     }
     for start, value in codes:
         columns["vref"][time >= start] = outputs[value]
+    for name, pins in (("read_coarse", "coarse_code"), ("read_medium", "medium_code"), ("read_fine", "fine_code")):
+        columns[name] = columns[pins]
     waves = Waves(NAMES, np.column_stack([columns[name] for name in NAMES]))
     return judge_recal(case, waves, timing, schedule, recal, outputs, VDD, run)
 
@@ -470,3 +520,173 @@ def test_a_tracker_that_steps_away_is_a_miss():
 def test_a_missing_wake_up_is_a_miss():
     misses, _ = recal_waves(track_case(), [1, 1, 1, 1, 1, 1, -1, 1], skip=3)
     assert "7 wake-ups after done, expected 8" in misses
+
+
+# STORED CODE
+
+def definition():
+    import tomllib
+    with open(os.path.join(ROOT, "tests", "cases", "logic_bench.toml"), "rb") as source:
+        return tomllib.load(source)
+
+
+def test_search_with_a_fixed_coarse_code():
+    outputs = table()
+    # 0.7012 V lies in window 2 as well (0.2 + 0.2 + 0.004 g + 0.0005 f), where medium 0 and fine 3 reach it
+    assert expected_code(outputs, 0.7012, coarse=2) == (2, 0, 63)
+    assert expected_code(outputs, 0.6012, coarse=2) == (2, 17, 34)
+    for target in np.linspace(0.3, 1.3, 41):
+        for coarse in (0, 4, 7):
+            found = trim_search(lambda c, m, f: outputs[c, m, f], target, coarse)
+            assert found[0] == coarse and found[:3] == expected_code(outputs, target, coarse)
+            assert all(trial[0] == coarse for trial in found[4])
+    with pytest.raises(ValueError):
+        expected_code(outputs, 0.7, coarse=8)
+    with pytest.raises(ValueError):
+        trim_search(lambda c, m, f: outputs[c, m, f], 0.7, -1)
+
+
+def test_loaded_schedules():
+    schedule = Schedule(SCHEDULE)
+    assert schedule.loaded(None) is schedule
+    searched, direct = schedule.loaded("search"), schedule.loaded("direct")
+    assert (searched.begin["MEDIUM"], searched.begin["FINE"], searched.begin["SETTLE"], searched.done_edge) == \
+        (11, 29, 47, 50)
+    assert (direct.begin["SETTLE"], direct.done_edge) == (11, 14)
+    assert direct.middle_edge("SETTLE") == 12 and searched.middle_edge("MEDIUM") == 20
+    with pytest.raises(ValueError):
+        schedule.loaded("stored")
+
+
+def test_code_packing_and_straps():
+    assert pack_code((5, 21, 42)) == 5 << 12 | 21 << 6 | 42
+    assert pack_code((7, 63, 63)) == 2 ** 15 - 1
+    with pytest.raises(ValueError):
+        pack_code((8, 0, 0))
+    case = Case("reset_load_direct_settle", 0.5, (6, 6, 36), 0, state="SETTLE", load="direct", code_in=(6, 6, 36),
+                first_code_in=(3, 33, 3))
+    levels = strap_levels(case)
+    assert levels["load"] == (1, 1) and levels["load_search"] == (0, 0)
+    assert sum(after << bit for bit, (_, after) in ((bit, levels[f"code_in{bit}"]) for bit in range(15))) == \
+        pack_code((6, 6, 36))
+    assert sum(before << bit for bit, (before, _) in ((bit, levels[f"code_in{bit}"]) for bit in range(15))) == \
+        pack_code((3, 33, 3))
+    with pytest.raises(ValueError):
+        strap_levels(CASE)
+
+
+def test_load_case_list_from_the_definition():
+    outputs = table()
+    cases = build_load_cases(definition(), outputs, (float(outputs.min()), float(outputs.max())))
+    names = [case.name for case in cases]
+    assert len(names) == len(set(names))
+    assert {f"load_search_c{coarse}" for coarse in range(8)} <= set(names)
+    assert {f"reset_load_search_{state}" for state in ("wait", "medium", "fine", "done")} | \
+        {f"reset_load_direct_{state}" for state in ("wait", "settle", "done")} <= set(names)
+    ends = {case.code_in for case in cases if case.load == "direct"}
+    assert {(coarse, medium, fine) for coarse in (0, 7) for medium in (0, 63) for fine in (0, 63)} <= ends
+    for case in cases:
+        if case.load == "direct":
+            assert case.code == case.code_in and case.target == outputs[case.code]
+        else:
+            assert case.code == expected_code(outputs, case.target, case.code_in[0])
+            assert case.code_in[1:] == (21, 42)
+        assert case.flag == code_flag(case.code)
+    inside = next(case for case in cases if case.name == "load_search_c4")
+    assert not code_flag(inside.code) and expected_code(outputs, inside.target)[0] != 4
+    assert next(case for case in cases if case.name == "load_search_c3_above").code == (3, 0, 63)
+    assert next(case for case in cases if case.name == "load_search_c0_below").code == (0, 63, 0)
+    reset = next(case for case in cases if case.name == "reset_load_search_fine")
+    assert (reset.first_code_in[0], reset.code_in[0]) == (6, 1)
+
+
+def test_a_load_definition_outside_its_states_is_refused():
+    bad = definition()
+    bad["load"]["reset"] = [{"state": "MEDIUM", "mode": "direct", "before": [1, 2, 3], "after": [3, 2, 1]}]
+    outputs = table()
+    with pytest.raises(ValueError):
+        build_load_cases(bad, outputs, (float(outputs.min()), float(outputs.max())))
+
+
+def test_settling_expectations_of_loads():
+    outputs = table()
+    cases = build_load_cases(definition(), outputs, (float(outputs.min()), float(outputs.max())))
+    slow = Settling(200e-6, 2e-6, 3 * PERIOD, 2.5 * PERIOD - 1.2e-6)
+    updated = expect_settling(cases, outputs, slow, 20e-6)
+    for before, after in zip(cases, updated):
+        if before.load == "direct":
+            assert after == before
+        elif after.code is not None:
+            assert after.code[0] == before.code_in[0]
+            assert after.code == slow.search(outputs, before.target, coarse=before.code_in[0])[0]
+            assert after.flag == code_flag(after.code)
+    assert any(after.code != before.code for before, after in zip(cases, updated) if before.load == "search")
+
+
+DIRECT = Case("load_direct_5_28_35", 0.8575, (5, 28, 35), 0, load="direct", code_in=(5, 28, 35))
+SEARCHED = Case("load_search_c5", 0.84175, (5, 32, 35), 0, load="search", code_in=(5, 21, 42))
+
+
+@pytest.mark.parametrize("case, periods", [(DIRECT, 13.84), (SEARCHED, 49.84)])
+def test_a_clean_load_passes(case, periods):
+    misses, result = judged(case)
+    assert misses == []
+    assert result["code"] == case.code and result["done_periods"] == pytest.approx(periods, abs=0.01)
+
+
+@pytest.mark.parametrize("case", [DIRECT, SEARCHED])
+@pytest.mark.parametrize("shift", [PERIOD, -PERIOD])
+def test_done_of_a_load_off_its_edge_is_a_miss(case, shift):
+    misses, _ = judged(case, done_shift=shift)
+    assert any(miss.startswith("done at") for miss in misses)
+
+
+def test_a_direct_load_that_wakes_the_comparator_is_a_miss():
+    misses, _ = judged(DIRECT, cmp_en_pulse=(0.36e-3, 0.38e-3))
+    assert "cmp_en high after WAIT" in misses
+
+
+def test_a_direct_load_of_another_code_is_a_miss():
+    misses, _ = judged(DIRECT, code=(5, 28, 34))
+    assert any(miss.startswith("applies 5/28/34") for miss in misses)
+    misses, _ = judged(DIRECT, code=(4, 28, 35))
+    assert any(miss.startswith("coarse leaves") for miss in misses)
+
+
+def test_a_direct_load_that_settles_after_done_is_a_miss():
+    waves, timing, schedule, run = run_waves(DIRECT)
+    done_at = timing.edge(run.release, schedule.loaded("direct").done_edge)
+    waves.columns["vref"][(waves.time > done_at) & (waves.time < done_at + 20e-6)] -= 0.015
+    misses, _ = judge(DIRECT, waves, timing, schedule, VDD, run)
+    assert any(miss.startswith("vref 15.00 mV from its final value") for miss in misses)
+
+
+def test_a_searched_load_that_leaves_its_coarse_code_is_a_miss():
+    misses, _ = judged(SEARCHED, code=(4, 32, 35))
+    assert any(miss.startswith("coarse leaves the stored code 5") for miss in misses)
+
+
+def test_readback_is_judged_while_done_is_high():
+    waves, timing, schedule, run = run_waves(CASE)
+    due = timing.edge(run.release, schedule.done_edge)
+    assert readback_misses(waves, VDD / 2) == []
+    misses, _ = judged(CASE, read=(due + 20e-6, (3, 17, 33)))
+    assert any(miss.startswith("code_out 3/17/33 while the pins show 3/17/34") for miss in misses)
+    # Before done code_out is not judged, and a difference at a single edge is the edge itself
+    assert judged(CASE, read=(0, (0, 0, 0)))[0] != []
+    waves, timing, schedule, run = run_waves(CASE, read=(due + 20e-6, (3, 17, 33)))
+    waves.columns["done"][:] = 0
+    assert readback_misses(waves, VDD / 2) == []
+    time = np.array([0, 1e-3, 1e-3 + 1e-10, 2e-3])
+    edge = Waves(NAMES, np.column_stack([time] + [np.full(4, VDD)] * 6 + [np.array([3, 3, 4, 4])] * 3
+                                        + [np.zeros(4)] * 2 + [np.array([3, 4, 4, 4])] * 3))
+    assert readback_misses(edge, VDD / 2) == []
+
+
+def test_a_load_reset_is_judged_on_the_second_load():
+    case = Case("reset_load_direct_settle", 0.5, (6, 6, 36), 0, first_target=0.6, state="SETTLE", load="direct",
+                code_in=(6, 6, 36), first_code_in=(3, 33, 3))
+    timing, schedule = Timing(PERIOD, 5e-6), Schedule(SCHEDULE)
+    run = stimulus(case, timing, schedule, 10e-6)
+    assert run.reset == pytest.approx(5e-6 + 12 * PERIOD + PERIOD / 4)
+    assert run.stop == pytest.approx(timing.edge(run.release, 17))

@@ -51,6 +51,18 @@ def test_fast_settling_ends_on_the_expected_code():
         assert code == expected_code(outputs, target) and least > 0 and closest == least
 
 
+def test_a_searched_load_settles_from_the_reset_code():
+    outputs = table()
+    for target in np.linspace(0.75, 0.95, 21) + 0.000125:
+        code, least, _ = settled_search(outputs, target, 1e-7, 0.0, TRIAL, SAMPLE, coarse=6)
+        assert code == expected_code(outputs, target, 6) and least > 0
+    # The first medium trial of coarse 7 follows a step of about 0.7 V from the reset code, which a slow
+    # matrix pole leaves unsettled at the sample, while a full search has come close in its coarse trials
+    target = float(outputs[7, 31, 32]) - 0.00225
+    assert settled_search(outputs, target, 30e-6, 3e-6, TRIAL, SAMPLE, coarse=7)[1] < 0
+    assert settled_search(outputs, target, 1e-7, 0.0, TRIAL, SAMPLE, coarse=7)[1] > 0
+
+
 def test_slow_settling_misses_and_shows_a_negative_margin():
     outputs = table()
     results = [(target, *settled_search(outputs, target, 60e-6, 3e-6, TRIAL, SAMPLE))

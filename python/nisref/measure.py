@@ -59,11 +59,13 @@ def _search(codes, segment, first, accept, keep_highest, compare):
         codes[segment] = _midpoint(low, high, keep_highest)
 
 
-def trim_search(evaluate, target):
+def trim_search(evaluate, target, coarse=None):
     """Coarse, medium and fine binary searches as the search logic runs them.
 
     evaluate(coarse, medium, fine) returns vref. Each search keeps its last
-    code without a trial of its own, as the logic does.
+    code without a trial of its own, as the logic does. With coarse given, the
+    coarse search is skipped and medium and fine are searched at that code, as
+    after a load of a stored code with load_search high.
     """
     codes = {"coarse": 0, "medium": 0, "fine": FINE_START}
     trials = []
@@ -77,7 +79,12 @@ def trim_search(evaluate, target):
 
     # Coarse keeps the lowest code with vref above the target, medium the lowest
     # and fine the highest with vref below it
-    _search(codes, "coarse", 3, lambda above: above, False, compare)
+    if coarse is None:
+        _search(codes, "coarse", 3, lambda above: above, False, compare)
+    elif 0 <= coarse <= 7:
+        codes["coarse"] = int(coarse)
+    else:
+        raise ValueError(f"coarse code {coarse} out of range")
     _search(codes, "medium", 31, lambda above: not above, False, compare)
     _search(codes, "fine", FINE_START, lambda above: not above, True, compare)
 

@@ -10,8 +10,11 @@ STATES = ("WAIT", "COARSE", "MEDIUM", "FINE", "SETTLE", "DONE")
 CONTRACT_ERROR = 0.010
 RESET_CODE = (0, 0, FINE_START)
 EDGE_TOLERANCE = 1e-6
-VECTORS = ("vref", "vtarget", "rst_n", "done", "range_error", "cmp_en",
-           "coarse_code", "medium_code", "fine_code", "coarse_breaks", "medium_breaks")
+CODE_VECTORS = ("coarse_code", "medium_code", "fine_code")
+READ_VECTORS = ("read_coarse", "read_medium", "read_fine")  # code_out's fields
+VECTORS = ("vref", "vtarget", "rst_n", "done", "range_error", "cmp_en") + CODE_VECTORS + (
+    "coarse_breaks", "medium_breaks") + READ_VECTORS
+LOAD_MODES = ("search", "direct")
 
 
 class CaseError(ValueError):
@@ -32,27 +35,50 @@ def code_pins():
         [f"f{bit}" for bit in range(6)]
 
 
+def code_out_pins():
+    """code_out from its least significant bit: fine 0 to 5, medium 0 to 5, coarse 0 to 2."""
+    return [f"code_out{bit}" for bit in range(15)]
+
+
+def code_in_pins():
+    return [f"code_in{bit}" for bit in range(15)]
+
+
 def logic_outputs():
-    """Output nodes of the co-simulation wrapper in d_cosim's order, most significant bit of each word first."""
+    """Output nodes of the co-simulation wrapper in d_cosim's order, most significant bit of each word first.
+
+    Verilator's header groups the ports by their C type, so the 15-bit code word comes ahead of the three
+    31-bit words although the wrapper declares it last.
+    """
     bits = ["cmp_en", "done", "range_error"] + code_pins()
-    words = (bits[0:31], bits[31:62], bits[62:79])
+    words = (code_out_pins(), bits[0:31], bits[31:62], bits[62:79])
     return [name for word in words for name in reversed(word)]
+
+
+def logic_inputs():
+    """Input nodes of the co-simulation wrapper in d_cosim's order, most significant bit first."""
+    bits = ["clk", "rst_n", "cmp", "recal_en", "recal_sel0", "recal_sel1", "load", "load_search"] + code_in_pins()
+    return list(reversed(bits))
 
 
 # EXPECTED RESULT OF A SEARCH
 
-def expected_code(table, target):
+def expected_code(table, target, coarse=None):
     """The code that the search must end on, read from the model's outputs.
 
     Coarse is the lowest code whose window top (medium 0, fine at mid-scale) lies above
     the target, medium the lowest code not above it and fine the highest code not above it. A
     segment with no such code ends on the extreme that its binary search leaves untested.
+    With coarse given, as after a searched load, only medium and fine are found.
     """
     table = checked_table(table)
     if not math.isfinite(target):
         raise ValueError("target is not finite")
-    above = np.flatnonzero(table[:, 0, FINE_START] > target)
-    coarse = int(above[0]) if above.size else 7
+    if coarse is None:
+        above = np.flatnonzero(table[:, 0, FINE_START] > target)
+        coarse = int(above[0]) if above.size else 7
+    elif not 0 <= coarse < table.shape[0]:
+        raise ValueError(f"coarse code {coarse} out of range")
     below = np.flatnonzero(~(table[coarse, :, FINE_START] > target))
     medium = int(below[0]) if below.size else 63
     below = np.flatnonzero(~(table[coarse, medium, :] > target))
@@ -64,23 +90,23 @@ def code_flag(code):
     return int(code[2] in (0, 63))
 
 
-def trial_margin(table, target):
+def trial_margin(table, target, coarse=None):
     """Smallest distance between the target and the output of any trial of the search."""
     table = checked_table(table)
-    trials = trim_search(lambda coarse, medium, fine: table[coarse, medium, fine], target)[4]
+    trials = trim_search(lambda coarse, medium, fine: table[coarse, medium, fine], target, coarse)[4]
     return min(abs(vref - target) for *_, vref in trials)
 
 
-def off_grid_target(table, nominal, min_margin, shifts=3):
+def off_grid_target(table, nominal, min_margin, shifts=3, coarse=None):
     """A target near nominal, halfway between two fine outputs, that no trial comes near."""
     table = checked_table(table)
-    coarse, medium, fine = expected_code(table, nominal)
+    coarse, medium, fine = expected_code(table, nominal, coarse)
     row = table[coarse, medium]
     for shift in sorted(range(-shifts, shifts + 1), key=lambda step: (abs(step), step)):
         low = fine + shift
         if 0 <= low < 63:
             target = float(row[low] + row[low + 1]) / 2
-            if trial_margin(table, target) >= min_margin:
+            if trial_margin(table, target, coarse) >= min_margin:
                 return target
     raise CaseError(f"no target near {nominal:.5f} V clears every trial by {min_margin * 1e6:.0f} uV")
 
@@ -106,12 +132,22 @@ class Schedule:
         missing = [name for name in ("synchroniser",) + STATES[:-1] if name not in periods]
         if missing:
             raise ValueError("schedule lacks " + ", ".join(missing))
+        self.periods = dict(periods)
         self.begin = {}
         edge = int(periods["synchroniser"])
         for state in STATES:
             self.begin[state] = edge
             edge += int(periods.get(state, 0))
         self.done_edge = self.begin["DONE"]
+
+    def loaded(self, mode):
+        """The schedule after a load: a searched load skips COARSE, and a direct load every search."""
+        if mode is None:
+            return self
+        if mode not in LOAD_MODES:
+            raise ValueError(f"unknown load mode {mode}")
+        skipped = ("COARSE",) if mode == "search" else ("COARSE", "MEDIUM", "FINE")
+        return Schedule(dict(self.periods, **{state: 0 for state in skipped}))
 
     def middle_edge(self, state):
         index = STATES.index(state)
@@ -147,6 +183,9 @@ class Case:
     flag: int = None            # expected range_error, None where the target is near an end of the range
     first_target: float = None  # target before the reset
     state: str = None           # state in which rst_n is asserted
+    load: str = None            # load mode, search or direct, where the case loads a stored code
+    code_in: tuple = None       # stored code, from the last release of rst_n
+    first_code_in: tuple = None  # stored code before the reset
 
 
 @dataclass
@@ -160,6 +199,7 @@ class Stimulus:
 
 def stimulus(case, timing, schedule, start, reset_periods=2, end_periods=3):
     """Reset and target timing of a case, with the run ending end_periods after done is due."""
+    schedule = schedule.loaded(case.load)
     if case.state is None:
         release, reset, switch = start, None, None
     else:
@@ -265,9 +305,60 @@ def _done_rise(waves, timing, schedule, release, level, misses):
     return done_at
 
 
+def readback_misses(waves, level):
+    """Misses of code_out against the code on the matrix pins, wherever done is high.
+
+    Both change on one clock edge through bridges of equal delay, so a difference that lasts no longer
+    than EDGE_TOLERANCE is that edge and is left out.
+    """
+    pins = np.rint(np.column_stack([waves.vector(name) for name in CODE_VECTORS]))
+    read = np.rint(np.column_stack([waves.vector(name) for name in READ_VECTORS]))
+    wrong = np.flatnonzero((waves.vector("done") > level) & np.any(pins != read, axis=1))
+    if not wrong.size:
+        return []
+    gaps = np.flatnonzero(np.diff(wrong) > 1)
+    firsts = np.concatenate([wrong[:1], wrong[gaps + 1]])
+    lasts = np.concatenate([wrong[gaps], wrong[-1:]])
+    spans = []
+    for first, last in zip(firsts, lasts):
+        stop = waves.time[min(last + 1, waves.time.size - 1)]
+        if stop - waves.time[first] > EDGE_TOLERANCE:
+            spans.append(first)
+    if not spans:
+        return []
+    first = spans[0]
+    shown = [tuple(int(value) for value in row) for row in (read[first], pins[first])]
+    return [f"code_out {_show(shown[0])} while the pins show {_show(shown[1])} at "
+            f"{waves.time[first] * 1e3:.4f} ms, {len(spans)} such stretches"]
+
+
+def _load_misses(case, waves, timing, schedule, release, done_at, level):
+    """Misses of a load: the stored coarse code kept from the end of WAIT, and for a direct load the whole
+    stored code applied there with the comparator off, and vref settled within the contract at done."""
+    misses = []
+    taken = timing.edge(release, schedule.begin["WAIT"] + int(schedule.periods["WAIT"]))
+    after = waves.time > taken + EDGE_TOLERANCE
+    coarse = np.rint(waves.vector("coarse_code")[after])
+    if np.any(coarse != case.code_in[0]):
+        misses.append(f"coarse leaves the stored code {case.code_in[0]} after WAIT")
+    if case.load != "direct":
+        return misses
+    applied = _code(waves, taken + EDGE_TOLERANCE)
+    if applied != tuple(case.code_in):
+        misses.append(f"applies {_show(applied)} at the end of WAIT, stored {_show(case.code_in)}")
+    if np.any(waves.vector("cmp_en")[after] > level):
+        misses.append("cmp_en high after WAIT")
+    settled = waves.time >= done_at
+    offset = float(np.max(np.abs(waves.vector("vref")[settled] - waves.at("vref", waves.time[-1]))))
+    if offset > CONTRACT_ERROR:
+        misses.append(f"vref {offset * 1e3:.2f} mV from its final value after done")
+    return misses
+
+
 def judge(case, waves, timing, schedule, vdd, run):
     """Reasons why a case fails, empty when it passes. Raises CaseError when it cannot be judged."""
     level = vdd / 2
+    schedule = schedule.loaded(case.load)
     misses = []
     for name in VECTORS:
         waves.vector(name)
@@ -313,7 +404,13 @@ def judge(case, waves, timing, schedule, vdd, run):
     error = abs(waves.at("vref", end) - waves.at("vtarget", end))
     if error > CONTRACT_ERROR and not flag:
         misses.append(f"error {error * 1e3:.2f} mV with no range_error")
-    return misses, {"code": code, "flag": flag, "error": error, "done_periods": (done_at - release) / timing.period}
+
+    # STORED CODE AND READBACK
+    if case.load is not None:
+        misses += _load_misses(case, waves, timing, schedule, release, done_at, level)
+    misses += readback_misses(waves, level)
+    return misses, {"code": code, "flag": flag, "error": error, "done_periods": (done_at - release) / timing.period,
+                    "done_offset": waves.at("vref", done_at) - waves.at("vref", end)}
 
 
 # CASES FROM THEIR DEFINITION
@@ -392,6 +489,108 @@ def build_cases(definition, table, reachable):
         before = snapped(low + range_margin + span * float(reset["before"]))
         after = snapped(low + range_margin + span * float(reset["after"]))
         add(f"reset_{state.lower()}", after, first_target=before, state=state)
+    return cases
+
+
+# STORED CODE
+
+LOAD_STATES = {"search": ("WAIT", "MEDIUM", "FINE", "SETTLE", "DONE"), "direct": ("WAIT", "SETTLE", "DONE")}
+
+
+def pack_code(code):
+    """code_in or code_out of a code, {coarse, medium, fine} as one number."""
+    coarse, medium, fine = (int(value) for value in code)
+    if not (0 <= coarse <= 7 and 0 <= medium <= 63 and 0 <= fine <= 63):
+        raise ValueError(f"code out of range: {_show(code)}")
+    return coarse << 12 | medium << 6 | fine
+
+
+def strap_levels(case):
+    """Logic level of every strap pin before and after the reset, by pin name."""
+    if case.load not in LOAD_MODES:
+        raise ValueError(f"{case.name} loads no stored code")
+    after = pack_code(case.code_in)
+    before = after if case.first_code_in is None else pack_code(case.first_code_in)
+    levels = {f"code_in{bit}": (before >> bit & 1, after >> bit & 1) for bit in range(15)}
+    levels["load"] = (1, 1)
+    levels["load_search"] = (int(case.load == "search"),) * 2
+    return levels
+
+
+def window(table, coarse):
+    """Lowest and highest output of a coarse code, at medium 63 with fine 0 and at medium 0 with fine 63."""
+    table = checked_table(table)
+    return float(table[coarse, 63, 0]), float(table[coarse, 0, 63])
+
+
+def _code_of(values):
+    code = tuple(int(value) for value in values)
+    pack_code(code)
+    return code
+
+
+def build_load_cases(definition, table, reachable):
+    """Cases that load a stored code, with their targets and expected results, from the model's outputs.
+
+    A searched load expects the code of a search with coarse fixed at the stored code, and a direct load the
+    stored code itself, on a target at that code's output.
+    """
+    table = checked_table(table)
+    section = definition["load"]
+    low, high = (float(value) for value in reachable)
+    range_margin = float(definition["range_margin_mv"]) * 1e-3
+    min_margin = float(definition["trial_margin_uv"]) * 1e-6
+    stored = tuple(int(value) for value in section["stored"])
+    cases = []
+
+    def inside(coarse, fraction):
+        bottom, top = window(table, coarse)
+        bottom, top = max(bottom, low + range_margin), min(top, high - range_margin)
+        if top <= bottom:
+            raise CaseError(f"coarse window {coarse} lies outside the reachable range less its margins")
+        return off_grid_target(table, bottom + (top - bottom) * float(fraction), min_margin, coarse=coarse)
+
+    def searched(name, target, coarse, **fields):
+        code = expected_code(table, target, coarse)
+        cases.append(Case(name, target, code, code_flag(code), load="search", code_in=_code_of((coarse,) + stored),
+                          **fields))
+
+    def direct(name, code, **fields):
+        cases.append(Case(name, float(table[code]), code, code_flag(code), load="direct", code_in=code, **fields))
+
+    # SEARCHED LOAD IN EVERY WINDOW
+    for coarse in range(8):
+        searched(f"load_search_c{coarse}", inside(coarse, section["window_fraction"]), coarse)
+
+    # SEARCHED LOAD BEYOND THE STORED WINDOW
+    beyond = float(section["beyond_mv"]) * 1e-3
+    for coarse in section["beyond_coarse"]:
+        bottom, top = window(table, int(coarse))
+        for side, target in (("below", bottom - beyond), ("above", top + beyond)):
+            if trial_margin(table, target, int(coarse)) < min_margin:
+                raise CaseError(f"{target:.5f} V lies within {min_margin * 1e6:.0f} uV of a trial at coarse {coarse}")
+            searched(f"load_search_c{coarse}_{side}", target, int(coarse))
+
+    # DIRECT LOADS
+    for code in section["direct"]:
+        code = _code_of(code)
+        direct("load_direct_" + "_".join(str(value) for value in code), code)
+
+    # RESET IN EVERY STATE OF A LOAD
+    # The stored code changes while rst_n is low, so the second load must take the new one
+    for reset in section["reset"]:
+        state, mode = reset["state"], reset["mode"]
+        if mode not in LOAD_MODES or state not in LOAD_STATES[mode]:
+            raise ValueError(f"a {mode} load does not pass through {state}")
+        name = f"reset_load_{mode}_{state.lower()}"
+        if mode == "search":
+            first_coarse, coarse = (int(value) for value in reset["coarse"])
+            searched(name, inside(coarse, reset["after"]), coarse, state=state,
+                     first_target=inside(first_coarse, reset["before"]),
+                     first_code_in=_code_of((first_coarse,) + stored))
+        else:
+            first, code = _code_of(reset["before"]), _code_of(reset["after"])
+            direct(name, code, state=state, first_target=float(table[first]), first_code_in=first)
     return cases
 
 
@@ -492,6 +691,9 @@ class RecalCase:
     enable: int = 1
     final_code: tuple = None    # code on which a walk must end
     state: str = None           # state in which rst_n is asserted
+    load: str = None            # load mode, search or direct, where the power-up loads a stored code
+    code_in: tuple = None
+    first_code_in: tuple = None
 
 
 @dataclass
@@ -506,6 +708,7 @@ class RecalStimulus:
 
 def recal_stimulus(case, timing, schedule, recal, start, end_periods=2):
     period = timing.period
+    schedule = schedule.loaded(case.load)
     if case.state is not None:
         if case.state not in TRACK_STATES:
             raise ValueError(f"unknown tracking state {case.state}")
@@ -586,6 +789,7 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
     """Reasons why a tracking case fails, empty when it passes. Raises CaseError when it cannot be judged."""
     level = vdd / 2
     period = timing.period
+    schedule = schedule.loaded(case.load)
     for name in VECTORS:
         waves.vector(name)
     if waves.time[-1] < run.stop * (1 - 1e-6):
@@ -601,8 +805,8 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
         more, result = judge(after, waves, timing, schedule, vdd, search)
         return misses + more, result
 
-    # POWER-UP SEARCH
-    misses = []
+    # POWER-UP SEARCH OR LOAD
+    misses = readback_misses(waves, level)
     done_at = _done_rise(waves, timing, schedule, run.release, level, misses)
     after = waves.time >= done_at + EDGE_TOLERANCE
     code = _code(waves, done_at + EDGE_TOLERANCE)
@@ -663,11 +867,12 @@ def judge_recal(case, waves, timing, schedule, recal, table, vdd, run):
 def build_recal_cases(definition, table, reachable, range_margin, min_margin, search=None):
     """Tracking cases with their targets, intervals and expected results, from the model's outputs and range.
 
-    search gives the code on which the power-up search ends for a target, by default around outputs that settle
-    at once. Targets whose search it cannot predict are moved to the next fine output.
+    search gives the code on which the power-up search ends for a target, and with coarse given the code of
+    a searched load, by default around outputs that settle at once. Targets whose search it cannot predict
+    are moved to the next fine output.
     """
     table = checked_table(table)
-    search = search or (lambda target: expected_code(table, target))
+    search = search or (lambda target, coarse=None: expected_code(table, target, coarse))
     recal = Recal(definition)
     low, high = (float(value) for value in reachable)
     span = high - low - 2 * range_margin
@@ -737,6 +942,30 @@ def build_recal_cases(definition, table, reachable, range_margin, min_margin, se
     cases.append(RecalCase("recal_off", "off", first, first + float(off["move_mv"]) * 1e-3,
                            search(first), flag(first), int(off["intervals"]), enable=0))
 
+    # AFTER A LOAD
+    # A direct load of a code some fine steps below the target's, and a searched load in the window above the
+    # one that the search picks, with the target ramping as in the tracking cases
+    if "load" in definition:
+        load = definition["load"]
+        first = at(load["direct_start"])
+        coarse, medium, fine = search(first)
+        steps = int(load["direct_steps"])
+        if fine < steps:
+            raise CaseError(f"the search ends on fine {fine}, fewer than {steps} steps above 0")
+        stored = (coarse, medium, fine - steps)
+        cases.append(RecalCase("recal_load_direct", "track", first, first, stored, code_flag(stored),
+                               steps + spare, load="direct", code_in=stored))
+        first = at(load["search_start"])
+        coarse = search(first)[0] + 1
+        if coarse > 7:
+            raise CaseError(f"no coarse window above the one that {first:.5f} V takes")
+        code = search(first, coarse=coarse)
+        if code is None or code_flag(code):
+            raise CaseError(f"the searched load at coarse {coarse} ends unpredictably or flagged for {first:.5f} V")
+        move = float(load["search_move_mv"]) * 1e-3
+        cases.append(RecalCase("recal_load_search", "track", first, first + move, code, 0, int(track["intervals"]),
+                               int(track["ramp_intervals"]), load="search", code_in=(coarse,) + code[1:]))
+
     # RESET IN EACH TRACKING STATE
     for reset in definition["reset"]:
         state = reset["state"]
@@ -765,8 +994,10 @@ def _approach(state, output, tau, tau_buffer, elapsed):
     return moved, output + share * decay + (vref - output - share) * follow
 
 
-def settled_search(table, target, tau, tau_buffer, trial, sample):
+def settled_search(table, target, tau, tau_buffer, trial, sample, coarse=None):
     """Final code of a search whose vref follows two poles, with its least and its closest settling margin (V).
+
+    With coarse given, the search starts on MEDIUM at that coarse code, as after a searched load.
 
     Each trial applies its code for trial seconds and the comparator decides sample seconds into it.
     The margin of a trial is the distance of the sampled vref from the target, negative where it lies
@@ -786,7 +1017,7 @@ def settled_search(table, target, tau, tau_buffer, trial, sample):
         margins.append((sampled - target) * (1 if output > target else -1))
         return sampled
 
-    coarse, medium, fine, _, _ = trim_search(evaluate, target)
+    coarse, medium, fine, _, _ = trim_search(evaluate, target, coarse)
     return (coarse, medium, fine), min(margins), min(abs(margin) for margin in margins)
 
 
@@ -823,8 +1054,8 @@ class Settling:
     trial: float
     sample: float
 
-    def search(self, table, target, tau=None):
-        return settled_search(table, target, tau or self.tau, self.tau_buffer, self.trial, self.sample)
+    def search(self, table, target, tau=None, coarse=None):
+        return settled_search(table, target, tau or self.tau, self.tau_buffer, self.trial, self.sample, coarse)
 
 
 def expect_settling(cases, table, settling, margin):
@@ -832,16 +1063,18 @@ def expect_settling(cases, table, settling, margin):
 
     A case whose sampled trials come within margin of the target keeps no expected code and is
     judged on its contract alone, since a comparator delay off by a little would decide it otherwise.
-    A settling case expects the flag of its predicted code.
+    A settling case and a searched load expect the flag of their predicted code, and a direct load
+    keeps the stored code, which no comparator decides.
     """
     updated = []
     for case in cases:
-        if case.code is None:
+        if case.code is None or case.load == "direct":
             updated.append(case)
             continue
-        code, _, closest = settling.search(table, case.target, getattr(case, "tau", None))
+        coarse = case.code_in[0] if case.load == "search" else None
+        code, _, closest = settling.search(table, case.target, getattr(case, "tau", None), coarse)
         code = code if closest >= margin else None
-        if isinstance(case, SettlingCase):
+        if isinstance(case, SettlingCase) or case.load == "search":
             # A settling case may end on a fine extreme and raise range_error, which its loss then shows
             updated.append(replace(case, code=code, flag=None if code is None else code_flag(code)))
         else:

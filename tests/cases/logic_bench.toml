@@ -59,6 +59,71 @@ state = "DONE"
 before = 0.60
 after = 0.20
 
+# STORED CODE
+# A searched load keeps the stored coarse code and searches medium and fine. Its targets are fractions of the
+# stored window, from its lowest output (medium 63, fine 0) to its highest (medium 0, fine 63), within the
+# reachable range less the margins, and it stores the medium and fine codes below beside its coarse code.
+[load]
+stored = [21, 42]
+window_fraction = 0.5
+beyond_coarse = [0, 3, 7]
+beyond_mv = 20              # past either end of the stored window
+
+# A direct load applies the stored code as it is, on a target at that code's output. The codes set every
+# code_in bit both ways, and the last eight are every combination of the segments' ends.
+direct = [
+    [0, 21, 42], [1, 42, 21], [2, 1, 62], [3, 62, 1], [4, 35, 28], [5, 28, 35], [6, 12, 51], [7, 51, 12],
+    [0, 0, 0], [0, 0, 63], [0, 63, 0], [0, 63, 63], [7, 0, 0], [7, 0, 63], [7, 63, 0], [7, 63, 63],
+]
+
+# The stored code changes while rst_n is low. A searched load gives its coarse codes before and after the reset
+# and its targets as fractions of those windows, and a direct load its codes.
+[[load.reset]]
+state = "WAIT"
+mode = "search"
+coarse = [2, 5]
+before = 0.30
+after = 0.60
+
+[[load.reset]]
+state = "MEDIUM"
+mode = "search"
+coarse = [4, 4]
+before = 0.20
+after = 0.80
+
+[[load.reset]]
+state = "FINE"
+mode = "search"
+coarse = [6, 1]
+before = 0.70
+after = 0.40
+
+[[load.reset]]
+state = "DONE"
+mode = "search"
+coarse = [1, 6]
+before = 0.50
+after = 0.50
+
+[[load.reset]]
+state = "WAIT"
+mode = "direct"
+before = [5, 10, 20]
+after = [2, 50, 60]
+
+[[load.reset]]
+state = "SETTLE"
+mode = "direct"
+before = [3, 33, 3]
+after = [6, 6, 36]
+
+[[load.reset]]
+state = "DONE"
+mode = "direct"
+before = [7, 60, 9]
+after = [0, 9, 60]
+
 # TRACKING
 # On the shortest interval. Starting targets are fractions of the reachable range less the margins, as above.
 [recal]
@@ -94,6 +159,14 @@ trials = 3
 start = 0.55
 move_mv = 5
 intervals = 3
+
+# After a direct load of the code direct_steps fine steps below the one that the search finds, with the target
+# held, and after a searched load one window above the search's, with the target ramping by search_move_mv
+[recal.load]
+direct_start = 0.65
+direct_steps = 6
+search_start = 0.25
+search_move_mv = 5
 
 [[recal.reset]]
 state = "TRACK"

@@ -37,7 +37,7 @@ Min and max are over tt, slow and fast, and over the mismatch samples where a ro
 | nisref_buffer | spice/nisref_buffer.spice | Two-stage Miller OTA in unity gain |
 | nisref_comparator | spice/nisref_comparator.spice | Continuous-time comparator with power-down, a slow start and a starved-tail detector |
 | nisref_core | spice/nisref_core.spice | The four blocks wired together, included by the benches |
-| nisref_search | rtl/nisref_search.sv, rtl/nisref_ripple_divider.sv | Search state machine with a settling state, tracking states, thermometer decoders, clock gates and the ripple divider of the tracking interval |
+| nisref_search | rtl/nisref_search.sv, rtl/nisref_ripple_divider.sv | Search state machine with a settling state, tracking states, loads of a stored code and its readback, thermometer decoders, clock gates and the ripple divider of the tracking interval |
 | nisref_matrix_buffer | model/nisref_matrix_buffer.va | Verilog-A table model of the matrix and buffer, written by its generator |
 
 The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads. Their own configurations (signoff/nisref_bias.toml and signoff/nisref_buffer.toml, with the locked bias_startup and buffer_stability rows) judge them on the schematic until they are drawn, so those rows stand on signoff/pending.

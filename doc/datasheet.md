@@ -10,11 +10,13 @@ The analog blocks are hand-written SPICE on the kit's devices, the matrix is dra
 |---|---|---|
 | Reset | rst_n low | The search logic is cleared, the code is coarse 0, medium 0, fine 32, and the comparator is enabled |
 | Calibration | rst_n released | WAIT, COARSE, MEDIUM, FINE and SETTLE run on clk (59 periods from the release to done) |
+| Searched load | rst_n released with load and load_search high | The stored coarse code is kept, and MEDIUM, FINE and SETTLE run (50 periods to done) |
+| Direct load | rst_n released with load high and load_search low | The whole stored code is applied at the end of WAIT with the comparator off, and SETTLE runs (14 periods to done) |
 | Hold | done high, recal_en low | The code is held, the comparator is off, and the logic's clock is gated |
 | Tracking | done high, recal_en high | Once every interval the comparator wakes for one trial and the fine code moves one step toward the target |
 | Out of range | done and range_error high | The fine search ended on code 0 or 63, so the target lies outside the reachable range and vref rests at the nearest end |
 
-Releasing rst_n restarts the search from any state, the tracking states included. The code cannot be read or written from outside in this version.
+Releasing rst_n restarts the search from any state, the tracking states included. code_out reads the code back while done is high, and code_in applies a stored one (see Stored code).
 
 ## Tracking
 
@@ -32,6 +34,26 @@ The wake-up period adds the nine periods of the trial to the interval. When the 
 done stays high through tracking, and the code is valid whenever done is high. range_error keeps its power-up meaning. It is set when the power-up search ends on fine 0 or 63 and is not changed by tracking, even when tracking takes the fine code to an end.
 
 A wake-up disturbs vref. The comparator's tail starts slowly, so the wake-up itself moves vref by under 0.4 mV, but when cmp_en falls the tail stops at once and vref rises by up to 3.6 to 3.9 mV over the corners for a few microseconds before it settles on the new code. This is more than the one fine step that the mode aims at (see Known limits). After the target moved by 2 mV and back, tracking brought vref to within 0.25 to 0.49 mV of it (recalibration, extracted matrix, tt, slow and fast, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 063514a).
+
+## Stored code
+
+The code on the matrix can be read on code_out[14:0] as {coarse[2:0], medium[5:0], fine[5:0]}. It is valid while done is high and follows the code in tracking. A stored code is applied through code_in[14:0] in the same format, with load high. code_in, load and load_search must be set while rst_n is low and held until done. The logic reads them at the end of WAIT.
+
+A code holds vref only at the temperature where it was found (see Drift against the output voltage). With the target present, load_search high keeps the stored coarse code and searches medium and fine again, so that the result is right at the present temperature. Without the target, load_search low applies the whole code, and vref is then off by the code's slope times the change of temperature.
+
+| Step | Search, periods | Searched load, periods | Direct load, periods |
+|---|---|---|---|
+| Reset synchroniser | 2 | 2 | 2 |
+| WAIT | 9 | 9 | 9 |
+| COARSE | 9 | | |
+| MEDIUM | 18 | 18 | |
+| FINE | 18 | 18 | |
+| SETTLE, comparator off | 3 | 3 | 3 |
+| Release to done | 59 (1801 us) | 50 (1526 us) | 14 (427 us) |
+
+A direct load applies the stored code and drops cmp_en on the same edge, 11 periods after the release, so the comparator is never on after WAIT. range_error rises with done when the fine code is 0 or 63 at the end, which after a searched load means that the target lies outside the stored coarse window, and after a direct load only that the stored fine code is at an end. Tracking runs after either load as after a search.
+
+After a direct load of 7/0/63 (a step of 0.94 V from the reset code), vref stayed within 0.11 mV of its final value from done onward (a one-off calibration deck at tt with the straps driven, extracted matrix and comparator). The table model, whose matrix pole is linear, leaves 7.6 mV at done for the same load (logic_bench at tt).
 
 ## Drift against the output voltage
 
@@ -65,10 +87,14 @@ The spread is the box spread of vref over 0 to 70 C divided by 70 K, without sig
 | rst_n | digital input | CMOS at vdd, active low | Low holds the search in reset. Its release starts calibration |
 | recal_en | digital input | CMOS at vdd | High lets the logic track the target after done |
 | recal_sel[1:0] | digital input | CMOS at vdd | Tracking interval (see Tracking) |
+| load | digital input | CMOS at vdd | High applies code_in at the end of WAIT instead of the whole search. Set while rst_n is low and held until done |
+| load_search | digital input | CMOS at vdd | With load high, high keeps the stored coarse code and searches medium and fine, and low applies the whole stored code |
+| code_in[14:0] | digital input | CMOS at vdd | Stored code {coarse, medium, fine}. Set while rst_n is low and held until done |
 | vtarget | analog input | 0.50 to 1.05 V for a specified trim | Calibration target, from a source of 10 kOhm |
 | vref | analog output | 0.11 to 1.39 V reachable at tt | Reference output, 5 pF load |
 | done | digital output | CMOS at vdd | High once the code is held and the comparator is off |
 | range_error | digital output | CMOS at vdd | High with done when the target lies outside the reachable range |
+| code_out[14:0] | digital output | CMOS at vdd | Code on the matrix {coarse, medium, fine}, valid while done is high |
 
 The benches switch the digital inputs between 0.3 and 0.7 of vdd and drive the logic's outputs to vdd.
 
@@ -179,8 +205,8 @@ The table above is from the run of commit 857daa2, before the static restart pat
 | Part | Current at tt, 1.8 V, 27 C | Source |
 |---|---|---|
 | Analog core after calibration, 0.50 to 1.05 V | 357 to 371 nA | calibration, transistors, CI run of commit 063514a |
-| Search logic in DONE, clock gated, recal_en low | 15.96 nW in all, 2.42 nW of it leakage, about 8.9 nA at 1.8 V | logic_flow, typical Liberty |
-| Total | 366 to 380 nA | sum of the two |
+| Search logic in DONE, clock gated, recal_en low | 14.80 nW in all, 2.65 nW of it leakage, about 8.2 nA at 1.8 V | logic_flow, typical Liberty |
+| Total | 365 to 379 nA | sum of the two |
 
 The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.7 uA for 1.8 ms.
 
@@ -188,16 +214,16 @@ With tracking on, the comparator is awake for six periods (183 us) in every inte
 
 | recal_sel | Wake-up every | Comparator, averaged | Logic |
 |---|---|---|---|
-| 0 | 1.000 s | 0.14 nA | 22.46 nW (logic_flow) |
+| 0 | 1.000 s | 0.14 nA | 20.83 nW (logic_flow) |
 | 1 | 125.3 ms | 1.1 nA | |
 | 2 | 15.9 ms | 8.5 nA | |
 | 3 | 2.23 ms | 61 nA | |
 
-The logic's power with tracking is given at the 1 s interval only. It is averaged over 2^15 periods in DONE with the divider running and nine periods with the search clock running (106.7 nW).
+The logic's power with tracking is given at the 1 s interval only. It is averaged over 2^15 periods in DONE with the divider running and nine periods with the search clock running (104.5 nW).
 
 ## Layout
 
-The matrix is drawn from the kit's device generators by one Magic script and is 387 by 204 um (78,861 um²). The lvt half of the bank is a point-symmetric common-centroid array of 1508 units of 2 by 0.5 um inside a ring of dummies, with the cornerstone and diodes 1 to 30 in one row below it. It is clean in DRC under KLayout and Magic and matches its schematic in LVS (signoff run signoff/nisref_matrix.toml). The search logic, placed and routed with sky130_fd_sc_hd, occupies 4,586 um² of standard cells (logic_flow).
+The matrix is drawn from the kit's device generators by one Magic script and is 387 by 204 um (78,861 um²). The lvt half of the bank is a point-symmetric common-centroid array of 1508 units of 2 by 0.5 um inside a ring of dummies, with the cornerstone and diodes 1 to 30 in one row below it. It is clean in DRC under KLayout and Magic and matches its schematic in LVS (signoff run signoff/nisref_matrix.toml). The search logic, placed and routed with sky130_fd_sc_hd, occupies 6,146 um² of standard cells with its port buffers and tap cells, of which synthesis gives 4,736 um² (logic_flow).
 
 ![Drawn matrix](nisref_matrix_layout.png)
 

@@ -2,7 +2,8 @@
 
 ## Search logic co-simulation
 
-- ngspice's Verilator shim reads and writes each port with an `int` shift, so a port wider than 31 bits is read wrongly. We pack the 79 outputs into three words of 31, 31 and 17 bits in a fixed order, and the cosim target compares the generated `outputs.h` with that order, so a reordering breaks the build.
+- ngspice's Verilator shim reads and writes each port with an `int` shift, so a port wider than 31 bits is read wrongly. We pack the 79 outputs of the matrix pins, cmp_en, done and range_error into three words of 31, 31 and 17 bits in a fixed order, and code_out comes out as a fourth word of 15 bits. The cosim target compares the generated `outputs.h` and `inputs.h` with that order, so a reordering breaks the build.
+- The wrapper declares code_out's word last, but the first build with it failed that comparison: `outputs.h` listed it first. Verilator writes the model's ports grouped by their C type (8, 16, then 32 bits), and the shim reads them in header order, so the 15-bit word comes ahead of the three 31-bit words. We kept the word at 15 bits, and every d_cosim output list now begins with code_out14 to code_out0. The cosim target checks that order.
 - vlnggen takes its output name from the first source ending in `.v`. With SystemVerilog sources only it writes a library named `.so`, so the cosim target renames it.
 
 ## Search logic
@@ -23,7 +24,7 @@ With recal_en high, the search leaves DONE once every interval for a single comp
 | recal_en | input | High lets the divider run in DONE and wake the search. Low stops the divider, and DONE is as without the mode. |
 | recal_sel[1:0] | input | Interval in DONE of 2^15 (0, about 1 s), 2^12 (1), 2^9 (2) or 2^6 (3) periods. Set while rst_n is low and held. |
 
-The co-simulation wrapper takes the inputs as one vector {recal_sel[1], recal_sel[0], recal_en, cmp, rst_n, clk}, so the d_cosim input list is [recal_sel1 recal_sel0 recal_en cmp rst_n clk]. The calibration deck ties recal_en, recal_sel1 and recal_sel0 low through their own sources, and a deck that tracks drives those nodes instead.
+The co-simulation wrapper takes the inputs as one vector {code_in, load_search, load, recal_sel, recal_en, cmp, rst_n, clk} of 23 bits, so the d_cosim input list is [code_in14 ... code_in0 load_search load recal_sel1 recal_sel0 recal_en cmp rst_n clk]. The calibration deck ties recal_en, recal_sel1 and recal_sel0 low through their own sources, and a deck that tracks drives those nodes instead. Decks that load no stored code tie code_in, load_search and load to one node (strap_low) through one bridge and leave code_out's digital nodes unread.
 
 A trial runs as below, counted in clk periods from the rising edge E0 at which the search leaves DONE.
 
@@ -58,6 +59,45 @@ The logic bench's tracking cases run on the shortest interval (logic_bench at tt
 | recal_off | 0.81171 to 0.81671 | 3/7/36 | 0 | | 3/7/36 | 5.239 |
 
 The two reset cases (rst_n asserted in TRACK and in TRACK_SETTLE) restart the search, which ends on its expected code at the usual 59 periods. With the tracker's comparator sense swapped (the planted fault on the tracking step) the six cases that track miss and the rest pass.
+
+## Stored code
+
+A system that keeps the code found at power-up can apply it again through code_in, load and load_search. These are straps, set while rst_n is low and held until done, and the logic reads them once, at the end of WAIT. With load low the search runs as before. A code holds only at the temperature where it was found, except near 0.80 V (see Drift at every code), so there are two ways to use it.
+
+- With the target present, load_search high keeps the stored coarse code and runs MEDIUM and FINE from medium 31 and fine 32, as after COARSE. The result is right at the present temperature and done comes 9 periods sooner.
+- Without a target, load_search low applies the whole stored code at the end of WAIT, drops cmp_en on the same edge and runs SETTLE. done rises with no comparator trial, and vref is off by the code's slope times the change of temperature.
+
+| Pin | Direction | Description |
+|---|---|---|
+| code_out[14:0] | output | {coarse[2:0], medium[5:0], fine[5:0]} of the code on the matrix, valid while done is high. It follows the code in tracking. |
+| code_in[14:0] | input | Stored code in the same format. Set while rst_n is low and held until done. |
+| load | input | High takes code_in at the end of WAIT instead of the whole search. Set while rst_n is low and held until done. |
+| load_search | input | With load high, high keeps the stored coarse code and searches medium and fine, and low applies the whole stored code. |
+
+Counted in clock periods from the release of rst_n:
+
+| Mode | Code applied | cmp_en falls | done rises |
+|---|---|---|---|
+| Search (load low) | 11 (first coarse trial) | 56 | 59 |
+| Searched load | 11 (stored coarse, medium 31) | 47 | 50 |
+| Direct load | 11 (whole stored code) | 11 | 14 |
+
+code_out is the code registers themselves, so it needs no register of its own, and the straps are read by the registers that WAIT already clocks. The logic therefore has the same flip-flops as before (61 in a generic synthesis of the old and new RTL), and nothing new is clocked in DONE. range_error keeps its rule, judged at the end of SETTLE on the fine code. After a searched load it means that FINE ended at 0 or 63, so that the target lies outside the stored coarse window. After a direct load it means only that the stored fine code is 0 or 63, since no target is compared. Tracking runs after either load as after a search.
+
+- The first medium trial of a searched load follows the step from the reset code (0/0/32, 0.454 V at tt) to the stored window, up to about 0.75 V at coarse 7, where a full search has come near the target in its coarse trials. At the model's 18.4 us matrix pole that trial is unsettled when cmp is sampled. In the middle of windows 0, 4, 5 and 6 the settling prediction ends one or two medium codes off the search around outputs that settle at once, by up to 6.4 mV at the sample, and fine makes up the difference. Those cases end 0.27 to 0.37 mV from the target, against 0.24 to 0.25 mV around outputs that settle at once (logic_bench at tt, model). Since FINE covers about 16 mV either way, a wrong first medium decision costs at most one medium step and is corrected.
+- A direct load moves vref from the reset code's output to the stored code in SETTLE's 3 periods. Around the model's poles vref is still 7.57 mV from its final value when done rises after a load of 7/0/63, a step of 0.94 V (logic_bench at tt, model). On transistors the same load settles far sooner: vref stayed within 0.11 mV of its final 1.3895 V from done onward, and within 10 mV from 31 us after the load (a one-off calibration deck at tt with the straps driven, extracted matrix and comparator, not kept). The model's linear pole overstates a large step. The logic bench checks that vref stays within 10 mV of its final value from done after every direct load.
+
+The logic bench covers both modes (logic_bench at tt, model, all pass):
+
+| Cases | Count | Checks |
+|---|---|---|
+| Searched load of each coarse code, target in the middle of its window | 8 | code of the settling search with coarse fixed, coarse held from the end of WAIT, done at 50 periods |
+| Searched load of coarse 0, 3 and 7, target 20 mV beyond either end of the window | 6 | ends on medium 0 and fine 63, or medium 63 and fine 0, with range_error |
+| Direct load of eight codes that set every code_in bit both ways, and of the eight codes with every segment at an end | 16 | applied code equals code_in from the end of WAIT, cmp_en low from then on, done at 14 periods, range_error at a fine end, vref within 10 mV of its final value from done |
+| Reset in WAIT, MEDIUM, FINE and DONE of a searched load, and in WAIT, SETTLE and DONE of a direct load, with a new stored code set during the reset | 7 | outputs of the state, reset values, then the second load's result |
+| Tracking after a direct load six fine steps below the target's code, and after a searched load one window above the search's | 2 | each trial's step, final error within a fine step |
+
+Every case, old and new, also checks that code_out equals the code on the matrix pins whenever done is high. A difference that lasts longer than 1 us counts, since both change on one clock edge through bridges of equal delay.
 
 ## Buffer
 
@@ -293,26 +333,29 @@ Drift is lowest in window 4, next to the 0.80 V code, and reaches 2200 to 5300 p
 
 ## Logic bench, reset test and flow
 
-- logic_reset runs the RTL in Icarus from an all-unknown start, with the recalibration pins unknown until the first reset, then with rst_n asserted in every state including TRACK and TRACK_SETTLE (tracking on the shortest interval) with cmp both ways, at both clock phases and at random times, and finally through three tracking trials. It counts unknown outputs.
+- logic_reset runs the RTL in Icarus from an all-unknown start, with the recalibration and stored-code pins unknown until the first reset, then with rst_n asserted in every state including TRACK and TRACK_SETTLE (tracking on the shortest interval) with cmp both ways, at both clock phases and at random times. It then asserts rst_n in every state of a searched and of a direct load, each after a random stored code set during a reset, and finally runs three tracking trials. It counts unknown outputs, code_out included.
 - logic_flow runs the stock OpenROAD flow on sky130_fd_sc_hd in about 3 minutes on two threads. The kit has Liberty at ss 100 C 1.60 V and ff −40 C 1.95 V, the nearest to the corners, and the typical corner comes first because OpenSTA takes the flip-flops' leakage from the first corner of a session (about 9 nW a flip-flop at typical when slow came first). Most of the power in DONE is the clock tree on the ungated branch, which is built from small clock buffers for that reason. Hold repair added 87 buffers, most of them on cmp, while cmp fed the search registers directly and the constraints let it change at the clock edge. With cmp taken into one flop on the falling edge it adds one.
-- With the divider the flow gives the figures below (logic_flow). The power with tracking is averaged over a 1 s interval, as 2^15 periods in DONE with the divider running and 9 periods with the search clock running.
+- With the divider and the stored-code pins the flow gives the figures below (logic_flow). The power with tracking is averaged over a 1 s interval, as 2^15 periods in DONE with the divider running and 9 periods with the search clock running. Before the stored-code pins it gave 15.96, 22.46 and 106.7 nW with 2.42 nW of leakage.
 
 | Figure | Value |
 |---|---|
 | Route violations | 0 |
-| Setup slack, slow and fast | 5258.50 and 5258.79 ns |
-| Hold slack, slow and fast | 0.459 and 0.178 ns |
-| Power in DONE, recal_en low (logic_power_nw) | 15.96 nW |
-| Power with tracking at the 1 s interval (logic_recal_power_nw) | 22.46 nW |
-| Power with the search clock running (logic_search_power_nw) | 106.7 nW |
-| Leakage | 2.42 nW |
+| Setup slack, slow and fast | 5258.47 and 5258.78 ns |
+| Hold slack, slow and fast | 0.412 and 0.178 ns |
+| Power in DONE, recal_en low (logic_power_nw) | 14.80 nW |
+| Power with tracking at the 1 s interval (logic_recal_power_nw) | 20.83 nW |
+| Power with the search clock running (logic_search_power_nw) | 104.5 nW |
+| Leakage | 2.65 nW |
+| Standard cells, synthesised and after placement with port buffers and tap cells | 4,736 and 6,146 um² |
+
+- The straps are constrained as false paths, as recal_sel is, since they are read once at the end of WAIT and held. The flow buffers every port, so the 32 new pins add 32 port buffers.
 
 - OpenSTA never returned (the flow ran out of its 20 minutes in floorplan) with the divider's first clock sourced at its gate's output. It is sourced at the clk port.
 - Clock tree synthesis then ran out of the 20 minutes while balancing latency across the sixteen generated clocks, after it had built a tree on every stage output. The stage nets are now skipped by a hook before clock tree synthesis.
 - With the second gate beside the search's, latency balancing put eight clkbuf_4 delay buffers on the ungated branch, and DONE drew 36.4 nW. The tree is now built without insertion delay, and hold repair mends the static reset and tap paths. DONE draws 16.0 nW, below the 22.2 nW of the single-gate design, whose tree we did not take apart.
 - Constrained at their true rates (up to 2^16 periods), the divider's clocks put edges up to 2 s out, where OpenSTA's single-precision times resolve tens of nanoseconds, and hold read −14.9 ns at slow and fast on a path with nanoseconds of margin. Every stage is now constrained at half the clk rate. Every edge follows a rising edge of clk in both models, so the checks pair the same edges.
 - Defined on the stage outputs, the generated clocks took their source latency from one corner (3.4 ns) into the slow scene, against 11.5 ns of capture latency, and the divider's own toggles read down to −8.7 ns of hold at slow. The clocks are now defined on the clock pins of the next stages, so that every stage output is data timed through its clock-to-output delay.
-- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 141 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V, 6 resets, one in each state, and 24 settling cases, followed by nine tracking cases of up to 98 ms (see Periodic recalibration). Without the tracking cases it takes about 6 min 30 s with the model's own runs.
+- logic_bench builds the model at tt, takes every expected code and flag from its sweep and reachable range, and runs 141 short transients of the co-simulated logic, the model into 5 pF and a comparator of its own: 16 off-grid targets across the range, 32 targets 2 mV inside and outside every coarse window's ends, 6 outside the range, 57 contract targets from 0.05 to 1.45 V, 6 resets, one in each state, and 24 settling cases, followed by nine tracking cases of up to 98 ms (see Periodic recalibration). With the stored code it runs 37 more short cases and two more tracking cases, 189 in all (see Stored code), in about 15 minutes with the model's own runs.
 - The model now settles with the corner's poles (18.4 and 2.7 us at tt), and the expected codes taken from a sweep no longer held: a target 2 mV above a window's top, for example, ends one coarse window lower with the same output, because the previous coarse trial has not settled when the comparator is sampled. Each expected code now comes from a search in Python around the model's two poles, with the trial of 3 periods, the sample 2.5 periods into it and the bench comparator's 1.2 us. A case whose sampled trials come within 20 uV of its target is judged on its contract alone. Around the model this prediction and the co-simulated logic agreed on every case at tt.
 - The settling cases are six targets halfway between fine outputs, each at a matrix pole of 10, 20, 25 and 30 us (the buffer pole stays the corner's). Four are those that the predicted search misses by most at 30 us, one in each of four coarse windows, and two lie at 30 and 70 % of the range. A settling case misses when it ends at least half a fine step further from its target than a search around outputs that settle at once. Misses up to the matrix_settling limit of 20 us count as failures, and those above it are printed as settling_misses_beyond_limit.
 
