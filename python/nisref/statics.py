@@ -128,24 +128,31 @@ class Statics:
         current = -self.session.value("i(vsupply)")
         return false_state(self.rail_voltages(), self.vdd, current, self.reference_current)
 
+    def solve(self):
+        """One operating point, with the reason it is no state of the running circuit, or None."""
+        try:
+            self.session.command("op")
+        except SimulationError as failure:
+            return f"did not solve ({failure})"
+        return self.false_point()
+
     def operating_point(self):
-        self.session.command("op")
-        problem = self.false_point()
+        problem = self.solve()
         if problem is None:
             return self.session.value("v(vref)")
 
-        # The direct solution can land on a false point of the stack. Gmin stepping starts from that
-        # point and can return to it, so source stepping, which starts from zero, is tried after it.
+        # The direct solution can land on a false point of the stack, or diverge through the resistors'
+        # voltage-dependent bodies. Gmin stepping starts from that point and can return to it, so source
+        # stepping, which starts from zero, is tried after it.
         reasons = [problem]
         for path, settings, restore in RETRIES:
             for setting in settings:
                 self.session.command(setting)
             try:
-                self.session.command("op")
+                retried = self.solve()
             finally:
                 for setting in restore:
                     self.session.command(setting)
-            retried = self.false_point()
             if retried is None:
                 print(f"operating point at {self.where()}: {problem}, solved again with {path}", file=sys.stderr)
                 return self.session.value("v(vref)")
