@@ -32,17 +32,17 @@ Min and max are over tt, slow and fast, and over the mismatch samples where a ro
 
 | Block | File | Contents |
 |---|---|---|
-| nisref_bias | spice/nisref_bias.spice | Cascoded beta multiplier with a capacitive start-up and a static restart path, outputs for the matrix source, buffer and comparator |
+| nisref_bias | spice/nisref_bias.spice, layout/nisref_bias.tcl | Cascoded beta multiplier with a capacitive start-up and a static restart path, outputs for the matrix source, buffer and comparator |
 | nisref_matrix | spice/nisref_matrix.spice, layout/nisref_matrix.tcl | Current source, cornerstone and 63 parallel diodes, fine string, two coarse diodes, five resistor segments, switches and their drivers |
-| nisref_buffer | spice/nisref_buffer.spice | Two-stage Miller OTA in unity gain |
-| nisref_comparator | spice/nisref_comparator.spice | Continuous-time comparator with power-down, a slow start and a starved-tail detector |
+| nisref_buffer | spice/nisref_buffer.spice, layout/nisref_buffer.tcl | Two-stage Miller OTA in unity gain |
+| nisref_comparator | spice/nisref_comparator.spice, layout/nisref_comparator.tcl | Continuous-time comparator with power-down, a slow start and a starved-tail detector |
 | nisref_core | spice/nisref_core.spice | The four blocks wired together, included by the benches |
 | nisref_search | rtl/nisref_search.sv, rtl/nisref_ripple_divider.sv | Search state machine with a settling state, tracking states, loads of a stored code and its readback, thermometer decoders, clock gates and the ripple divider of the tracking interval |
 | nisref_matrix_buffer | model/nisref_matrix_buffer.va | Verilog-A table model of the matrix and buffer, written by its generator |
 
-The matrix is drawn (doc/nisref_matrix_layout.png, made by `make layout-png`). It is clean in DRC under KLayout and Magic, it matches its schematic in LVS, and every bench simulates its capacitance-only extraction, with the parallel unit fingers merged into one device each (`make extract`). The bias, buffer and comparator are still schematics with estimated wire loads. Their own configurations (signoff/nisref_bias.toml and signoff/nisref_buffer.toml, with the locked bias_startup and buffer_stability rows) judge them on the schematic until they are drawn, so those rows stand on signoff/pending.
+Every analog block is drawn by its own Magic script from the kit's device generators (doc/nisref_bias_layout.png, nisref_matrix_layout.png, nisref_buffer_layout.png and nisref_comparator_layout.png, made by `make layout-png`). Each is clean in DRC under KLayout and Magic and matches its schematic in LVS, and every bench simulates the capacitance-only extractions, with parallel unit fingers merged into one device each (`make extract`). The core keeps its estimated wire loads between the blocks. Each block has a configuration of its own: signoff/nisref_bias.toml and signoff/nisref_buffer.toml with the locked bias_startup and buffer_stability rows, signoff/nisref_matrix.toml with the locked matrix_step_max row and the matrix's own DC rows, and signoff/nisref_comparator.toml with the comparator's delay and off-current rows.
 
-The Verilog-A model of the matrix and buffer (model/nisref_matrix_buffer.va, written by model/nisref_matrix_buffer_va.py) holds 64 bank, 8 coarse and 64 fine entries and the buffer's transfer, taken from transistor runs at the corner by the model bench. It also settles through a matrix pole and a buffer pole, draws the IP's supply current with the comparator off or on (its cmp_en pin), and follows the supply, each from a transistor run at the same corner. The search logic's own bench runs the co-simulated RTL around that model, with the corner's settling and with the matrix pole swept up to 30 us, its reset test runs in Icarus, and its flow takes it through the stock OpenROAD flow on sky130_fd_sc_hd. Five planted faults are caught by the rows they aim at: the Miller capacitor on the buffer's mirror node (buffer_stability), the gate of switch 17 left off its driver in the layout (LVS), a slipped width of parallel diode 5 (code_step_max), a swapped comparator sense in the fine search (logic_bench) and a swapped comparator sense in tracking, which steps the code away from the target (logic_bench).
+The Verilog-A model of the matrix and buffer (model/nisref_matrix_buffer.va, written by model/nisref_matrix_buffer_va.py) holds 64 bank, 8 coarse and 64 fine entries and the buffer's transfer, taken from transistor runs at the corner by the model bench. It also settles through a matrix pole and a buffer pole, draws the IP's supply current with the comparator off or on (its cmp_en pin), and follows the supply, each from a transistor run at the same corner. The search logic's own bench runs the co-simulated RTL around that model, with the corner's settling and with the matrix pole swept up to 30 us, its reset test runs in Icarus, and its flow takes it through the stock OpenROAD flow on sky130_fd_sc_hd. Five planted faults are caught by the rows they aim at: the Miller capacitor on the buffer's mirror node, in the schematic and the layout (buffer_stability), the gate of switch 17 left off its driver in the layout (LVS), a slipped width of parallel diode 5 (code_step_max), a swapped comparator sense in the fine search (logic_bench) and a swapped comparator sense in tracking, which steps the code away from the target (logic_bench).
 
 The design notes (doc/design_notes.md) keep each design failure with its cause and fix, and doc/design_review.rst keeps the review of the plan, of the first cut, of the model and logic, and of the built specification.
 
