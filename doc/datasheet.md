@@ -223,9 +223,28 @@ The logic's power with tracking is given at the 1 s interval only. It is average
 
 ## Layout
 
-The matrix is drawn from the kit's device generators by one Magic script and is 387 by 204 um (78,861 um²). The lvt half of the bank is a point-symmetric common-centroid array of 1508 units of 2 by 0.5 um inside a ring of dummies, with the cornerstone and diodes 1 to 30 in one row below it. It is clean in DRC under KLayout and Magic and matches its schematic in LVS (signoff run signoff/nisref_matrix.toml). The search logic, placed and routed with sky130_fd_sc_hd, occupies 6,146 um² of standard cells with its port buffers and tap cells, of which synthesis gives 4,736 um² (logic_flow).
+Every analog block is drawn from the kit's device generators by one Magic script, with straight wires and no router. Each is clean in DRC under KLayout and Magic and matches its schematic in LVS (`signoff run` on the block's configuration), and the benches simulate the capacitance-only extractions.
+
+| Block | Size | Matching |
+|---|---|---|
+| nisref_bias | 177.1 by 85.2 um (15,090 um²) | XN2 folded into 13 rows of one 1.5 by 4 um finger, with XN1's four fingers at the array's centre and dummies at every row end. XPA1 among the vbp mirrors in one n-well, sized as its copy in the matrix |
+| nisref_matrix | 89,841 um² | The lvt diodes 34 to 63 as a point-symmetric common-centroid array of 1508 units of 2 by 0.5 um in a ring of dummies, with the cornerstone and diodes 1 to 33 in one row below it |
+| nisref_buffer | about 77 by 50 um (3,827 um²) | Input pair interdigitated with dummies, mirror pair side by side, and the bias mirror as three rows of one 2 by 6 um unit with XMNB at the centre |
+| nisref_comparator | 93.2 by 108.6 um (10,115 um²) | Input pair cross-coupled in two rows (ABBA over BAAB) in a ring of dummies, loads, replica pair and tail mirror each from one unit |
+
+The search logic, placed and routed with sky130_fd_sc_hd, occupies 6,146 um² after placement (logic_flow).
+
+![Drawn bias](nisref_bias_layout.png)
 
 ![Drawn matrix](nisref_matrix_layout.png)
+
+![Drawn buffer](nisref_buffer_layout.png)
+
+![Drawn comparator](nisref_comparator_layout.png)
+
+## Supply transients
+
+After calibration the supply is stepped across its range in 1 us and back 300 us later: 1.80 to 1.62 V at tt, 1.62 to 1.98 V at slow and 1.98 to 1.78 V at fast. At tt vref moves by 113.0 mV on the falling edge and 122.4 mV on the rising one, and it is back within 1 mV of its new value 71.8 and 65.8 us after the edge (line_transient, `signoff sim` at tt, every block extracted). Most of the kick is in the buffer. Its Miller capacitor holds the second stage's gate to the output while the supply moves, so the output device's source-gate voltage changes by the whole step until the first stage has recharged the gate. The recovery is set by the matrix and the bias. An own row holds the recovery at 100 us at every corner, and the kick is compared with 10 mV as a stretch row.
 
 ## Known limits
 
@@ -234,7 +253,8 @@ The matrix is drawn from the kit's device generators by one Magic script and is 
 - The time constant at vmat is 18.6 us at tt on the extraction, against 20 us. Magic extracts the deep n-well p-wells at about a third of the kit's zero-bias capacitance, so silicon can be about 1 us slower.
 - At the slow corner the comparator's input pair starves below about 0.33 V of common mode. Targets from 0.18 to about 0.33 V lie in the model's output range at slow but end flagged on transistors.
 - The table model adds its coarse entries taken at medium code 16. The coarse ladder's drop changes with the medium code by up to 5.9 mV at slow and 0 C, so the model can be about 4 mV off near the top of coarse window 3 at slow, while it agrees within 0.53 mV at the 0.80 V code.
-- At fast transistors and 0 C the step across diodes 30 and 31 is 8.86 mV in the model, above the 8 mV of the step rows. The specification judges the fast corner at 70 C, where it is 5.51 mV.
+- A supply step inside the range kicks vref by about 120 mV for some tens of microseconds (see Supply transients), far beyond the 10 mV of the calibrated error. An ADC that converts during a radio burst sees it.
+- Drawn, the comparator resolves 1 mV in 2.6 to 3.7 us, about three times its schematic's delay, which still leaves over 70 us of each trial.
 - A wake-up in tracking moves vref by up to 3.9 mV for a few microseconds after cmp_en falls, because the comparator's tail then stops at once. The mode aims at one fine step (0.5 mV).
 - If the loop stops with the supply up while the node running is still high, running falls only by leakage through 35 fF before the restart path acts. This case has not been simulated.
 - With the real bias at slow and 0 C, vmat's time constant is 21.4 us in the model bench's settling run, above the 20 us that matrix_step gives on its fixed 40 nA stand-in. With a matrix pole of 30 us the search ends up to 6 mV off for some targets (logic_bench).
