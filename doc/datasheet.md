@@ -204,9 +204,11 @@ The table above is from the run of commit 857daa2, before the static restart pat
 
 | Part | Current at tt, 1.8 V, 27 C | Source |
 |---|---|---|
-| Analog core after calibration, 0.50 to 1.05 V | 357 to 371 nA | calibration, transistors, CI run of commit 063514a |
+| Analog core after calibration, 0.80 V | 302.5 nA | calibration, `signoff sim` at tt, every block extracted |
 | Search logic in DONE, clock gated, recal_en low | 14.80 nW in all, 2.65 nW of it leakage, about 8.2 nA at 1.8 V | logic_flow, typical Liberty |
-| Total | 365 to 379 nA | sum of the two |
+| Total | about 311 nA | sum of the two |
+
+The buffer's second stage runs on 160 nA, down from 220 nA, which brought the core from 365.0 nA to 302.5 nA at 0.80 V.
 
 The specification's 400 nA row judges the analog core, in which the logic is not simulated. The logic's figure comes from OpenSTA's power report on the routed netlist with every input static and the gated clock stopped, so only the ungated clock branch toggles. During calibration the comparator adds about 0.7 uA for 1.8 ms.
 
