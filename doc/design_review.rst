@@ -247,6 +247,11 @@ With every row of the specification met, the built design was read again and run
      - high
      - Both devices grow to W = 12.3 um, L = 5.5 um (68 um²). A longer mirror raises the current's temperature exponent, which pushed the fast corner's drift with the resistor coefficient towards 200 ppm/C at L = 8 um, so L = 5.5 um balances that against the slow corner with mismatch. Growing keeps the matrix's ports and vmat's capacitance, which moving the pair into the bias would have added to. Drift at the 0.80 V code is judged with five mismatch samples at every corner.
      - drift_mismatch (statics, five samples, own row at most 200 ppm/C): 14.3 to 40.4 ppm/C at tt, 79.4 to 154.9 at slow and 43.5 to 113.1 at fast (CI run of commit 063514a), against 216 ppm/C at slow before. statics now solves a false ramp or operating point again and refuses what stays false
+   * - R39
+     - A stored code holds only at the temperature where it was found. A code read at 27 C and loaded at 70 C sits about 39 mV low at 0.50 V and 31 mV high at 1.05 V, and the code could not be read or written at all.
+     - medium
+     - code_out reads the code back while done is high, and code_in with load applies a stored one at the end of WAIT. With load_search high the stored coarse code is kept and MEDIUM and FINE run, so the result is right at the present temperature (50 periods to done). With load_search low the whole code is applied (14 periods), and the datasheet gives the error as the code's slope times the temperature change.
+     - logic_bench at tt: 189 cases with no failure, among them searched loads in every coarse window, direct loads of codes at the ends of each segment, a reset in every state that a load passes through, and a readback check of code_out against the matrix pins in every case. logic_reset: no unknown output after 58 resets in each power-up. logic_flow: no violation, 14.80 nW in DONE and 20.83 nW tracking at the 1 s interval (runs in the branch that built the load, before the merge)
    * - R40
      - Tracking would run the fine code to an end inside the range, and a synchronous interval counter would add about 13 nA in DONE.
      - medium
