@@ -167,6 +167,12 @@ The capacitors were ideal except in the last line.
 
 - The restart time is set by the slow decay of the loop's overshoot on ngate, not by the restart path, which pulls vbp down within a microsecond. With the new path the start-up from a supply ramp is unchanged (72.75 us at tt, 84.25 us at slow and 59.93 us at fast), and the start-up draws 9e-5 nA at tt, 6e-6 nA at slow and 0.0026 nA at fast in operation. The matrix current's line sensitivity is 0.090, 0.094 and 0.104 %/V (bias_startup, schematic). At tt, statics still gives 21.2 ppm/C of drift and 1.89 mV/V of line regulation (statics, tt, extracted matrix). Ramps much slower than 100 us have not been simulated.
 
+- Drawn, the bias has a port of its own, vss_start, for the sources of XST, XRS, XRL and XRN, which the core ties to vss. bias_startup reads the start-up's draw through a meter on it, since device currents cannot be read by name on an extraction, and no longer prints I_P and leg B. statics prints the bias currents and their exponents only where the bias is simulated from its schematic.
+- In the first drawing cmp_en and pdrain_k ran in the wiring channel beside the bias nodes. 24 fF from cmp_en onto restart moved vbp by 106 mV at a wake-up, and the matrix current's excursion reached 1,640 %·us (bias_startup at tt, extracted bias). Keeping cmp_en short and away from restart left 0.42 mV and 3.5 %·us, and the rest was pdrain_k coupling into ncasc, which lifted vbc by 4 mV. XPKD, XPK1 and XPK2 now sit together at the left end, with no channel column for their nets, and the wake-up moves vbp by 0.15 mV with an area of 0.19 %·us.
+- The first script broke 22 of Magic's rules: a diode tie that missed its gate strip, close via pads on the ngate spine and an nsource column, and pMOS diffusion more than 15 um from an n-tap. Every working device now has a gate strip, the straps moved, and a second n-tap strip runs along the top of the n-well.
+- Magic's own extraction after `gds write` read the xhigh_po bodies as plain wires, even from the flattened GDS read back. signoff's extraction reads them as resistors, so LVS is taken from `signoff extract` and `signoff run`.
+- Drawn, XRX and XRB are series segments of 45 and 47 um. statics then saw an operating point diverge through their voltage-dependent bodies ("1.57e+281 out of range" in the resistor model) while trimming 1.05 V at tt. A solve that fails is now retried with gmin and source stepping, as a false point is.
+
 ## Temperature slope at the 0.80 V code
 
 The 0.80 V code is one diode (the cornerstone with g parallel diodes) under the fine string and three resistor segments, all on the matrix current I_M, which rises as T^α. The segment and fine drops are ratios to R_B, so they rise by α·V_R/T. The bank falls by (V_GS − V_G0)/T at a fixed current and rises by α·n·k/q with the current. At 27 C the slope is therefore near
