@@ -11,6 +11,9 @@ venable cmp_en 0 {vdd}
 * state. The check below stops the loop figures if it lands anywhere else.
 xbias vdd 0 vbp vbc bias_out icmp cmp_en 0 nisref_bias
 vsense bias_out ibias 0
+* KLU, which the configurations choose for their transients, let this operating point diverge through the
+* resistors' voltage-dependent bodies at fast and vcm = 0.5 V, so this deck solves with the sparse solver.
+.option sparse
 .nodeset v(vbp)={vdd-0.95} v(vbc)={vdd-1.03}
 
 * The bias current is PTAT, 10 nA to the buffer at 27 C

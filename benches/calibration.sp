@@ -89,7 +89,10 @@ adrive
 .option method=gear
 berror error 0 v=abs(v(vref)-v(target))
 .save v(vref) v(target) v(error) v(done) v(range_error) i(vsupply) v(done_time) v(outside_time) v(error_after_done) v(error_settling)
-.tran 1u {tstop}
+* The run starts from every node at 0 V, where the supply's ramp starts, rather than from an operating
+* point. With the bias drawn in series resistor segments, that point at 0 V diverged through the resistors'
+* voltage-dependent bodies in a slow-corner mismatch sample.
+.tran 1u {tstop} uic
 
 * Every measure below is a min, max, average or value at a time, so each finds a value for any target.
 * Values at the end are read 2 us before tstop, which rounds past the last point on a 100 ms ramp.

@@ -92,7 +92,8 @@ adrive
 
 .control
 save v(vref) v(done)
-tran 1u 2.7m
+* Every node starts at 0 V with the supply, as in the calibration deck
+tran 1u 2.7m uic
 
 * Each edge is judged against vref settled before it and after it. peak is the largest move from the value
 * before the edge, and recover is the time after the edge of the last point more than 1 mV from the value

@@ -101,7 +101,8 @@ bcode code 0 v='64*v(medium_code) + v(fine_code)'
 * Gear integration, as in the calibration bench
 .option method=gear
 
-.tran 1u {tstop}
+* Every node starts at 0 V with the supply, as in the calibration deck
+.tran 1u {tstop} uic
 
 .control
 save v(vref) v(target) v(done) v(range_error) v(cmp_en) v(code) v(medium_code) v(fine_code)

@@ -246,11 +246,20 @@ The search logic, placed and routed with sky130_fd_sc_hd, occupies 6,146 um² af
 
 ## Supply transients
 
-After calibration the supply is stepped across its range in 1 us and back 300 us later: 1.80 to 1.62 V at tt, 1.62 to 1.98 V at slow and 1.98 to 1.78 V at fast. At tt vref moves by 113.0 mV on the falling edge and 122.4 mV on the rising one, and it is back within 1 mV of its new value 71.8 and 65.8 us after the edge (line_transient, `signoff sim` at tt, every block extracted). Most of the kick is in the buffer. Its Miller capacitor holds the second stage's gate to the output while the supply moves, so the output device's source-gate voltage changes by the whole step until the first stage has recharged the gate. The recovery is set by the matrix and the bias. An own row holds the recovery at 100 us at every corner, and the kick is compared with 10 mV as a stretch row.
+After calibration the supply is stepped across its range in 1 us and back 300 us later: 1.80 to 1.62 V at tt, 1.62 to 1.98 V at slow and 1.98 to 1.78 V at fast. At tt vref moves by 113.0 mV on the falling edge and 122.4 mV on the rising one, and it is back within 1 mV of its new value 71.8 and 65.8 us after the edge (line_transient, `signoff sim` at tt, every block extracted). Most of the kick is in the buffer. Its Miller capacitor holds the second stage's gate to the output while the supply moves, so the output device's source-gate voltage changes by the whole step until the first stage has recharged the gate. The recovery is set by the matrix and the bias. At every corner, in `bash .ci/run` on commit d4bb3f7 (every block extracted):
+
+| Corner | Step | Move on the first edge | Back within 1 mV | Move on the return edge | Back within 1 mV |
+|---|---|---|---|---|---|
+| tt | 1.80 to 1.62 V and back | 113.0 mV | 71.8 us | 122.4 mV | 65.8 us |
+| slow | 1.62 to 1.98 V and back | 262.4 mV | 112.5 us | 242.5 mV | 124.9 us |
+| fast | 1.98 to 1.78 V and back | 115.7 mV | 66.5 us | 137.0 mV | 62.7 us |
+
+The slow corner steps by 0.36 V, twice the others. An own row holds the recovery at 100 us at every corner, which slow misses (see Open items), and the kick is compared with 10 mV as a stretch row.
 
 ## Known limits
 
-- The drift stretch row (100 ppm/C) is met at every corner, at 97.7 ppm/C at slow, but not in every mismatch sample (up to 154.9 ppm/C at slow). With the resistor's temperature coefficient the fast corner reads 167.7 ppm/C, the smallest margin to the 200 ppm/C row.
+- With every block extracted, the drift at the 0.80 V code reads 123.9 ppm/C at slow, above the 100 ppm/C stretch row, and one of five mismatch samples at slow reads 215.5 ppm/C, above the 200 ppm/C own row (statics and statics_drift in `bash .ci/run` on commit d4bb3f7, see Open items). With the matrix alone extracted the slow corner read 97.7 ppm/C.
+- After a supply step vref takes up to 124.9 us at slow to return within 1 mV, above the 100 us own row (line_transient, the same run).
 - With every parallel branch off, the drawn bank leaks 786 pA at the fast corner and 70 C, against the 200 pA that the drift budget carried. The switches leak 22 pA and the dummies nothing. The rest is junction leakage of the bank's drains and legs, which the budget left out. The drift row at fast holds with it.
 - The time constant at vmat is 18.6 us at tt on the extraction, against 20 us. Magic extracts the deep n-well p-wells at about a third of the kit's zero-bias capacitance, so silicon can be about 1 us slower.
 - At the slow corner the comparator's input pair starves below about 0.33 V of common mode. Targets from 0.18 to about 0.33 V lie in the model's output range at slow but end flagged on transistors.
@@ -264,4 +273,4 @@ After calibration the supply is stepped across its range in 1 us and back 300 us
 
 ## Open items
 
-signoff/pending lists what is not met: the bias and buffer rows until those blocks are drawn (met on the schematic), the move of vref at a tracking wake-up, the search's sample timing for matrix poles beyond 20 us, and the matrix time constant with the real bias at slow.
+signoff/pending lists what is not met: the move of vref at a tracking wake-up, drift with mismatch at slow and the recovery after a supply step at slow, both since every block is drawn, the search's sample timing for matrix poles beyond 20 us, and the matrix time constant with the real bias at slow.
