@@ -428,6 +428,8 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 - The first 100 ms ramp at slow voided the calibration run. tstop is an expression, and at 102.2 ms it rounded past the last time point, so every value taken at tstop failed as "out of interval". The end values are now read 2 us before tstop. The same run at tt and fast, and every 100 us ramp, had not shown it (calibration, `make calibration-ramp`).
 - With the settling model and the tracking cases merged, three tracking cases missed at tt because their expected power-up codes came from a search around outputs that settle at once. The settled search took the carry cases' targets one medium code lower and the end-of-medium case one coarse window higher. Every tracking case now takes its expected code from the search around the model's two poles, and the end-of-medium walk starts on the first medium code near the top of its window on which that search can end (medium 2 of coarse 3 at tt). logic_bench then passed all 150 cases at tt.
 - The whole-IP configuration took 54 minutes of spec rows and 13 of faults in the CI run of commit 063514a, against 45 minutes for all of CI. Every configuration now solves with KLU: the line-transient deck at tt ran in 77 s against 110 s with the sparse solver, with the same figures to 0.01 mV, and a calibration at tt takes 64 s (signoff sim, schematic bias and buffer). The drift_mismatch row's fifteen samples run statics with --drift-only, which trims the 0.80 V code alone and skips the line sweep, in 1 min 55 s against 5 min 8 s at tt. The matrix's own DC rows are judged in its own configuration only, since both ran matrix_dc at every corner (10 min at tt with KLU on the merged extraction). The line-transient deck first stepped at 0.2 us, which forced 17,936 time points, and at 1 us it reads the same peaks within 1.1 mV.
+- With every block drawn, KLU let three operating points diverge through the bias resistors' voltage-dependent bodies, which are now series segments ("7.05e+215 out of range" in the resistor model): buffer_loop at fast and vcm = 0.5 V in both configurations, and the calibration's initial point at slow in mismatch sample 4 at 0.50 and 0.80 V (`bash .ci/run` on commit d4bb3f7). The sparse solver and a start with every node at 0 V each solved the calibration sample again (2.63 and 2.61 mV, copies of the run at slow, not kept), and the sparse solver the loop bench (72.0 degrees). The whole-IP transients, whose supply ramps from 0 V, now start from 0 V with uic and keep KLU, and buffer_loop solves with the sparse solver.
+- That run took 40 min 29 s for all of CI on 8 cores. The whole-IP spec rows took 27.7 minutes and its planted faults 11.9, the matrix configuration 16 minutes beside them, and the other three configurations under 90 s each.
 - The blocks' configurations run beside the whole-IP one in `make signoff`, so their runs fill the cores that its last long runs leave idle, and their reports follow its own.
 
 ## Crossings
