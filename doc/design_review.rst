@@ -216,12 +216,12 @@ With every row of the specification met, the built design was read again and run
      - After done, a supply step of −10 % in 1 us moved vref by 104 to 141 mV at the edges, and it was back within 1 mV only after 50 to 100 us. Line regulation judges DC only.
      - medium
      - A line-transient bench steps the supply across its range after calibration. The kick is mostly the buffer's: the Miller capacitor holds n1 to the output while the supply moves, so the second stage's source-gate voltage changes by the whole step. A capacitor from n1 to vdd did not help and cost phase margin. The buffer's lower second-stage current trims the kick by about 9 %, and no row got worse. The datasheet gives the figures and the mechanism.
-     - line_transient, 1.80 to 1.62 V and back at tt, 1.62 to 1.98 V at slow, 1.98 to 1.78 V at fast: at tt 106.6 and 119.3 mV, back within 1 mV after 43.3 and 37.2 us (signoff sim at tt, extracted buffer and comparator), against 118.7 and 129.2 mV before. Own rows: recovery at most 100 us, and the kick against 10 mV as a stretch row
+     - line_transient, 1.80 to 1.62 V and back at tt, 1.62 to 1.98 V at slow, 1.98 to 1.78 V at fast, with every block extracted (CI run of commit 9e538d5): 122.4 to 262.4 mV, back within 1 mV after 62.7 to 124.9 us. At tt on the schematic bias the buffer change took the kick from 118.7 and 129.2 mV to 106.6 and 119.3 mV. Own rows: recovery at most 100 us, which slow misses (open), and the kick against 10 mV as a stretch row
    * - R33
      - The step across diodes 30 and 31 was 8.86 mV at fast and 0 C, where the bank changes from nfet_01v8 to nfet_01v8_lvt. The rows judged fast at 70 C only.
      - medium
      - An lvt unit gains about 40 % on an nfet_01v8 diode from 27 to 0 C at ff, and the first lvt diode was already a large step, since two units are the smallest pair the array places. Diodes 31 to 33 became nfet_01v8, the lvt diodes start at 34 with two units, and the array keeps its 1508 units. The matrix was redrawn through its script, DRC and LVS clean.
-     - Own rows step_max_0c and step_max_70c (model bench, at most 8 mV, every corner): 7.06 and 6.72 mV at fast, 6.05 and 6.61 mV at tt (signoff sim, extracted matrix). The boundary step at fast and 0 C is 5.86 mV, and the 0.80 V code and its drift are unchanged
+     - Own rows step_max_0c and step_max_70c (model bench, at most 8 mV, every corner): 5.35 to 7.06 mV at 0 C and 6.61 to 6.73 mV at 70 C, the largest at fast (CI run of commit 9e538d5, every block extracted). The boundary step at fast and 0 C is 5.86 mV, and the 0.80 V code and its drift are unchanged
    * - R34
      - cmp is sampled 76 us into a trial. Around an ideal matrix that settles with 22 us the search ended one fine code off in 2 of 122 targets.
      - low
@@ -236,7 +236,7 @@ With every row of the specification met, the built design was read again and run
      - With another seed's mismatch samples at tt, 1.08 V drew up to 390.5 nA against the 400 nA row, and the logic adds about 12 nA that the row does not see.
      - low
      - The buffer's second stage runs on 160 nA instead of 220 nA, with XM5 at the mirror's current density and a longer nulling resistor. The tail and Cc are unchanged, so the input floor and slew hold.
-     - calibration at tt and 0.80 V: 302.4 nA against 365.0 nA (signoff sim, extracted buffer and comparator). buffer_loop: 70.3 to 77.8 degrees over the corners and both common modes (extracted buffer)
+     - supply_current at tt: 296.5 to 307.4 nA at 0.50 to 1.05 V against 357 to 371 nA before, and buffer_loop 72.0 to 78.5 degrees over the corners and both common modes (CI run of commit 9e538d5, every block extracted)
    * - R37
      - Raising cmp_en shared the comparator leg's gate charge onto vbp, which rose by 41 mV at every wake-up.
      - high
@@ -246,7 +246,7 @@ With every row of the specification met, the built design was read again and run
      - The pair that copies the matrix current (XPA1 in the bias, the matrix's source) was 32 um² a side in two cells, and drift with mismatch was not judged.
      - high
      - Both devices grow to W = 12.3 um, L = 5.5 um (68 um²). A longer mirror raises the current's temperature exponent, which pushed the fast corner's drift with the resistor coefficient towards 200 ppm/C at L = 8 um, so L = 5.5 um balances that against the slow corner with mismatch. Growing keeps the matrix's ports and vmat's capacitance, which moving the pair into the bias would have added to. Drift at the 0.80 V code is judged with five mismatch samples at every corner.
-     - drift_mismatch (statics, five samples, own row at most 200 ppm/C): 14.3 to 40.4 ppm/C at tt, 79.4 to 154.9 at slow and 43.5 to 113.1 at fast (CI run of commit 063514a), against 216 ppm/C at slow before. statics now solves a false ramp or operating point again and refuses what stays false
+     - drift_mismatch (statics, five samples, own row at most 200 ppm/C): 14.3 to 40.4 ppm/C at tt, 79.4 to 154.9 at slow and 43.5 to 113.1 at fast (CI run of commit 063514a), against 216 ppm/C at slow before. statics now solves a false ramp or operating point again and refuses what stays false. With every block drawn, one slow sample reads 215.5 ppm/C (CI run of commit 9e538d5), and the row is open again
    * - R39
      - A stored code holds only at the temperature where it was found. A code read at 27 C and loaded at 70 C sits about 39 mV low at 0.50 V and 31 mV high at 1.05 V, and the code could not be read or written at all.
      - medium

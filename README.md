@@ -4,29 +4,30 @@ Nisref is a self-calibrating nanopower programmable voltage reference for SKY130
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tracking mode and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone of commit 063514a, with the matrix extracted and the other blocks on schematic. Typical values are the tt figures, where a row prints one.
+The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tracking mode, stored code and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone of commit 9e538d5, with every analog block extracted. Typical values are the tt figures, where a row prints one.
 
 | Parameter | Min | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|
-| Calibrated error at 0.50, 0.80 and 1.05 V, with 5 mismatch samples | 0.0035 | 1.18 | mV | at most 10 | transistors |
+| Calibrated error at 0.50, 0.80 and 1.05 V, with 5 mismatch samples | 0.037 | 2.77 | mV | at most 10 | transistors |
 | Start-up, supply at 1.62 V to done and settled | 1.777 | 1.797 | ms | at most 2 | transistors |
-| Supply current after calibration, tt | 357 | 371 | nA | at most 400 | transistors |
-| Drift at the 0.80 V code | 23.5 | 97.7 | ppm/C | at most 200 | transistors |
-| Drift at the 0.80 V code, 5 mismatch samples (own row) | 14.3 | 154.9 | ppm/C | at most 200 | transistors |
-| Drift with the resistor's temperature coefficient (own row) | 17.1 | 167.7 | ppm/C | at most 200 | transistors |
-| Line regulation | 1.56 | 5.62 | mV/V | at most 12 | transistors |
-| Adjacent-code step over 0.50 to 1.05 V | 0.44 | 6.72 | mV | 0 to 8 | model |
-| Model against transistors at the 0.80 V code | 0.0069 | 0.63 | mV | at most 3 | model |
-| Buffer phase margin | 68.8 | 74.7 | deg | at least 60 | transistors |
-| Bias start-up from the supply ramp | 59.4 | 86.8 | us | at most 250 | transistors |
-| Bias restart from the zero-current state, 1.62 to 1.98 V (own rows) | 75.0 | 97.5 | us | at most 250 | transistors |
-| Tracking error after a 2 mV move of the target (own row) | 0.25 | 0.49 | mV | at most 10 | transistors |
-| Move of vref at a tracking wake-up (own row, open) | 3.60 | 3.92 | mV | at most 0.5 | transistors |
+| Supply current after calibration, tt | 296.5 | 307.4 | nA | at most 400 | transistors |
+| Drift at the 0.80 V code | 2.7 | 123.9 | ppm/C | at most 200 | transistors |
+| Drift at the 0.80 V code, 5 mismatch samples (own row, open) | 7.0 | 215.5 | ppm/C | at most 200 | transistors |
+| Drift with the resistor's temperature coefficient (own row) | 23.7 | 154.1 | ppm/C | at most 200 | transistors |
+| Line regulation | 1.57 | 5.59 | mV/V | at most 12 | transistors |
+| Adjacent-code step over 0.50 to 1.05 V | 0.44 | 6.73 | mV | 0 to 8 | model |
+| Largest medium step at 0 C and at 70 C (own rows) | 5.35 | 7.06 | mV | at most 8 | model |
+| Model against transistors at the 0.80 V code | 0.004 | 0.61 | mV | at most 3 | model |
+| Buffer phase margin | 72.0 | 78.5 | deg | at least 60 | transistors |
+| Bias start-up from the supply ramp | 68.9 | 98.8 | us | at most 250 | transistors |
+| Move of vref after a 1 us supply step across the range (stretch row) | 122.4 | 262.4 | mV | 10 | transistors |
+| Recovery within 1 mV after that step (own row, open) | 66.5 | 124.9 | us | at most 100 | transistors |
+| Tracking error after a 2 mV move of the target (own row) | 0.42 | 0.46 | mV | at most 10 | transistors |
+| Move of vref at a tracking wake-up (own row, open) | 3.84 | 4.28 | mV | at most 0.5 | transistors |
 | Search logic: bench failures, unknown outputs after reset, route violations | 0 | 0 | | 0 | model, Icarus, flow |
-| Search logic hold slack at slow and fast, 5 % derate | 0.18 | 0.46 | ns | at least 0 | flow |
-| Search logic power in DONE, tracking off and at the 1 s interval | 15.96 | 22.46 | nW | | flow |
+| Search logic hold slack at slow and fast, 5 % derate | 0.18 | 0.41 | ns | at least 0 | flow |
 
-Min and max are over tt, slow and fast, and over the mismatch samples where a row asks for them. The drift stretch row (100 ppm/C) is met at every corner, at 97.7 ppm/C at slow. That CI run ended with SIGNOFF FAIL on signoff/nisref.toml for one item only: the pending list still held the drift_mismatch row, which the run met at every corner, and signoff refuses a pending row under which nothing fails. The row was removed in the next commit, and the whole of CI has not been run since. signoff/pending holds the undrawn bias and buffer rows, the wake-up move of vref, and two settling items.
+Min and max are over tt, slow and fast, and over the mismatch samples where a row asks for them. The bias's restart rows and the comparator's rows are judged in the blocks' own configurations (signoff/nisref_bias.toml, signoff/nisref_comparator.toml), which passed in the same run. signoff/pending holds what is not met: drift with mismatch and the supply-step recovery, both at slow since the core is drawn, the wake-up move of vref in tracking, and two settling items.
 
 ## Blocks
 
@@ -59,4 +60,4 @@ The design notes (doc/design_notes.md) keep each design failure with its cause a
 | `make logic-reset`, `make logic-flow` | Runs the search logic's reset test in Icarus, or its OpenROAD flow (about 3 minutes) |
 | `make plots` | Redraws the datasheet's plots from the run folders of the last `signoff run signoff/nisref.toml` (outside CI, needs matplotlib) |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, its tests need pytest, and the plots need matplotlib. A whole run of `bash .ci/run` on a fresh clone with an empty HOME took 74 min 38 s of wall time on an 8-core machine (commit 063514a), far over the aim of 30 minutes. The bias and buffer configurations take seconds, the matrix configuration 6 minutes, and signoff/nisref.toml 54 minutes of spec rows and 13 minutes of planted faults. The spec rows now add statics with five mismatch samples at every corner, the recalibration transients and the longer model bench. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, its tests need pytest, and the plots need matplotlib. A whole run of `bash .ci/run` on a fresh clone with an empty HOME takes about 40 minutes of wall time on an 8-core machine (40 min 29 s for commit d4bb3f7). The whole-IP configuration, signoff/nisref.toml, takes about 28 minutes of spec rows and 12 of planted faults. The matrix configuration takes 16 minutes and runs beside it, and the bias, buffer and comparator configurations take under 90 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off.

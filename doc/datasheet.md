@@ -147,6 +147,8 @@ The medium steps are taken at fine code 32 and the fine steps at medium code 32,
 
 ## Electrical characteristics
 
+With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 9e538d5 gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.73 mV at 70 C (model). The tables below are from earlier runs, with the matrix alone extracted, and name them.
+
 Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors), with 5 pF on vref and the target through 10 kOhm. Min and max are over the three corners and, where a sample count is given, over five fixed-seed mismatch samples as well. Every figure is from `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic, unless the source says model. The calibration and drift plots come from the same run of the commit before it, 27c8d72, which gave the same transistor figures.
 
 | Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specification | Bench, source |
