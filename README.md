@@ -60,4 +60,4 @@ The design notes (doc/design_notes.md) keep each design failure with its cause a
 | `make logic-reset`, `make logic-flow` | Runs the search logic's reset test in Icarus, or its OpenROAD flow (about 3 minutes) |
 | `make plots` | Redraws the datasheet's plots from the run folders of the last `signoff run signoff/nisref.toml` (outside CI, needs matplotlib) |
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, its tests need pytest, and the plots need matplotlib. A whole run of `bash .ci/run` on a fresh clone with an empty HOME takes about 40 minutes of wall time on an 8-core machine (40 min 29 s for commit d4bb3f7). The whole-IP configuration, signoff/nisref.toml, takes about 28 minutes of spec rows and 12 of planted faults. The matrix configuration takes 16 minutes and runs beside it, and the bias, buffer and comparator configurations take under 90 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45 with its shared library, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with the stock flow under `FLOW_HOME`, Magic and the SKY130 PDK under `PDK_ROOT`. The measurement code needs Python 3 with NumPy, its tests need pytest, and the plots need matplotlib. A whole run of `bash .ci/run` on a fresh clone with an empty HOME takes about 40 minutes of wall time on an 8-core machine (40 min 26 s for commit 9e538d5). The whole-IP configuration, signoff/nisref.toml, takes 29 minutes of spec rows and 10.5 of planted faults. The matrix configuration takes 16 minutes and runs beside it, and the bias, buffer and comparator configurations take under 90 s each. Only SIGNOFF PASS, the last line of `signoff run`, counts as signed off.
