@@ -227,7 +227,7 @@ The logic's power with tracking is given at the 1 s interval only. It is average
 
 ## Layout
 
-Every analog block is drawn from the kit's device generators by one Magic script, with straight wires and no router. Each is clean in DRC under KLayout and Magic and matches its schematic in LVS (`signoff run` on the block's configuration), and the benches simulate the capacitance-only extractions.
+Every analog block is drawn from the kit's device generators by one Magic script, with straight wires and no router. Each is clean in DRC under KLayout and Magic and matches its schematic in LVS (`signoff run` on the block's configuration), and the benches simulate the capacitance-only extractions. The areas are those that signoff reports for each block in `bash .ci/run` on commit 9e538d5, where every block passed DRC and LVS.
 
 | Block | Size | Matching |
 |---|---|---|

@@ -388,8 +388,8 @@ At 30 us the four hardest targets (0.313, 0.606, 0.833 and 1.097 V) end 2.3 to 6
 
 layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit's device generators, with straight wires and no router (`make layout`, about 15 s). The cell is 387 by 204 um. From left to right it holds the lvt bank array with the nfet_01v8 row below it, three columns of 21 bit cells (leg switch and inverter pair), and the stack: 13 driver cells for the coarse and fine bits, a column of vertical net lines, the fine and segment resistors, the two coarse diodes in their deep n-wells and the current source. vss runs in metal 3 along the bottom and vdd along the top. `make layout-png` draws doc/nisref_matrix_layout.png.
 
-- Diodes 31 to 63 are 1508 nfet_01v8_lvt units of 2 by 0.5 um in 58 rows of 26 columns. The units come in pairs placed point-symmetrically about the array's centre, so the centroid of every diode lies at the centre in both directions. Pairs are dealt column by column from the centre outwards, diode 31 first, so a column carries few diodes. Each diode in a column has its own vertical metal-2 track there, which meets the diode's leg line in metal 3.
-- A ring of dummy units surrounds the array. Each dummy has every terminal on vss and shares no diffusion with a bank unit, so it draws nothing from the bank. The cornerstone and diodes 1 to 30 sit in one nfet_01v8 row below the array, with a dummy at each end, and the lvt units fill rows of their own.
+- Diodes 34 to 63 (31 to 63 before the boundary moved, see Matrix) are 1508 nfet_01v8_lvt units of 2 by 0.5 um in 58 rows of 26 columns. The units come in pairs placed point-symmetrically about the array's centre, so the centroid of every diode lies at the centre in both directions. Pairs are dealt column by column from the centre outwards, the first lvt diode first, so a column carries few diodes. Each diode in a column has its own vertical metal-2 track there, which meets the diode's leg line in metal 3.
+- A ring of dummy units surrounds the array. Each dummy has every terminal on vss and shares no diffusion with a bank unit, so it draws nothing from the bank. The cornerstone and diodes 1 to 33 sit in one nfet_01v8 row below the array, with a dummy at each end, and the lvt units fill rows of their own.
 - Point symmetry needs whole pairs, so every lvt diode is now an even number of units. Each was rounded so that the running total of the bank stays nearest the landed one. Diodes 31 to 40 moved by up to 29 % (diode 34 from 5.6 to 4 um), the others by under 10 %.
 - The finger widths of diodes 1 to 30 are on the 10 nm grid (changes under 0.5 %). The generator rounds a width such as 1.334 um to 1.33 um, and the drain ties first stopped 4 nm short of the contact, which LVS showed as open diodes.
 - Both coarse diodes are four generator instances of 39 fingers of 10 um. With 2 um fingers the extracted matrix held 3,748 devices, and matrix_dc on it had not finished after 30 minutes at tt (4.5 s a sweep point, most of it in the sparse matrix reordering). With 10 um fingers it holds 2,500, and matrix_dc on Magic's own netlist takes 16 to 26 minutes a corner on one thread. Both configurations therefore simulate the extraction with the parallel unit fingers merged into one device each (layout/merge_parallel.py, `make extract`), which holds 456 devices and every extracted capacitor, and on which matrix_dc takes about 5 minutes a corner and a calibration transient about 90 s against 5 min 42 s (tt).
@@ -418,7 +418,7 @@ The 200 pA budget is not met. The off switches carry only 22 pA of it and the du
 
 - A slow-corner mismatch sample of the calibration deck stopped with a timestep too small at a coarse-code edge, where 200 ps bridge edges drive the matrix's local inverters. Both Gear integration and 1 ns edges cleared it. The deck uses Gear and keeps the cells' real edges.
 - The first buffer_loop deck checked the bias current after the AC analysis, where the vector from the operating point is no longer in the current plot, so the check could not run. The check now sets a flag before the AC analysis, and the loop figures are printed only when it holds.
-- bias_startup reads inner device currents (@m...[id]) for I_P, leg B and the start-up's draw (XST, XRS, XRP and XRH). These names hold only on the schematic and will need labelled nets once the bias is drawn.
+- bias_startup read inner device currents (@m...[id]) for I_P, leg B and the start-up's draw, names that hold only on the schematic. The drawn bias meters the start-up's draw on its vss_start port instead (see Bias), and I_P and leg B are no longer printed.
 - A target above the reachable range voided the calibration run, because the settling measure (a crossing of 10 mV) found nothing and every figure rested on it. The deck now takes every figure from minima, maxima, averages and values at a time, so each run prints error_mv, done_error_mv, startup_ms, idd_na and range_error for any target. A figure that needs done reads 1e4 when done has not risen, and for a flagged target startup_ms is the time of done. It also prints the final codes and settle_error_mv, the largest error inside SETTLE.
 - The calibration deck fed its clock and reset from ideal sources. Both now come through 1 kOhm with 5 ns edges.
 - Both bias benches use Gear integration. Under the trapezoidal rule the meter currents alternated by tens of percent from one time point to the next after a fast edge, and bias_restart read 1000 us at 1.62 and 1.98 V on a bias that had restarted (tt, schematic). The first restart deck also left the supply nets out of its .ic list. Under uic they started at 0 V, so the supply stepped within nanoseconds at t = 0 and the bench did not start from the zero-current state. The supply nets are now set too.
