@@ -386,7 +386,7 @@ At 30 us the four hardest targets (0.313, 0.606, 0.833 and 1.097 V) end 2.3 to 6
 
 ## Layout
 
-layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit's device generators, with straight wires and no router (`make layout`, about 15 s). The cell is 387 by 204 um. From left to right it holds the lvt bank array with the nfet_01v8 row below it, three columns of 21 bit cells (leg switch and inverter pair), and the stack: 13 driver cells for the coarse and fine bits, a column of vertical net lines, the fine and segment resistors, the two coarse diodes in their deep n-wells and the current source. vss runs in metal 3 along the bottom and vdd along the top. `make layout-png` draws doc/nisref_matrix_layout.png.
+layout/nisref_matrix.tcl draws nisref_matrix in one Magic batch run from the kit's device generators, with straight wires and no router (`make layout`, about 15 s). The cell was 387 by 204 um, and with diodes 31 to 33 in the nfet_01v8 row it is 89,841 um² (signoff run of the matrix configuration in `bash .ci/run` on commit 9e538d5). From left to right it holds the lvt bank array with the nfet_01v8 row below it, three columns of 21 bit cells (leg switch and inverter pair), and the stack: 13 driver cells for the coarse and fine bits, a column of vertical net lines, the fine and segment resistors, the two coarse diodes in their deep n-wells and the current source. vss runs in metal 3 along the bottom and vdd along the top. `make layout-png` draws doc/nisref_matrix_layout.png.
 
 - Diodes 34 to 63 (31 to 63 before the boundary moved, see Matrix) are 1508 nfet_01v8_lvt units of 2 by 0.5 um in 58 rows of 26 columns. The units come in pairs placed point-symmetrically about the array's centre, so the centroid of every diode lies at the centre in both directions. Pairs are dealt column by column from the centre outwards, the first lvt diode first, so a column carries few diodes. Each diode in a column has its own vertical metal-2 track there, which meets the diode's leg line in metal 3.
 - A ring of dummy units surrounds the array. Each dummy has every terminal on vss and shares no diffusion with a bank unit, so it draws nothing from the bank. The cornerstone and diodes 1 to 33 sit in one nfet_01v8 row below the array, with a dummy at each end, and the lvt units fill rows of their own.
