@@ -11,9 +11,9 @@ The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tr
 | Calibrated error at 0.50, 0.80 and 1.05 V, with 5 mismatch samples | 0.037 | 2.77 | mV | at most 10 | transistors |
 | Start-up, supply at 1.62 V to done and settled | 1.777 | 1.797 | ms | at most 2 | transistors |
 | Supply current after calibration, tt | 296.5 | 307.4 | nA | at most 400 | transistors |
-| Drift at the 0.80 V code | 2.7 | 123.9 | ppm/C | at most 200 | transistors |
-| Drift at the 0.80 V code, 5 mismatch samples (own row, open) | 7.0 | 215.5 | ppm/C | at most 200 | transistors |
-| Drift with the resistor's temperature coefficient (own row) | 23.7 | 154.1 | ppm/C | at most 200 | transistors |
+| Drift at the 0.80 V code, res_xhigh_po without temperature coefficient (sign-off models) | 2.7 | 123.9 | ppm/C | at most 200 | transistors |
+| The same, 5 mismatch samples (own row, open) | 7.0 | 215.5 | ppm/C | at most 200 | transistors |
+| Drift at the 0.80 V code, kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K (own row) | 23.7 | 154.1 | ppm/C | at most 200 | transistors |
 | Line regulation | 1.57 | 5.59 | mV/V | at most 12 | transistors |
 | Adjacent-code step over 0.50 to 1.05 V | 0.44 | 6.73 | mV | 0 to 8 | model |
 | Largest medium step at 0 C and at 70 C (own rows) | 5.35 | 7.06 | mV | at most 8 | model |
@@ -27,7 +27,7 @@ The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tr
 | Search logic: bench failures, unknown outputs after reset, route violations | 0 | 0 | | 0 | model, Icarus, flow |
 | Search logic hold slack at slow and fast, 5 % derate | 0.18 | 0.41 | ns | at least 0 | flow |
 
-Min and max are over tt, slow and fast, and over the mismatch samples where a row asks for them. The bias's restart rows and the comparator's rows are judged in the blocks' own configurations (signoff/nisref_bias.toml, signoff/nisref_comparator.toml), which passed in the same run. signoff/pending holds what is not met: drift with mismatch and the supply-step recovery, both at slow since the core is drawn, the wake-up move of vref in tracking, and two settling items.
+Min and max are over tt, slow and fast, and over the mismatch samples where a row asks for them. Each drift figure is for the code that the comparator finds at the corner's own temperature (27 C at tt, 0 C at slow, 70 C at fast); a code found at the other end of the temperature range drifts more, and the drift benches, which trim at the corner's own temperature only, give no figure for it. The bias's restart rows and the comparator's rows are judged in the blocks' own configurations (signoff/nisref_bias.toml, signoff/nisref_comparator.toml), which passed in the same run. signoff/pending holds what is not met: drift with mismatch and the supply-step recovery, both at slow since the core is drawn, the wake-up move of vref in tracking, and two settling items.
 
 ## Blocks
 

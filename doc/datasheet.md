@@ -2,7 +2,7 @@
 
 Nisref is a nanopower programmable voltage reference for SKY130 that trims itself at power-up. A beta-multiplier bias drives about 40 nA through a programmable diode matrix, and a unity-gain two-stage Miller buffer copies the matrix voltage onto vref, which is loaded with 5 pF. After reset the search logic compares vref with a target fed in through 10 kOhm and sets the matrix in three segments (coarse, medium and fine). It then powers the comparator down, holds the code, gates its own clock and raises done. The output stays within 10 mV of the target while the analog core draws under 400 nA at the typical corner.
 
-The analog blocks are hand-written SPICE on the kit's devices, the matrix is drawn in Magic, and the search logic is synthesisable SystemVerilog. Every figure below names the run that made it and says whether it comes from the schematic, the extracted matrix or the Verilog-A model. In every transistor run the matrix is the extraction of the drawn cell, and the bias, buffer and comparator are schematics with estimated wire loads.
+The analog blocks are hand-written SPICE on the kit's devices, each drawn in Magic, and the search logic is synthesisable SystemVerilog. Every figure below names the run that made it and says whether it comes from the schematic, an extraction or the Verilog-A model. The runs of commits 27c8d72, 857daa2 and 063514a, which the older tables of Electrical characteristics, the Tracking section and the table of Drift against the output voltage name, simulate the extracted matrix with the bias, buffer and comparator as schematics with estimated wire loads. Every later run that a figure names simulates every analog block extracted.
 
 ## Functions and modes
 
@@ -20,7 +20,7 @@ Releasing rst_n restarts the search from any state, the tracking states included
 
 ## Tracking
 
-A code holds vref only at the temperature where it was found, except near 0.80 V (see Drift against the output voltage). With recal_en high and the target still applied, the logic keeps vref within about a fine step of the target as the temperature moves. A ripple divider of clk counts while the logic is in DONE. Each time the selected stage toggles, the logic wakes the comparator for one trial of six periods, takes cmp on the falling edge of the last period as the power-up search does, and moves the fine code by one step (up when vref is below the target, down when above). The comparator is then powered down and the logic waits three periods before the divider counts again.
+A code holds vref only at the temperature where it was found, except near 0.80 V on the sign-off models (see Drift against the output voltage). With recal_en high and the target still applied, the logic keeps vref within about a fine step of the target as the temperature moves. A ripple divider of clk counts while the logic is in DONE. Each time the selected stage toggles, the logic wakes the comparator for one trial of six periods, takes cmp on the falling edge of the last period as the power-up search does, and moves the fine code by one step (up when vref is below the target, down when above). The comparator is then powered down and the logic waits three periods before the divider counts again.
 
 | recal_sel | Interval in DONE (periods) | Wake-up every |
 |---|---|---|
@@ -57,7 +57,7 @@ After a direct load of 7/0/63 (a step of 0.94 V from the reset code), vref staye
 
 ## Drift against the output voltage
 
-The matrix's PTAT resistor segments cancel the diodes' negative slope near one output only, which the trim places at the 0.80 V code. Other codes drift, negatively below 0.80 V and positively above it. The table gives the box drift over 0 to 70 C of fixed codes, on transistors at each corner: the centre of every coarse window (medium 32, fine 32) and the codes trimmed to 0.50, 0.80 and 1.05 V. Tracking holds any code within about a fine step of the target while the target is present. Without the target, a code read at one temperature and used at another is off by its slope times the temperature change.
+The matrix's PTAT resistor segments cancel the diodes' negative slope near one output only, which the trim places at the 0.80 V code. The table and that cancellation are on the sign-off models, in which res_xhigh_po has no temperature coefficient; the kit's ngspice coefficient of res_xhigh_po (tc1 = -1.47e-3/K) raises the slope of every code. Other codes drift, negatively below 0.80 V and positively above it. The table gives the box drift over 0 to 70 C of fixed codes, on transistors at each corner: the centre of every coarse window (medium 32, fine 32) and the codes trimmed to 0.50, 0.80 and 1.05 V. Tracking holds any code within about a fine step of the target while the target is present. Without the target, a code read at one temperature and used at another is off by its slope times the temperature change.
 
 | Code | tt vref (V), drift (ppm/C), spread (mV/K) | slow vref (V), drift (ppm/C), spread (mV/K) | fast vref (V), drift (ppm/C), spread (mV/K) |
 |---|---|---|---|
@@ -73,7 +73,7 @@ The matrix's PTAT resistor segments cancel the diodes' negative slope near one o
 | coarse 6, medium 32, fine 32 | 1.079, 1029, 1.10 | 1.148, 1031, 1.14 | 1.001, 999, 1.03 |
 | coarse 7, medium 32, fine 32 | 1.214, 2260, 2.69 | 1.346, 2213, 2.76 | 1.053, 2265, 2.58 |
 
-The spread is the box spread of vref over 0 to 70 C divided by 70 K, without sign. Below the 0.80 V code vref falls as the temperature rises, and above it vref rises (the transistor points of the model bench at 0, 27, 45 and 70 C, extracted matrix, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 063514a; table by `python3 doc/plots.py drifttable`).
+The spread is the box spread of vref over 0 to 70 C divided by 70 K, without sign. The 0.50, 0.80 and 1.05 V codes are found at the corner's own temperature; a code found at the other end of the temperature range drifts more, and no bench gives a figure for it. Below the 0.80 V code vref falls as the temperature rises, and above it vref rises (the transistor points of the model bench at 0, 27, 45 and 70 C, extracted matrix, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 063514a; table by `python3 doc/plots.py drifttable`).
 
 ![Drift against the output voltage](nisref_drift_codes.png)
 
@@ -147,7 +147,7 @@ The medium steps are taken at fine code 32 and the fine steps at medium code 32,
 
 ## Electrical characteristics
 
-With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 9e538d5 gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.73 mV at 70 C (model). The tables below are from earlier runs, with the matrix alone extracted, and name them.
+With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 9e538d5 gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code with res_xhigh_po without temperature coefficient (sign-off models) 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, and with the kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K, 23.7 to 154.1 ppm/C, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.73 mV at 70 C (model). Each drift figure is for the code that the comparator finds at the corner's own temperature; a code found at the other end of the temperature range drifts more, and the drift benches give no figure for it. The tables below are from earlier runs, with the matrix alone extracted, and name them.
 
 Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors), with 5 pF on vref and the target through 10 kOhm. Min and max are over the three corners and, where a sample count is given, over five fixed-seed mismatch samples as well. Every figure is from `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic, unless the source says model. The calibration and drift plots come from the same run of the commit before it, 27c8d72, which gave the same transistor figures.
 
@@ -158,8 +158,8 @@ Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V
 | Error from done onward | the same, with mismatch | 0.047 | 0.42 | 1.34 | mV | own row, at most 10 | calibration, transistors |
 | Start-up, supply at 1.62 V to done and settled | every target | 1.777 | 1.777 | 1.797 | ms | at most 2 | calibration, transistors |
 | Supply current after calibration, comparator off | tt, 0.50 to 1.05 V | 358 | 366 | 372 | nA | at most 400 at tt | calibration, transistors |
-| Drift at the 0.80 V code | box method, 0 to 70 C | 21 | 21 | 134 | ppm/C | at most 200 | statics, transistors |
-| Drift with the resistor's temperature coefficient | the same, kit's res_xhigh_po | 48 | 74 | 136 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
+| Drift at the 0.80 V code, res_xhigh_po without temperature coefficient (sign-off models) | box method, 0 to 70 C | 21 | 21 | 134 | ppm/C | at most 200 | statics, transistors |
+| Drift at the 0.80 V code, kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K | the same | 48 | 74 | 136 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
 | Line regulation | 1.62 to 1.98 V, at 0.50, 0.80 and 1.05 V | 1.5 | 1.9 | 5.7 | mV/V | at most 12 | statics, transistors |
 | Adjacent-code step | 0.50 to 1.05 V | 0.44 | 0.48 to 6.62 | 6.73 | mV | 0 to 8 | model |
 | Lowest output with steps in bounds | | 0.109 | 0.109 | 0.179 | V | at most 0.50 | model |
@@ -173,7 +173,7 @@ Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V
 | Medium step on transistors | coarse 3, fixed 40 nA | 2.85 | 3.88 to 6.63 | 6.77 | mV | own row, 0 to 8 | matrix_dc, extracted |
 | Fine step on transistors | coarse 3, g = 32, fixed 40 nA | 0.40 | 0.47 to 0.57 | 0.72 | mV | own row, 0 to 8 | matrix_dc, extracted |
 
-At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0.50, 0.80 and 1.05 V, with 358, 366 and 372 nA. The slow corner gives 0.16, 0.30 and 0.059 mV with 304 to 318 nA, and the fast corner 0.24, 0.12 and 0.042 mV with 451 to 466 nA; the supply current is judged at tt only. Outside the 0.50 to 1.05 V targets the range_error contract holds: 1.45 V and 0.05 V at tt end flagged, 0.22 and 0.30 V at slow end flagged, and 1.15 and 1.40 V at slow calibrate to 0.23 and 0.057 mV (calibration, transistors).
+The drift rows are for the code found at the corner's own temperature (27 C at tt, 0 C at slow, 70 C at fast); a code found at the other end of the temperature range drifts more. At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0.50, 0.80 and 1.05 V, with 358, 366 and 372 nA. The slow corner gives 0.16, 0.30 and 0.059 mV with 304 to 318 nA, and the fast corner 0.24, 0.12 and 0.042 mV with 451 to 466 nA; the supply current is judged at tt only. Outside the 0.50 to 1.05 V targets the range_error contract holds: 1.45 V and 0.05 V at tt end flagged, 0.22 and 0.30 V at slow end flagged, and 1.15 and 1.40 V at slow calibrate to 0.23 and 0.057 mV (calibration, transistors).
 
 The search logic meets its own rows: logic_bench finds no failure in 117 cases around the model at tt, Icarus leaves no output unknown after reset, and the routed logic has no violation, a setup slack of 5.26 us at both corners and a hold slack of 0.67 ns at slow and 0.20 ns at fast with a 5 % derate (logic_flow, sky130_fd_sc_hd at ss 100 C 1.60 V and ff −40 C 1.95 V).
 
@@ -183,9 +183,9 @@ The table above is from the run of commit 857daa2, before the static restart pat
 |---|---|---|---|---|---|---|
 | Calibrated error | 0.50, 0.80 and 1.05 V, 5 mismatch samples | 0.0035 | 1.18 | mV | at most 10 | calibration, transistors |
 | Supply current after calibration | tt, 0.50 to 1.05 V | 357 | 371 | nA | at most 400 at tt | calibration, transistors |
-| Drift at the 0.80 V code | nominal | 23.5 | 97.7 | ppm/C | at most 200 | statics, transistors |
-| Drift at the 0.80 V code | 5 mismatch samples | 14.3 | 154.9 | ppm/C | own row, at most 200 | statics, transistors |
-| Drift with the resistor's temperature coefficient | nominal | 17.1 | 167.7 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
+| Drift at the 0.80 V code, res_xhigh_po without temperature coefficient (sign-off models) | nominal | 23.5 | 97.7 | ppm/C | at most 200 | statics, transistors |
+| Drift at the 0.80 V code, res_xhigh_po without temperature coefficient (sign-off models) | 5 mismatch samples | 14.3 | 154.9 | ppm/C | own row, at most 200 | statics, transistors |
+| Drift at the 0.80 V code, kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K | nominal | 17.1 | 167.7 | ppm/C | own row, at most 200 | statics_kit_tc, transistors |
 | Line regulation | 1.62 to 1.98 V | 1.56 | 5.62 | mV/V | at most 12 | statics, transistors |
 | Bias start-up from the ramp | | 59.4 | 86.8 | us | at most 250 | bias_startup, transistors |
 | Bias restart from zero current | corner supply, 1.62 and 1.98 V | 75.0 | 97.5 | us | own rows, at most 250 | bias_restart, transistors |
@@ -197,6 +197,8 @@ The table above is from the run of commit 857daa2, before the static restart pat
 | Model supply current, comparator off | against transistors | 1.90 | 2.50 | % | own row, ±5 | model |
 | Model settling time constant | against transistors | 0.49 | 2.86 | % | own row, ±20 | model |
 | Model line sensitivity | against transistors | −0.91 | −0.20 | mV/V | own row, ±1 | model |
+
+The drift rows are for the code found at the corner's own temperature; a code found at the other end of the temperature range drifts more.
 
 ![Calibration transient](nisref_calibration.png)
 
@@ -260,7 +262,7 @@ The slow corner steps by 0.36 V, twice the others. An own row holds the recovery
 
 ## Known limits
 
-- With every block extracted, the drift at the 0.80 V code reads 123.9 ppm/C at slow, above the 100 ppm/C stretch row, and one of five mismatch samples at slow reads 215.5 ppm/C, above the 200 ppm/C own row (statics and statics_drift in `bash .ci/run` on commit d4bb3f7, see Open items). With the matrix alone extracted the slow corner read 97.7 ppm/C.
+- With every block extracted, the drift at the 0.80 V code on the sign-off models reads 123.9 ppm/C at slow, above the 100 ppm/C stretch row, and one of five mismatch samples at slow reads 215.5 ppm/C, above the 200 ppm/C own row (statics and statics_drift in `bash .ci/run` on commit d4bb3f7, see Open items). With the matrix alone extracted the slow corner read 97.7 ppm/C.
 - After a supply step vref takes up to 124.9 us at slow to return within 1 mV, above the 100 us own row (line_transient, the same run).
 - With every parallel branch off, the drawn bank leaks 786 pA at the fast corner and 70 C, against the 200 pA that the drift budget carried. The switches leak 22 pA and the dummies nothing. The rest is junction leakage of the bank's drains and legs, which the budget left out. The drift row at fast holds with it.
 - The time constant at vmat is 18.6 us at tt on the extraction, against 20 us. Magic extracts the deep n-well p-wells at about a third of the kit's zero-bias capacitance, so silicon can be about 1 us slower.
