@@ -267,3 +267,8 @@ With every row of the specification met, the built design was read again and run
      - high
      - The datasheet gives drift against the output voltage at every corner, and periodic recalibration holds any code within about a fine step while the target is present. A matrix that is flat at every code stays a later step.
      - Model bench, transistor points at 0, 27, 45 and 70 C (CI run of commit 063514a): at tt 1823, 23 and 718 ppm/C at the 0.50, 0.80 and 1.05 V codes, and 83 to 5301 ppm/C over the centres of the eight coarse windows at the three corners. The datasheet tables and plots them against the output voltage. recalibration at every corner follows a 2 mV move of the target up and back to within 0.25 to 0.49 mV (CI run of commit 063514a)
+   * - R43
+     - Drift figures omitted that the sign-off models drop res_xhigh_po's temperature coefficient, and the code map described the bank before diode 34.
+     - medium
+     - Drift rows name their models and trim temperature; code map regenerated.
+     - Model bench, CI run 90385e1

@@ -4,7 +4,7 @@ Nisref is a self-calibrating nanopower programmable voltage reference for SKY130
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tracking mode, stored code and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone of commit 9e538d5, with every analog block extracted. Typical values are the tt figures, where a row prints one.
+The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tracking mode, stored code and known limits. Its main results, from `signoff run` in `bash .ci/run` on a fresh clone of commit 90385e1, whose circuit is that of commit 9e538d5, with every analog block extracted. Typical values are the tt figures, where a row prints one.
 
 | Parameter | Min | Max | Unit | Specification | Source |
 |---|---|---|---|---|---|
@@ -15,8 +15,8 @@ The datasheet (doc/datasheet.md) gives the pins, code map, power-up sequence, tr
 | The same, 5 mismatch samples (own row, open) | 7.0 | 215.5 | ppm/C | at most 200 | transistors |
 | Drift at the 0.80 V code, kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K (own row) | 23.7 | 154.1 | ppm/C | at most 200 | transistors |
 | Line regulation | 1.57 | 5.59 | mV/V | at most 12 | transistors |
-| Adjacent-code step over 0.50 to 1.05 V | 0.44 | 6.73 | mV | 0 to 8 | model |
-| Largest medium step at 0 C and at 70 C (own rows) | 5.35 | 7.06 | mV | at most 8 | model |
+| Adjacent-code step over 0.50 to 1.05 V | 0.44 | 6.72 | mV | 0 to 8 | model |
+| Largest medium step at 0 C and at 70 C (own rows) | 5.34 | 7.06 | mV | at most 8 | model |
 | Model against transistors at the 0.80 V code | 0.004 | 0.61 | mV | at most 3 | model |
 | Buffer phase margin | 72.0 | 78.5 | deg | at least 60 | transistors |
 | Bias start-up from the supply ramp | 68.9 | 98.8 | us | at most 250 | transistors |

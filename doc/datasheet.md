@@ -2,7 +2,7 @@
 
 Nisref is a nanopower programmable voltage reference for SKY130 that trims itself at power-up. A beta-multiplier bias drives about 40 nA through a programmable diode matrix, and a unity-gain two-stage Miller buffer copies the matrix voltage onto vref, which is loaded with 5 pF. After reset the search logic compares vref with a target fed in through 10 kOhm and sets the matrix in three segments (coarse, medium and fine). It then powers the comparator down, holds the code, gates its own clock and raises done. The output stays within 10 mV of the target while the analog core draws under 400 nA at the typical corner.
 
-The analog blocks are hand-written SPICE on the kit's devices, each drawn in Magic, and the search logic is synthesisable SystemVerilog. Every figure below names the run that made it and says whether it comes from the schematic, an extraction or the Verilog-A model. The runs of commits 27c8d72, 857daa2 and 063514a, which the older tables of Electrical characteristics, the Tracking section and the table of Drift against the output voltage name, simulate the extracted matrix with the bias, buffer and comparator as schematics with estimated wire loads. Every later run that a figure names simulates every analog block extracted.
+The analog blocks are hand-written SPICE on the kit's devices, each drawn in Magic, and the search logic is synthesisable SystemVerilog. Every figure below names the run that made it and says whether it comes from the schematic, an extraction or the Verilog-A model. In the runs of commits 27c8d72, 857daa2 and 063514a, which the older tables of Electrical characteristics, the Tracking section and the table of Drift against the output voltage name, the matrix is extracted and the bias, buffer and comparator are schematics with estimated wire loads.
 
 ## Functions and modes
 
@@ -120,34 +120,34 @@ The bias leaves its zero-current state from DC as well, so a supply of any slope
 
 The matrix is a stack of the bank (cornerstone and 63 switched parallel diodes, medium code g), a 6-bit fine string of res_xhigh_po, two coarse diodes and five coarse resistor segments. Seven thermometer lines set the coarse code k, 63 thermometer lines the medium code and six binary lines the fine code. Each added parallel diode lowers vref by about 5 mV, each fine code raises it by about 0.5 mV, and each coarse code lifts the whole window.
 
-The windows below are the lowest and highest output of each coarse code (medium 63 with fine 0, and medium 0 with fine 63), from the table model at each corner (model bench, extracted matrix). The search picks the lowest window whose top clears the target, so 0.50, 0.80 and 1.05 V land on coarse codes 1, 3 and 5 at every corner.
+The windows below are the lowest and highest output of each coarse code (medium 63 with fine 0, and medium 0 with fine 63), from the table model at each corner (model bench, every analog block extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 90385e1). The search picks the lowest window whose top clears the target, so 0.50, 0.80 and 1.05 V land on coarse codes 1, 3 and 5 at every corner.
 
 | Coarse code | tt window (V) | slow window (V) | fast window (V) |
 |---|---|---|---|
 | 0 | 0.109 to 0.469 | 0.179 to 0.508 | 0.003 to 0.418 |
-| 1 | 0.245 to 0.599 | 0.304 to 0.629 | 0.178 to 0.563 |
-| 2 | 0.376 to 0.729 | 0.425 to 0.751 | 0.326 to 0.709 |
-| 3 | 0.506 to 0.859 | 0.548 to 0.873 | 0.471 to 0.854 |
-| 4 | 0.636 to 0.989 | 0.669 to 0.994 | 0.616 to 0.999 |
-| 5 | 0.766 to 1.119 | 0.788 to 1.113 | 0.762 to 1.144 |
-| 6 | 0.901 to 1.255 | 0.987 to 1.312 | 0.814 to 1.196 |
-| 7 | 1.037 to 1.390 | 1.186 to 1.503 | 0.866 to 1.249 |
+| 1 | 0.245 to 0.599 | 0.303 to 0.629 | 0.178 to 0.564 |
+| 2 | 0.376 to 0.729 | 0.424 to 0.749 | 0.327 to 0.710 |
+| 3 | 0.506 to 0.859 | 0.546 to 0.871 | 0.472 to 0.855 |
+| 4 | 0.636 to 0.989 | 0.667 to 0.992 | 0.618 to 1.001 |
+| 5 | 0.766 to 1.119 | 0.785 to 1.110 | 0.763 to 1.146 |
+| 6 | 0.901 to 1.255 | 0.984 to 1.309 | 0.816 to 1.199 |
+| 7 | 1.037 to 1.390 | 1.182 to 1.500 | 0.868 to 1.251 |
 
 Inside 0.50 to 1.05 V the steps are:
 
 | Corner | Medium step (mV) | Fine step (mV) | Range with every step in bounds (V) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 3.87 to 6.62 | 0.478 to 0.575 | 0.109 to 1.390 |
-| slow, 1.62 V, 0 C | 2.99 to 6.27 | 0.439 to 0.554 | 0.179 to 1.503 |
-| fast, 1.98 V, 70 C | 3.76 to 6.73 | 0.534 to 0.641 | 0.129 to 1.249 |
+| tt, 1.8 V, 27 C | 3.05 to 5.83 | 0.477 to 0.575 | 0.109 to 1.390 |
+| slow, 1.62 V, 0 C | 2.86 to 5.34 | 0.438 to 0.551 | 0.179 to 1.500 |
+| fast, 1.98 V, 70 C | 3.00 to 6.72 | 0.535 to 0.643 | 0.128 to 1.251 |
 
-The medium steps are taken at fine code 32 and the fine steps at medium code 32, for every coarse code (`python3 doc/plots.py codemap` on the same runs). The largest medium step sits at diode 35, where the lvt half of the bank starts to carry its share. The step across diodes 30 and 31, where the bank changes from nfet_01v8 to nfet_01v8_lvt, is 7.0, 5.8 and 4.5 mV at tt for 0, 27 and 70 C, and 5.5, 4.6 and 3.7 mV at slow. At the fast corner it reaches 8.86 mV at 0 C, a temperature that the fast corner is not judged at (see Known limits).
+The medium steps are taken at fine code 32 and the fine steps at medium code 32, for every coarse code (`python3 doc/plots.py codemap` on the same runs). Diodes 1 to 33 of the bank are nfet_01v8, and from diode 34 on they are nfet_01v8_lvt. The largest medium step at tt and slow is that of diode 33, the last nfet_01v8 diode, and at fast that of diode 2. The smallest at every corner is that of diode 36, among the first lvt diodes. The step of diode 34, the first lvt diode, on coarse code 3 is 4.53, 3.70 and 2.87 mV at tt for 0, 27 and 70 C, 3.48, 2.90 and 2.32 mV at slow, and 5.86, 4.70 and 3.53 mV at fast (the model bench's boundary figures). At 0 C, below the fast corner's own 70 C, the largest medium step at fast is 7.06 mV, that of diode 37, within the 8 mV of the step_max_0c row (the diode from the same run's 0 C sweep deck).
 
 ![Model code sweep](nisref_codes.png)
 
 ## Electrical characteristics
 
-With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on commit 9e538d5 gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code with res_xhigh_po without temperature coefficient (sign-off models) 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, and with the kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K, 23.7 to 154.1 ppm/C, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.73 mV at 70 C (model). Each drift figure is for the code that the comparator finds at the corner's own temperature; a code found at the other end of the temperature range drifts more, and the drift benches give no figure for it. The tables below are from earlier runs, with the matrix alone extracted, and name them.
+With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 90385e1, whose circuit is that of commit 9e538d5, gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code with res_xhigh_po without temperature coefficient (sign-off models) 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, and with the kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K, 23.7 to 154.1 ppm/C, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.72 mV at 70 C (model). Each drift figure is for the code that the comparator finds at the corner's own temperature; a code found at the other end of the temperature range drifts more, and the drift benches give no figure for it. The tables below are from earlier runs, with the matrix alone extracted, and name them.
 
 Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors), with 5 pF on vref and the target through 10 kOhm. Min and max are over the three corners and, where a sample count is given, over five fixed-seed mismatch samples as well. Every figure is from `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic, unless the source says model. The calibration and drift plots come from the same run of the commit before it, 27c8d72, which gave the same transistor figures.
 

@@ -342,7 +342,7 @@ Drift is lowest in window 4, next to the 0.80 V code, and reaches 2200 to 5300 p
 - The coarse ladder's drop is not exactly additive at slow. Near 0.85 V neither half of the bypass gates over segments 4 and 5 conducts well, so in window 3 at 0 C the ladder drops 5.9 mV more at medium 0 than at medium 63. Taken at medium 63 the agreement at slow was 2.2 mV; the coarse entries are now taken at medium 16, where it is 0.53 mV. Near the top of window 3 at slow the model can still be about 4 mV off. A coarse table indexed by the medium code as well would remove this.
 - The model's output has no derivative with respect to the code pins, and at the default reltol a dc point kept the previous code's output. The model sweeps run at reltol 1e-7.
 - Off branches let their legs float up slowly, so bank entries read up to about 14 uV under their operating point. This was not compared with operating points at every code.
-- At the fast corner and 0 C the step across diodes 30 and 31 is 8.86 mV in the model, above the 8 mV of the step rows. The fast corner is judged at 70 C, where it is 5.51 mV, so no row sees it.
+- At the fast corner and 0 C the step across diodes 30 and 31 was 8.86 mV in the model, above the 8 mV of the step rows, and no row judged the fast corner at 0 C. The lvt diodes now start at 34 (see Matrix), and step_max_0c and step_max_70c judge every corner at both ends of the range.
 
 ## Logic bench, reset test and flow
 
