@@ -147,7 +147,7 @@ The medium steps are taken at fine code 32 and the fine steps at medium code 32,
 
 ## Electrical characteristics
 
-With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 90385e1, whose circuit is that of commit 9e538d5, gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code with res_xhigh_po without temperature coefficient (sign-off models) 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, and with the kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K, 23.7 to 154.1 ppm/C, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.72 mV at 70 C (model). Each drift figure is for the code that the comparator finds at the corner's own temperature; a code found at the other end of the temperature range drifts more, and the drift benches give no figure for it. The tables below are from earlier runs, with the matrix alone extracted, and name them.
+With every analog block drawn and extracted, `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 90385e1, whose circuit is that of commit 9e538d5, gives: calibrated error 0.037 to 2.77 mV with five mismatch samples at 0.50, 0.80 and 1.05 V, start-up 1.777 to 1.797 ms, 296.5 to 307.4 nA at tt, drift at the 0.80 V code with res_xhigh_po without temperature coefficient (sign-off models) 2.7 to 123.9 ppm/C nominal and up to 215.5 ppm/C with mismatch at slow, and with the kit's ngspice coefficient of res_xhigh_po, tc1 = -1.47e-3/K, 23.7 to 154.1 ppm/C, line regulation 1.57 to 5.59 mV/V, buffer phase margin 72.0 to 78.5 degrees, bias start-up 68.9 to 98.8 us, and medium steps within 7.06 mV at 0 C and 6.72 mV at 70 C (model). Every drift figure in this section, those of the two tables below included, is for the code that the comparator finds at the corner's own temperature (27 C at tt, 0 C at slow, 70 C at fast); a code found at the other end of the temperature range drifts more, and the drift benches give no figure for it. The tables below are from earlier runs, with the matrix alone extracted, and name them.
 
 Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high resistors and capacitors) and fast (ff, 1.98 V, 70 C, low resistors and capacitors), with 5 pF on vref and the target through 10 kOhm. Min and max are over the three corners and, where a sample count is given, over five fixed-seed mismatch samples as well. Every figure is from `signoff run signoff/nisref.toml` in `bash .ci/run` on a fresh clone of commit 857daa2, with the matrix extracted and the other blocks on schematic, unless the source says model. The calibration and drift plots come from the same run of the commit before it, 27c8d72, which gave the same transistor figures.
 
@@ -173,7 +173,7 @@ Conditions: the corners of the specification, tt (1.8 V, 27 C), slow (ss, 1.62 V
 | Medium step on transistors | coarse 3, fixed 40 nA | 2.85 | 3.88 to 6.63 | 6.77 | mV | own row, 0 to 8 | matrix_dc, extracted |
 | Fine step on transistors | coarse 3, g = 32, fixed 40 nA | 0.40 | 0.47 to 0.57 | 0.72 | mV | own row, 0 to 8 | matrix_dc, extracted |
 
-The drift rows are for the code found at the corner's own temperature (27 C at tt, 0 C at slow, 70 C at fast); a code found at the other end of the temperature range drifts more. At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0.50, 0.80 and 1.05 V, with 358, 366 and 372 nA. The slow corner gives 0.16, 0.30 and 0.059 mV with 304 to 318 nA, and the fast corner 0.24, 0.12 and 0.042 mV with 451 to 466 nA; the supply current is judged at tt only. Outside the 0.50 to 1.05 V targets the range_error contract holds: 1.45 V and 0.05 V at tt end flagged, 0.22 and 0.30 V at slow end flagged, and 1.15 and 1.40 V at slow calibrate to 0.23 and 0.057 mV (calibration, transistors).
+At the typical corner the nominal calibrations give 0.066, 0.42 and 0.36 mV at 0.50, 0.80 and 1.05 V, with 358, 366 and 372 nA. The slow corner gives 0.16, 0.30 and 0.059 mV with 304 to 318 nA, and the fast corner 0.24, 0.12 and 0.042 mV with 451 to 466 nA; the supply current is judged at tt only. Outside the 0.50 to 1.05 V targets the range_error contract holds: 1.45 V and 0.05 V at tt end flagged, 0.22 and 0.30 V at slow end flagged, and 1.15 and 1.40 V at slow calibrate to 0.23 and 0.057 mV (calibration, transistors).
 
 The search logic meets its own rows: logic_bench finds no failure in 117 cases around the model at tt, Icarus leaves no output unknown after reset, and the routed logic has no violation, a setup slack of 5.26 us at both corners and a hold slack of 0.67 ns at slow and 0.20 ns at fast with a 5 % derate (logic_flow, sky130_fd_sc_hd at ss 100 C 1.60 V and ff −40 C 1.95 V).
 
@@ -197,8 +197,6 @@ The table above is from the run of commit 857daa2, before the static restart pat
 | Model supply current, comparator off | against transistors | 1.90 | 2.50 | % | own row, ±5 | model |
 | Model settling time constant | against transistors | 0.49 | 2.86 | % | own row, ±20 | model |
 | Model line sensitivity | against transistors | −0.91 | −0.20 | mV/V | own row, ±1 | model |
-
-The drift rows are for the code found at the corner's own temperature; a code found at the other end of the temperature range drifts more.
 
 ![Calibration transient](nisref_calibration.png)
 
